@@ -212,31 +212,53 @@ C {lab_pin.sym} 2720 350 0 1 {name=l128 lab=vss}
 T {same as MNB} 2740 370 0 0 0.15 0.15 {}
 
 T {pMOS diode and bp_t filter} 3000 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=MPD l=20u w=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=MPD l=20u w=3u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -30 0 1 {name=l129 lab=vdd}
 C {lab_pin.sym} 2980 0 0 0 {name=l130 lab=bp_diode}
 C {lab_pin.sym} 3020 30 0 1 {name=l131 lab=bp_diode}
 C {lab_pin.sym} 3020 0 0 1 {name=l132 lab=vdd}
-T {four unit-T fingers (w=0.5u l=20u) as diode} 3040 20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 0 0 0 {name=MPX l=20u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3320 -30 0 1 {name=l133 lab=vdd}
-C {lab_pin.sym} 3280 0 0 0 {name=l134 lab=bp_diode}
+T {six unit-T fingers (w=0.5u l=20u) as diode: (3 + code) nA from MNK and (3 + code)/5 nA for MPB, so each finger carries (3 + code)/5 nA as the core's copies expect} 3040 20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 0 0 0 {name=MPB l=2u w=3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3320 -30 0 1 {name=l133 lab=bp_diode}
+C {lab_pin.sym} 3280 0 0 0 {name=l134 lab=filter_gate}
 C {lab_pin.sym} 3320 30 0 1 {name=l135 lab=filter_gate}
-C {lab_pin.sym} 3320 0 0 1 {name=l136 lab=vdd}
-T {fifth unit-T, returned to bp_diode through MNR so all five share (3 + code) nA} 3340 20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 200 0 0 {name=MNR l=2u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3320 170 0 1 {name=l137 lab=filter_gate}
-C {lab_pin.sym} 3280 200 0 0 {name=l138 lab=filter_gate}
-C {lab_pin.sym} 3320 230 0 1 {name=l139 lab=bp_diode}
-C {lab_pin.sym} 3320 200 0 1 {name=l140 lab=vss}
-T {bias replica for MNF, weak inversion at (3 + code)/5 nA} 3340 220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 200 0 0 {name=MNF l=2u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 170 0 1 {name=l141 lab=bp_t}
+C {lab_pin.sym} 3320 0 0 1 {name=l136 lab=bp_diode}
+T {bias diode for MPF, own n-well tied to bp_diode so no body effect eats the slow_cold headroom;} 3340 20 0 0 0.15 0.15 {}
+T {W/L = 1.5 keeps it deep in weak inversion, so filter_gate sits one small VSG below bp_diode} 3340 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 200 0 0 {name=MNX1 l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3320 170 0 1 {name=l300 lab=filter_gate}
+C {lab_pin.sym} 3280 200 0 0 {name=l301 lab=sum_bottom}
+C {lab_pin.sym} 3320 230 0 1 {name=l302 lab=fx1}
+C {lab_pin.sym} 3320 200 0 1 {name=l303 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 300 0 0 {name=MNX2 l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3320 270 0 1 {name=l304 lab=fx1}
+C {lab_pin.sym} 3280 300 0 0 {name=l305 lab=sum_bottom}
+C {lab_pin.sym} 3320 330 0 1 {name=l306 lab=fx2}
+C {lab_pin.sym} 3320 300 0 1 {name=l307 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 400 0 0 {name=MNX3 l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3320 370 0 1 {name=l308 lab=fx2}
+C {lab_pin.sym} 3280 400 0 0 {name=l309 lab=sum_bottom}
+C {lab_pin.sym} 3320 430 0 1 {name=l310 lab=fx3}
+C {lab_pin.sym} 3320 400 0 1 {name=l311 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 500 0 0 {name=MNX4 l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3320 470 0 1 {name=l312 lab=fx3}
+C {lab_pin.sym} 3280 500 0 0 {name=l313 lab=sum_bottom}
+C {lab_pin.sym} 3320 530 0 1 {name=l314 lab=fx4}
+C {lab_pin.sym} 3320 500 0 1 {name=l315 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 600 0 0 {name=MNX5 l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3320 570 0 1 {name=l316 lab=fx4}
+C {lab_pin.sym} 3280 600 0 0 {name=l317 lab=sum_bottom}
+C {lab_pin.sym} 3320 630 0 1 {name=l318 lab=vss}
+C {lab_pin.sym} 3320 600 0 1 {name=l319 lab=vss}
+T {sink for MPB: five copies of MNB in series act as one w=1u l=100u device, (3 + code)/5 nA, so the resistor follows the code;} 3340 220 0 0 0.15 0.15 {}
+T {a single narrow device (w=0.2u) ran 2 to 4 times high from the narrow-width shift of its threshold} 3340 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 200 0 0 {name=MPF l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 170 0 1 {name=l141 lab=bp_diode}
 C {lab_pin.sym} 3580 200 0 0 {name=l142 lab=filter_gate}
-C {lab_pin.sym} 3620 230 0 1 {name=l143 lab=bp_diode}
-C {lab_pin.sym} 3620 200 0 1 {name=l144 lab=vss}
-T {filter resistor, 3 of the 8 fingers of MNR, 41 Mohm at code 7} 3640 220 0 0 0.15 0.15 {}
-T {R scales as 1/(3 + code), which keeps the drop from the bp_t gate current under 1 mV at every code} 3640 240 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3620 230 0 1 {name=l143 lab=bp_t}
+C {lab_pin.sym} 3620 200 0 1 {name=l144 lab=bp_diode}
+T {filter resistor, one of MPB's three fingers at the same VSG and VDS near 0: R = 3 UT / I_MPB, 39 Mohm at code 7} 3640 220 0 0 0.15 0.15 {}
+T {R scales as 1/(3 + code), so the corner stays near 50 Hz at code 7 and rises with the code} 3640 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 0 0 0 {name=MPS l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 -30 0 1 {name=l145 lab=bp_diode}
 C {lab_pin.sym} 3580 0 0 0 {name=l146 lab=settle_n}
@@ -246,4 +268,4 @@ T {settle bypass, minimum size because its gate current loads bp_diode while on}
 C {sg13g2_pr/cap_cmim.sym} 4100 0 0 0 {name=C1 model=cap_cmim w=72e-6 l=72e-6 m=10 spiceprefix=X}
 C {lab_pin.sym} 4100 -30 0 1 {name=l149 lab=bp_t}
 C {lab_pin.sym} 4100 30 0 1 {name=l150 lab=vdd}
-T {10 x 7.8 pF to vdd, 50 Hz with MNF at code 7} 4120 20 0 0 0.15 0.15 {}
+T {10 x 7.8 pF to vdd, 52 Hz with MPF at code 7} 4120 20 0 0 0.15 0.15 {}

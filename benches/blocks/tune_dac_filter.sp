@@ -45,7 +45,7 @@ alter vc4 dc = 0
 alter vc5 dc = 0
 noise v(sense) iref dec 5 100 10k 1
 setplot noise1
-let resistor = onoise_n.xdac.xmnf.nsg13_lv_nmos
+let resistor = onoise_n.xdac.xmpf.nsg13_lv_pmos
 let load_channel = onoise_n.xload.nsg13_lv_pmos_idid
 let total = onoise_spectrum
 let ratio = resistor/load_channel

@@ -13,6 +13,8 @@ FRAMES = [
     (50.3e-3, 0b01111111),  # release
     (70.3e-3, 0b11000000),  # settle, code 0
     (80.3e-3, 0b01000000),  # release
+    (90.3e-3, 0b11111111),  # settle, code 0 to 63
+    (100.3e-3, 0b01111111),  # release
 ]
 
 

@@ -1,0 +1,51 @@
+# Design notes
+
+Each entry is a failure met while building the first cut on transistors, with its cause and the fix or the state it was left in. Figures come from `signoff sim` runs or from the records under doc/records, named where they matter.
+
+## Levels and devices
+
+**Low thresholds squeeze the core's DC levels.** The lv nMOS carries 22 nA at a VGS of only 0.16 to 0.21 V, and a pMOS follower at 4.4 nA needs 0.18 to 0.29 V. With a weak-inversion M1, g = x - VSG(MF) came out below ground. M1 is therefore four long units (w=0.3u l=240u each), which puts x near 0.35 V at tt, and MF is four wide units (w=5u l=4u). The price is that M1 runs in moderate inversion (gm/I about 11 /V instead of 27 /V), which is covered in the next two notes.
+
+**f0 does not scale with the tuning current.** With M1 in moderate inversion gm1 grows slower than I_tau_h, so f0 follows roughly the 0.75 power of the DAC current. At tt code 0 gives 366 Hz and code 63 gives 4.41 kHz (`signoff sim signoff/peal4c.toml tune --corner tt --samples 0`), so tune_high is missed. The fix is a weak-inversion M1 with its level raised another way (a source degeneration diode, which also widens the linear range, or a smaller code-7 share of the range). This is open.
+
+**out rises with the code.** The plan expects the code terms of M1 and MF to cancel, which needs both in weak inversion. With M1 in moderate inversion out goes from 0.33 V at code 0 to 0.71 V at code 63 at tt (a scratch AC run of the channel). The same fix as above applies. Open.
+
+**Narrow replicas did not copy their originals.** The first replicas were a quarter of the width (w=0.15u) and sat 24 to 50 mV away from x, because the threshold depends on width and length at these sizes. Every replica is now a copy of one unit of the device it stands for, with the same width and length, and repeated units or fingers make up the rest.
+
+**The pMOS symbol has its source on top.** The first bias schematic labelled drain and source the other way round, which the netlist showed. Every schematic was checked against its netlist after that.
+
+**nMOS diodes at 1 nA in w=1u l=10u sit at about 2.5 UT.** The bias lines came out 1.9 times high, and f0 was 1.8 kHz at code 7. The nMOS unit is now w=0.3u l=20u, which puts VGS above 4 UT.
+
+**The two-device level shifter collapsed at fast_hot.** Two nMOS followers at 1 nA gave only 50 mV at ff and 70 C, so out sat at 0.16 V and M2 had no VDS. The shifter is now one dense follower (w=0.15u l=100u) at 4 nA. At slow_cold out still reaches 0.45 V at code 7, which leaves the test buffer its 0.1 V only just (see doc/records/headroom.txt).
+
+## Feedback and bias loops
+
+**A stacked cascode bias was built the wrong way round.** In a gate-tied stack the source-side device must be the weaker one to take the drop. Built the other way, M3 sat in triode and I_tau_h was half its value. Fixed in MCS and MCD.
+
+**A0 was 56 dB.** M1's drain held only 0.15 V in moderate inversion and M2 was short. M2 is now l=20u and MB1 l=300u, which gave 74 dB (`signoff sim ... ac`). Later current changes left 59 dB at tt, 70 dB at slow_cold and 50 dB at fast_hot. The limit of 70 dB comes from the plan and is not a locked row. It is still open.
+
+**A diode cannot bias MR at 10 pA.** An lv nMOS conducts about 0.3 nA per square at VGS = 0, so a diode carrying 10 to 100 pA sits near 1 UT and sets no resistance. MRB is now fifty segment copies held in saturation by the follower MRF. MRF itself had to be dense (l=200u), because at fast_hot a short follower left MRB only 8 mV.
+
+**MR's resistance still falls at fast_hot and adds Q.** MR acts through the whole of out while CA acts through a = 0.07 of it, so its path cancels damping well above its own corner. At fast_hot MR is a few GOhm and Q reaches 3.0 at code 7 and about 6 at code 0. In the stab bench the code-0 case rings (ring_ratio 18.7 at fast_hot in the first run). A scratch run without MR gave Q 2.2 at fast_hot, which confirms the cause. A smaller bias fixed fast_hot but lost the slow_cold operating point. This is open and is the same case as the second review's MR-corner case.
+
+**Gate tunnelling into g is amplified at release.** MF's gate-source and gate-drain overlap currents put about 0.3 pA into g at tt. Across MR's tens of GOhm that holds g 10 to 26 mV off ls, where the replica has no such drop. When settle falls, CB / CA multiplies the difference into out, which jumps 110 to 280 mV in the channel bench. Narrowing MF to 5 um cut the current but doubled the input noise (62 uV), so it was undone. Open.
+
+**The bias mirror could rest at zero.** A cascode gate taken from bn_ls made a loop with a zero-current state, and the slow_cold operating point found it. The cascode of MP1 is gone, and the nMOS cascodes take their gate from two stacked unit diodes on the reference, so every line is fed from iref.
+
+**The .op found dead states at slow_cold.** With ngspice's default of 100 Newton iterations, the operating point at slow_cold failed, and the pseudo-transient fallback stopped in a state with the bias lines off, bp_t near vdd and nodes below ground, which broke every .ac and .noise there (op_held 0, 531 mV off the released transient at code 7). A diagnostic run showed that KCL did not hold in that state, so it was a convergence failure and not a second solution. `itl1=1000` in the [spice] options lets Newton converge at codes 0 to 18, where the .op then agrees with the transient within 0.16 mV at code 7 (`signoff sim signoff/peal4c.toml ac --corner slow_cold --samples 0`). Nodesets on the bias lines, gmin and pivot settings and longer pseudo-transients did not help at the higher codes.
+
+**The core runs out of headroom at high codes at slow_cold.** Above about code 19 at slow_cold no .op converges, and the released transient shows why: x, which is M1's VGS, climbs to 0.65 V at code 24 and 0.96 V at code 63, where Ml keeps only 0.12 V and the cascode bias source M3CB only 60 mV. M1 (four w=0.3u l=240u units) is in strong inversion at 22 times the code-7 current. The tune bench therefore fails at slow_cold, naming the dead codes, and the stab bench finds no centre frequency at code 63 there. The fix is the weak-inversion M1 of the note on f0 scaling, with THD recovered by the capacitor ratios as the second review proposes. Open.
+
+**The first filter bias of tune_dac had little headroom.** The nMOS filter resistor needed its gate one nMOS VGS with body effect above bp_diode, which left its feeding finger 0.16 V at fast_hot. It was replaced by a pMOS resistor in its own n-well below bp_diode (doc/blocks/tune_dac.md). Its bias sink was first one narrow device (w=0.2u l=20u) as a fifth of the summing diode's W/L, and it ran 2 times high at tt and 4 times high at fast_hot because of the narrow-width threshold shift. Five copies of the summing diode in series now set it within 3% at tt and slow_cold and 23% at fast_hot.
+
+## Noise
+
+**A smaller C_O raised the noise.** CL was cut from 7.5 to 3 pF to widen M1's linear range, and with the current changes that followed the input noise went from 29 uV to 42 to 44 uV at tt. Most of it is channel shot noise of MF, ML and M3, which falls only with larger capacitors and more current. Open; the power limit leaves room for about twice the present current.
+
+## Benches
+
+**A linear detrend took part of the tone with it.** The first THD script removed a fitted line before the FFT, which over whole cycles correlates with the tone. A pure sine read 0.11% and a 1% second harmonic read 0.93%. The script now fits the line and the harmonics together; its tests caught the error.
+
+**ngspice control-language traps.** In `let`, a `<` is taken as a redirection, so comparisons use `lt`. Vectors made before another analysis need their plot's name (`tran1.tx`). A name such as `$case.txt` is read as one variable, so file names use `{$case}`. A vector made before `reset` is gone afterwards, so loops keep values in `set` variables.
+
+**The channel record repeats time points.** ngspice writes a breakpoint twice, so the readers keep the later of two equal times instead of rejecting the file.
