@@ -36,6 +36,8 @@ Each entry is a failure met while building the first cut on transistors, with it
 
 **The core runs out of headroom at high codes at slow_cold.** Above about code 19 at slow_cold no .op converges, and the released transient shows why: x, which is M1's VGS, climbs to 0.65 V at code 24 and 0.96 V at code 63, where Ml keeps only 0.12 V and the cascode bias source M3CB only 60 mV. M1 (four w=0.3u l=240u units) is in strong inversion at 22 times the code-7 current. The tune bench therefore fails at slow_cold, naming the dead codes, and the stab bench finds no centre frequency at code 63 there. The fix is the weak-inversion M1 of the note on f0 scaling, with THD recovered by the capacitor ratios as the second review proposes. Open.
 
+**Why M1 cannot simply be made shorter.** A scratch DC sweep of one M1 unit (w=0.3u, VDS 0.4 V) at the currents of code 7 (8.4 nA) and code 63 (55 nA) shows the squeeze. With l=240u, VGS at code 63 is 0.67 V at tt and 0.69 V at slow_cold, VDSsat is 0.40 to 0.48 V, and gm/I falls from 9.2 /V at code 7 to 3.5 /V at code 63. M1's drain sits near 0.2 to 0.35 V, so at the high codes M1 enters triode and x climbs until the stack runs out of supply at 1.08 V. With l=30u the code-63 VDSsat drops to 0.18 to 0.22 V and gm/I to code 63 keeps 10 /V, but x at code 7 falls to 0.22 V at tt and 0.14 V at fast_hot, which leaves g = x - VSG(Mf) at or below the 0.1 V that the ls sink needs. A source diode under M1 would restore the level but costs the same headroom at code 63 (the two units' VGS from the sweep add up to 0.88 V at slow_cold for l=60u over an l=30u diode) and, by the same figures, gives a gm/I of only 8.5 /V at code 7. This combination was estimated from the sweep and not simulated in the core. The level chain x, g, ls, out therefore has to change together with M1 (for example a lower VSG for Mf, or ls and out taken from a different reference), which is the next redesign of the core.
+
 **The first filter bias of tune_dac had little headroom.** The nMOS filter resistor needed its gate one nMOS VGS with body effect above bp_diode, which left its feeding finger 0.16 V at fast_hot. It was replaced by a pMOS resistor in its own n-well below bp_diode (doc/blocks/tune_dac.md). Its bias sink was first one narrow device (w=0.2u l=20u) as a fifth of the summing diode's W/L, and it ran 2 times high at tt and 4 times high at fast_hot because of the narrow-width threshold shift. Five copies of the summing diode in series now set it within 3% at tt and slow_cold and 23% at fast_hot.
 
 ## Noise
