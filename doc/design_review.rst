@@ -81,7 +81,7 @@ The plan was reviewed before any transistor work, and each finding was fixed in 
      - MR's corner acts at about ten times its own frequency through the attenuator, so Q and gain rise at low codes.
      - high
      - MR is eight long segments biased from a current, about 20 GOhm at tt.
-     - ac and stab benches. Open at fast_hot, where MR falls to a few GOhm: Q 2.94 at code 7 and the code-0 step rings (ring_ratio 1.08).
+     - ac bench at code 7, ac_low and ac_high benches at codes 1 and 63 (own rows gain_low_code, q_low_code, gain_high_code, q_high_code), and the stab bench. Open at fast_hot, where MR's resistance falls: Q 2.94 at code 7, 5.35 at code 63, and the code-0 step rings (ring_ratio 1.08); at code 1 the fast_hot .op is not held.
    * - C3
      - The bp_t filter does not settle in the 10 ms dwell, so release samples wrong levels.
      - high

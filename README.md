@@ -57,9 +57,12 @@ The table gives the specification's rows at code 7 unless the row says otherwise
 | main_corners (channel.ok) | 1 | 0 | 0, 0 | missed: out moves 83 to 276 mV after a release to code 63 |
 | stability (stab.ring_ratio) | at most 0.1 | 0.0044 | no value, 1.08 | missed at fast_hot, not measured at slow_cold |
 | ac_op_held, noise_op_held (own rows) | 1 | 1 | 1, 1 | met |
+| gain_low_code, q_low_code (own rows, code 1) | 24.5 to 27.5 dB; at least 1.5 | 26.05 dB, 2.02 | 25.53 dB, 2.06; 37.6 dB, 12 at an .op not held | gain missed at fast_hot |
+| gain_high_code, q_high_code (own rows, code 63) | 24.5 to 27.5 dB; at least 1.5 | 23.31 dB, 2.53 | no value; 27.97 dB, 5.35 | gain missed |
+| ac_low_op_held, ac_high_op_held (own rows) | 1 | 1, 1 | 1, no value; 0, 1 | missed |
 | model_f0, logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | | | not built |
 
-Every value is from the schematic netlists, in one `signoff run signoff/peal4c.toml` of this release on 8 cores (13 min 44 s). The stretch rows dynamic_range and q_amplitude wait for the model.
+Every value is from the schematic netlists, in one `signoff run signoff/peal4c.toml` on 8 cores (13 min 44 s); the own rows at codes 1 and 63 come from `signoff sim signoff/peal4c.toml ac_low` and `ac_high` at each corner with --samples 0, on the same netlists. The stretch rows dynamic_range and q_amplitude wait for the model.
 
 ## Set-up
 

@@ -28,6 +28,8 @@ Each entry is a failure met while building the first cut on transistors, with it
 
 **MR's resistance still falls at fast_hot and adds Q.** MR acts through the whole of out while CA acts through a = 0.07 of it, so its path cancels damping well above its own corner. At fast_hot MR is a few GOhm and Q reaches 3.0 at code 7 and about 6 at code 0. In the stab bench the code-0 case rings (ring_ratio 18.7 at fast_hot in the first run). A scratch run without MR gave Q 2.2 at fast_hot, which confirms the cause. A smaller bias fixed fast_hot but lost the slow_cold operating point. This is open and is the same case as the second review's MR-corner case.
 
+**The channel oscillates at fast_hot at the lowest codes.** The own ac_low row (code 1) found the .op at fast_hot 300 mV away from the end of the released transient. A scratch transient at fast_hot and code 1 shows why: out swings between 0.07 and 0.97 V with a period of about 0.6 s, and nb, g and ls swing with it, so the DC loop through Mls and Mr, with Mr's own bias loop riding on ls, does not settle. Code 0 oscillates too, codes 3, 7 and 12 settle. A scratch run with CRB ten times larger (1.8 pF) made code 0 worse, and one with CRB four times smaller still oscillated, so the pole of Mr's bias loop alone is not the cause. This is the second review's Mr-corner case in its worst form and stays open with the stability row.
+
 **Gate tunnelling into g is amplified at release.** MF's gate-source and gate-drain overlap currents put about 0.3 pA into g at tt. Across MR's tens of GOhm that holds g 10 to 26 mV off ls, where the replica has no such drop. When settle falls, CB / CA multiplies the difference into out, which jumps 110 to 280 mV in the channel bench. Narrowing MF to 5 um cut the current but doubled the input noise (62 uV), so it was undone. Open.
 
 **The bias mirror could rest at zero.** A cascode gate taken from bn_ls made a loop with a zero-current state, and the slow_cold operating point found it. The cascode of MP1 is gone, and the nMOS cascodes take their gate from two stacked unit diodes on the reference, so every line is fed from iref.
@@ -35,6 +37,8 @@ Each entry is a failure met while building the first cut on transistors, with it
 **The .op found dead states at slow_cold.** With ngspice's default of 100 Newton iterations, the operating point at slow_cold failed, and the pseudo-transient fallback stopped in a state with the bias lines off, bp_t near vdd and nodes below ground, which broke every .ac and .noise there (op_held 0, 531 mV off the released transient at code 7). A diagnostic run showed that KCL did not hold in that state, so it was a convergence failure and not a second solution. `itl1=1000` in the [spice] options lets Newton converge at codes 0 to 18, where the .op then agrees with the transient within 0.16 mV at code 7 (`signoff sim signoff/peal4c.toml ac --corner slow_cold --samples 0`). Nodesets on the bias lines, gmin and pivot settings and longer pseudo-transients did not help at the higher codes.
 
 **The core runs out of headroom at high codes at slow_cold.** Above about code 19 at slow_cold no .op converges, and the released transient shows why: x, which is M1's VGS, climbs to 0.65 V at code 24 and 0.96 V at code 63, where Ml keeps only 0.12 V and the cascode bias source M3CB only 60 mV. M1 (four w=0.3u l=240u units) is in strong inversion at 22 times the code-7 current. The tune bench therefore fails at slow_cold, naming the dead codes, and the stab bench finds no centre frequency at code 63 there. The fix is the weak-inversion M1 of the note on f0 scaling, with THD recovered by the capacitor ratios as the second review proposes. Open.
+
+**The DC loop through Mls and Mr lets go at slow_cold and code 24.** A scratch transient of the channel at slow_cold and code 24, released from settle at 5 ms, starts near the replica's levels (x 0.63 V, out 0.66 V, ls 0.29 V at 20 ms) and then drifts for about a second to x 0.64 V, out 0.31 V and ls 20 mV, where it stays until 6 s. The ls sink is then in triode, and g sits far enough above ls that the eight Mr segments saturate, so Mr no longer closes the DC loop. The bias loop of Mr (MRP, MRB, MRF, MRS) sits low with it (nb 0.39 V, vr 0.10 V). A scratch run that widened M2 tenfold (and MB2 with it) changed nothing at slow_cold and lowered f_high at tt from 4.45 to 3.87 kHz, so it was dropped. The same run with a larger time step ended at 3 s in a different state (out 0.73 V), so the high-code behaviour at slow_cold needs a longer and more careful look before the core is changed.
 
 **Why M1 cannot simply be made shorter.** A scratch DC sweep of one M1 unit (w=0.3u, VDS 0.4 V) at the currents of code 7 (8.4 nA) and code 63 (55 nA) shows the squeeze. With l=240u, VGS at code 63 is 0.67 V at tt and 0.69 V at slow_cold, VDSsat is 0.40 to 0.48 V, and gm/I falls from 9.2 /V at code 7 to 3.5 /V at code 63. M1's drain sits near 0.2 to 0.35 V, so at the high codes M1 enters triode and x climbs until the stack runs out of supply at 1.08 V. With l=30u the code-63 VDSsat drops to 0.18 to 0.22 V and gm/I to code 63 keeps 10 /V, but x at code 7 falls to 0.22 V at tt and 0.14 V at fast_hot, which leaves g = x - VSG(Mf) at or below the 0.1 V that the ls sink needs. A source diode under M1 would restore the level but costs the same headroom at code 63 (the two units' VGS from the sweep add up to 0.88 V at slow_cold for l=60u over an l=30u diode) and, by the same figures, gives a gm/I of only 8.5 /V at code 7. This combination was estimated from the sweep and not simulated in the core. The level chain x, g, ls, out therefore has to change together with M1 (for example a lower VSG for Mf, or ls and out taken from a different reference), which is the next redesign of the core.
 
