@@ -10,17 +10,28 @@ import subprocess
 import sys
 import tempfile
 import time
+import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "models")
 OUT = os.path.join(ROOT, "doc", "records")
 COMMAND = "python3 benches/records/records.py"
 
-CORNERS = {
-    "tt": ("tt", "typ", 1.2, 27),
-    "slow_cold": ("ss", "wcs", 1.08, 0),
-    "fast_hot": ("ff", "bcs", 1.32, 70),
-}
+
+
+def load_config():
+    """Corners and simulator options as the sign-off configuration gives them."""
+    with open(os.path.join(ROOT, "signoff", "peal4c.limits.toml"), "rb") as handle:
+        limits = tomllib.load(handle)
+    with open(os.path.join(ROOT, "signoff", "peal4c.toml"), "rb") as handle:
+        config = tomllib.load(handle)
+    corners = {}
+    for corner in limits["corner"]:
+        corners[corner["name"]] = (corner["process"], corner.get("cap", "typ"), corner["vdd"], corner["temp"])
+    return corners, config["spice"]["options"]
+
+
+CORNERS, OPTIONS = load_config()
 CELLS = ["c4_core", "tune_dac", "bias_mirror", "test_buf"]
 
 
@@ -34,7 +45,7 @@ def header(corner, mismatch=False, seed=1):
         f".lib {MODELS}/cornerRES.lib res_{passive}",
         f".temp {temp}",
         f".param vdd={vdd}",
-        f".option num_threads=1 method=gear reltol=1e-4 itl1=1000 seed={seed}",
+        f".option {OPTIONS} seed={seed}",
     ]
     lines += [f".include {ROOT}/build/netlist/{cell}.spice" for cell in CELLS]
     lines.append(f".include {ROOT}/spice/peal4c.spice")
