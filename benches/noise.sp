@@ -14,13 +14,13 @@ Vtest test_en 0 0
 tran 100u 3 0 10m
 let tx = v(xdut.xcore.x)[length(time)-1]
 let tg = v(xdut.xcore.g)[length(time)-1]
-let tl = v(xdut.xcore.ls)[length(time)-1]
+let tl = v(xdut.ls)[length(time)-1]
 let to = v(out)[length(time)-1]
 
 op
 let dx = abs(v(xdut.xcore.x) - tran1.tx)
 let dg = abs(v(xdut.xcore.g) - tran1.tg)
-let dl = abs(v(xdut.xcore.ls) - tran1.tl)
+let dl = abs(v(xdut.ls) - tran1.tl)
 let dout = abs(v(out) - tran1.to)
 let worst = max(max(dx, dg), max(dl, dout))
 let op_error_mv = worst * 1000

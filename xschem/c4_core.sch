@@ -7,6 +7,7 @@ E {}
 T {peal4c C4 core, code 7 currents: I_tau_h 40 nA, I_tau_l 8 nA} 0 -500 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=in}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=out}
+C {iopin.sym} -400 -355 0 0 {name=p9 lab=ls}
 C {iopin.sym} -400 -340 0 0 {name=p3 lab=bp_t}
 C {iopin.sym} -400 -310 0 0 {name=p4 lab=bn_ls}
 C {iopin.sym} -400 -280 0 0 {name=p5 lab=bp_r}

@@ -128,7 +128,7 @@ def operating_point():
     prints = []
     for name, kind in devices:
         prints += [probe(name, kind, p) for p in ("ids", "vgs", "vds", "vdss")]
-    nodes = ["xdut.xcore.x", "xdut.xcore.g", "xdut.xcore.ls", "out", "xdut.bp_t"]
+    nodes = ["xdut.xcore.x", "xdut.xcore.g", "xdut.ls", "out", "xdut.bp_t"]
     deck = header("tt") + static() + ".control\nop\n" + "".join(f"print {p}\n" for p in prints)
     deck += "".join(f"print v({n})\n" for n in nodes) + ".endc\n.end\n"
     values = run(deck)
@@ -188,7 +188,7 @@ def leakage():
     deck = header("fast_hot") + static() + ".control\nop\n"
     deck += "".join(f"print {probe(n, k, p, b)}\n" for n, k, b in parts for p in ("igs", "igd", "igb"))
     deck += f"print {probe('ms1', 'nmos', 'ids')}\nprint {probe('mr1', 'nmos', 'ids')}\n"
-    deck += "print v(xdut.xcore.g)-v(xdut.xcore.ls)\nprint v(out)\n"
+    deck += "print v(xdut.xcore.g)-v(xdut.ls)\nprint v(out)\n"
     deck += "print v(xdut.xdac.bp_diode)-v(xdut.bp_t)\n"
     loads = [(n, "pmos") for n in ("m3a", "m3b", "m3e", "m3d", "m3f", "mla", "mlb", "mlc", "mld", "m3r", "m3cb", "mlr", "mnp")]
     deck += "".join(f"print {probe(n, k, 'ig')}\n" for n, k in loads).replace("[ig]", "[igs]")
@@ -200,7 +200,7 @@ def leakage():
         rows.append([f"{n} gate", fmt(total, 1e12)])
     rows.append(["ms1 drain", fmt(values[probe('ms1', 'nmos', 'ids').lower()], 1e12)])
     rows.append(["mr1 drain (first MR segment)", fmt(values[probe('mr1', 'nmos', 'ids').lower()], 1e12)])
-    note = (f"v(g) - v(ls) = {values['v(xdut.xcore.g)-v(xdut.xcore.ls)'] * 1e3:.3f} mV, out = {values['v(out)']:.4f} V, "
+    note = (f"v(g) - v(ls) = {values['v(xdut.xcore.g)-v(xdut.ls)'] * 1e3:.3f} mV, out = {values['v(out)']:.4f} V, "
             f"drop across the bp_t filter = {values['v(xdut.xdac.bp_diode)-v(xdut.bp_t)'] * 1e3:.3f} mV")
     write("leakage_fast_hot", "Currents into g and the bp_t filter drop at fast_hot, code 7 (pA)", rows,
           ["path", "current_pa"], note + ". Gate currents are the sums of igs, igd and igb; positive flows into the device.")
