@@ -11,6 +11,7 @@ Vtest test_src 0 {vdd*test}
 Rtest test_src test_en 1k
 
 .control
+* test mode off
 ac dec 100 10 20k
 let gdb = db(v(out))
 meas ac peak_off max gdb
@@ -19,6 +20,7 @@ meas ac lo_off when gdb=g3 rise=1
 meas ac hi_off when gdb=g3 fall=1
 let f0_off = sqrt(lo_off * hi_off)
 
+* test mode on
 alterparam test=1
 reset
 ac dec 100 10 20k
@@ -31,12 +33,17 @@ let f0_on = sqrt(lo_on * hi_on)
 let f0_shift_pct = 100 * abs(f0_on - ac1.f0_off) / ac1.f0_off
 print f0_shift_pct
 
-* pin over out, against its value at 10 Hz where the buffer sees its DC gain
+* pin over out in the passband, from the same run
 let track = db(v(pin) / v(out))
-let buffer_db = track[0]
-meas ac track_hi max track from=ac1.lo_off to=ac1.hi_off
-meas ac track_lo min track from=ac1.lo_off to=ac1.hi_off
-let track_db = max(abs(track_hi - buffer_db), abs(track_lo - buffer_db))
-print buffer_db track_db
+meas ac track_hi max track from=ac2.lo_on to=ac2.hi_on
+meas ac track_lo min track from=ac2.lo_on to=ac2.hi_on
+
+* The pin's DC gain is taken at 1 mHz, far below Mr's loop and the bias filters,
+* because the core's DC loop time constant can reach tens of ms and 10 Hz is then not DC.
+ac lin 1 1m 1m
+let buffer_db = db(v(pin) / v(out))
+let ls_db = db(v(xdut.ls) / v(out))
+let track_db = max(abs(ac2.track_hi - buffer_db), abs(ac2.track_lo - buffer_db))
+print buffer_db ls_db track_db
 .endc
 .end
