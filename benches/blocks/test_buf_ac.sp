@@ -1,96 +1,58 @@
-* test_buf: operating points, headroom sweep and AC in both modes
-* Needs build/netlist/test_buf.spice and the kit's .spiceinit in the folder it runs from.
+* test_buf: gain, flatness and input capacitance at three ls levels, and isolation with test mode off
+* benches/records/test_buf.py adds the corner, vdd and the netlists in front of this deck.
 
-* corner
-.lib cornerMOSlv.lib mos_tt
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vsup=1.2
-
-.option num_threads=1
-.include ../../build/netlist/test_buf.spice
+.param test=1 vls=0.25
 
 * supplies
-* The bias diode has its own supply so that i(vdd) is the block alone.
-vdd vdd 0 {vsup}
-vdd_bias vdd_bias 0 {vsup}
-ven test_en 0 {vsup}
-vout out 0 dc 0.45 ac 1
+* bias_mirror has its own supply so that i(vdd) is test_buf alone.
+Vdd vdd 0 {vdd}
+Vdd_bias vdd_bias 0 {vdd}
+Iref iref 0 5n
+Vtest test_src 0 {vdd*test}
+Rtest test_src test_en 1k
+xbias iref test_en bp_ref bn_ls bp_r bp_buf vdd_bias 0 bias_mirror
 
-* bp_buf
-* A 2u/1u pMOS diode on an ideal 100 nA sink, tied to vdd while test_en is low.
-xdiode bp_buf bp_buf vdd_bias vdd_bias sg13_lv_pmos w=2u l=1u ng=1 m=1
-iref bp_buf 0 100n
-sbias bp_buf vdd_bias 0 test_en bias_off
-.model bias_off sw vt={-vsup/2} vh=0.01 ron=1 roff=1e13
+* ls through the core's output impedance
+* 5 MOhm is U_T over the 5 nA in Mls; the current through it gives the input admittance.
+Vls ls_src 0 dc {vls} ac 1
+Rls ls_src ls 5meg
 
-xbuf out test_en pin bp_buf vdd 0 test_buf
+xbuf ls test_en pin bp_buf vdd 0 test_buf
 
-* tester pin
-rpin pin 0 1meg
-cpin pin 0 20p
+* tester pin, as in analog_io.inc
+Cpin pin 0 20p
+Rpin pin 0 1meg
 
 .control
-save v(vdd) v(pin) i(vdd) i(vout) @n.xbuf.xm7.nsg13_lv_pmos[vdss] @n.xbuf.xm7.nsg13_lv_pmos[ids] @n.xbuf.xm6.nsg13_lv_pmos[ids]
-
-* test mode, out at 0.45 V
-op
-let iblock = -i(vdd)
-let iout = -i(vout)
-let margin = v(vdd) - v(pin) - @n.xbuf.xm7.nsg13_lv_pmos[vdss]
-echo on_op: vdd=$&v(vdd) pin=$&v(pin) i_source=$&@n.xbuf.xm7.nsg13_lv_pmos[ids] i_follower=$&@n.xbuf.xm6.nsg13_lv_pmos[ids]
-echo on_op: i_block=$&iblock i_out=$&iout margin=$&margin
-
-* headroom across out
-dc vout 0.2 0.6 0.01
-let margin = v(vdd) - v(pin) - @n.xbuf.xm7.nsg13_lv_pmos[vdss]
-let slope = deriv(v(pin))
-meas dc margin_055 find margin at=0.55
-meas dc pin_055 find v(pin) at=0.55
-meas dc slope_020 find slope at=0.20
-meas dc slope_045 find slope at=0.45
-meas dc slope_055 find slope at=0.55
-echo on_dc: margin_055=$&margin_055 pin_055=$&pin_055 slope_020=$&slope_020 slope_045=$&slope_045 slope_055=$&slope_055
-
-* tracking and input capacitance
-ac dec 20 50 20k
-let gain = db(v(pin))
-let cin = imag(-i(vout)) / (2*pi*frequency)
-meas ac gain_1k find gain at=1k
-meas ac gain_max max gain from=100 to=10k
-meas ac gain_min min gain from=100 to=10k
-meas ac cin_1k find cin at=1k
-let gain_lin = 10^(gain_1k/20)
-let dev_up = gain_max - gain_1k
-let dev_down = gain_1k - gain_min
-echo on_ac: gain_1k=$&gain_lin gain_1k_db=$&gain_1k dev_up_db=$&dev_up dev_down_db=$&dev_down cin_1k=$&cin_1k
-
-* same at the lowest out level
-alter vout dc=0.3
-ac dec 20 50 20k
-let gain = db(v(pin))
-let cin = imag(-i(vout)) / (2*pi*frequency)
-meas ac gain_1k find gain at=1k
-meas ac gain_max max gain from=100 to=10k
-meas ac gain_min min gain from=100 to=10k
-meas ac cin_1k find cin at=1k
-let dev_up = gain_max - gain_1k
-let dev_down = gain_1k - gain_min
-echo on_ac_030: gain_1k_db=$&gain_1k dev_up_db=$&dev_up dev_down_db=$&dev_down cin_1k=$&cin_1k
-alter vout dc=0.45
+* test mode
+foreach level 0.15 0.25 0.40
+  alterparam vls=$level
+  reset
+  ac dec 20 10 10meg
+  let gain = db(v(pin) / v(ls))
+  let cin = imag((v(ls_src) - v(ls)) / 5e6 / v(ls)) / (2 * pi * frequency)
+  meas ac gain_1k find gain at=1k
+  meas ac gain_max max gain from=100 to=10k
+  meas ac gain_min min gain from=100 to=10k
+  meas ac cin_1k find cin at=1k
+  let ratio_1k = 10^(gain_1k / 20)
+  let flat_db = max(gain_max - gain_1k, gain_1k - gain_min)
+  let cin_ff = cin_1k * 1e15
+  let pole = gain_1k - 3
+  meas ac pole_hz when gain=pole fall=1
+  echo ac_on: ls=$level gain_1k=$&ratio_1k gain_1k_db=$&gain_1k flat_db=$&flat_db cin_ff=$&cin_ff pole_hz=$&pole_hz
+end
 
 * test mode off
-alter ven dc=0
-op
-let iblock = -i(vdd)
-let iout = -i(vout)
-echo off_op: pin=$&v(pin) i_block=$&iblock i_out=$&iout
-
-ac dec 20 50 20k
-let gain = db(v(pin))
-let cin = imag(-i(vout)) / (2*pi*frequency)
-meas ac cin_1k find cin at=1k
+alterparam test=0
+alterparam vls=0.25
+reset
+ac dec 20 10 100k
+let gain = db(v(pin) / v(ls))
+let cin = imag((v(ls_src) - v(ls)) / 5e6 / v(ls)) / (2 * pi * frequency)
 meas ac isolation_1k find gain at=1k
-echo off_ac: cin_1k=$&cin_1k isolation_1k_db=$&isolation_1k
+meas ac cin_1k find cin at=1k
+let cin_ff = cin_1k * 1e15
+echo ac_off: ls=0.25 isolation_db=$&isolation_1k cin_ff=$&cin_ff
 .endc
 .end

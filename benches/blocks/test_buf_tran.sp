@@ -1,89 +1,87 @@
-* test_buf: switch-on, following and headroom in transient
-* Needs build/netlist/test_buf.spice and the kit's .spiceinit in the folder it runs from.
+* test_buf: switch-on and switch-off, following and headroom in transient
+* benches/records/test_buf.py adds the corner, vdd and the netlists in front of this deck.
 
-* corner
-.lib cornerMOSlv.lib mos_tt
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vsup=1.2
-
-.option num_threads=1
-.option method=gear reltol=1e-4
-.include ../../build/netlist/test_buf.spice
+.param vmid=0.25 vamp=0.05 ton=0.5m toff=10m
 
 * supplies
-* The bias diode has its own supply so that i(vdd) is the block alone.
-.param vmid=0.4 vamp=0.05 ton=0.5m toff=10m
-vdd vdd 0 {vsup}
-vdd_bias vdd_bias 0 {vsup}
-vout out 0 sin({vmid} {vamp} 1k)
+* bias_mirror has its own supply so that i(vdd) is test_buf alone.
+Vdd vdd 0 {vdd}
+Vdd_bias vdd_bias 0 {vdd}
+Iref iref 0 5n
+xbias iref test_en bp_ref bn_ls bp_r bp_buf vdd_bias 0 bias_mirror
 
-* test_en through the controller's bridge, 1 ns edges
-ven test_en 0 pwl(0 0 {ton} 0 {ton+1n} {vsup} {toff} {vsup} {toff+1n} 0)
+* test_en from the controller's bridge, 10 ns edges through 1 kOhm
+Vtest test_src 0 pwl(0 0 {ton} 0 {ton+10n} {vdd} {toff} {vdd} {toff+10n} 0)
+Rtest test_src test_en 1k
 
-* bp_buf
-* A 2u/1u pMOS diode on an ideal 100 nA sink, tied to vdd while test_en is low.
-xdiode bp_buf bp_buf vdd_bias vdd_bias sg13_lv_pmos w=2u l=1u ng=1 m=1
-iref bp_buf 0 100n
-sbias bp_buf vdd_bias 0 test_en bias_off
-.model bias_off sw vt={-vsup/2} vh=0.01 ron=1 roff=1e13
+* ls through the core's output impedance (U_T over the 5 nA in Mls)
+Vls ls_src 0 sin({vmid} {vamp} 1k)
+Rls ls_src ls 5meg
 
-xbuf out test_en pin bp_buf vdd 0 test_buf
+xbuf ls test_en pin bp_buf vdd 0 test_buf
 
-* tester pin
-rpin pin 0 1meg
-cpin pin 0 20p
+* tester pin, as in analog_io.inc
+Cpin pin 0 20p
+Rpin pin 0 1meg
 
 .control
-save v(vdd) v(pin) v(out) i(vout) i(vdd) @n.xbuf.xm7.nsg13_lv_pmos[vdss]
+save v(vdd) v(pin) v(ls) v(ls_src) i(vdd) @n.xbuf.xm7.nsg13_lv_pmos[vdss]
 
-* switch-on, out at 0.4 V + 50 mV
-* The charge is also given as the step it would make on the 7.5 pF of out alone.
+* switch-on, ls at 0.25 V + 50 mV
 tran 1u 4.5m 0 1u
-let iin = -i(vout)
-meas tran charge_on integ iin from=0.499m to=0.7m
-let step_on = -charge_on / 7.5p
-let shift = v(pin) - v(out)
-meas tran shift_end avg shift from=3.5m to=4.5m
-let settle_error = abs(shift - shift_end)
-meas tran settled when settle_error=2m cross=LAST
-let settle_time = settled - 0.5m
+let into_ls = (v(ls) - v(ls_src)) / 5e6
+meas tran charge_on integ into_ls from=0.499m to=0.7m
+let charge_on_fc = charge_on * 1e15
+let ls_error = abs(v(ls) - v(ls_src))
+meas tran ls_peak max ls_error from=0.499m to=0.7m
+let ls_peak_mv = ls_peak * 1e3
 meas tran pin_max max v(pin) from=3.5m to=4.5m
 meas tran pin_min min v(pin) from=3.5m to=4.5m
-meas tran out_max max v(out) from=3.5m to=4.5m
-meas tran out_min min v(out) from=3.5m to=4.5m
-let ratio = (pin_max - pin_min) / (out_max - out_min)
-meas tran ivdd_on avg i(vdd) from=3.5m to=4.5m
-meas tran ivdd_off avg i(vdd) from=0.2m to=0.45m
-echo on_tran: charge_on=$&charge_on step_on=$&step_on settle_time=$&settle_time
-echo on_tran: shift=$&shift_end pp_ratio=$&ratio i_block_on=$&ivdd_on i_block_off=$&ivdd_off
+meas tran ls_max max v(ls) from=3.5m to=4.5m
+meas tran ls_min min v(ls) from=3.5m to=4.5m
+let pp_ratio = (pin_max - pin_min) / (ls_max - ls_min)
+
+* settled once pin is within 1 mV of its steady straight-line copy of ls
+meas tran pin_mean avg v(pin) from=3.5m to=4.5m
+meas tran ls_mean avg v(ls_src) from=3.5m to=4.5m
+let settle_error = abs(v(pin) - pp_ratio * v(ls_src) - (pin_mean - pp_ratio * ls_mean))
+meas tran settled when settle_error=1m cross=LAST
+let settle_us = (settled - 0.5m) * 1e6
+meas tran supply_on avg i(vdd) from=3.5m to=4.5m
+meas tran supply_off avg i(vdd) from=0.2m to=0.45m
+let supply_on_ua = -supply_on * 1e6
+let supply_off_na = -supply_off * 1e9
+echo switch_on: charge_fc=$&charge_on_fc ls_peak_mv=$&ls_peak_mv settle_us=$&settle_us pp_ratio=$&pp_ratio
+echo switch_on: supply_on_ua=$&supply_on_ua supply_off_na=$&supply_off_na
+linearize v(pin)
 fourier 1k v(pin)
 
-* headroom, out at 0.45 V + 100 mV
-alterparam vmid=0.45
-alterparam vamp=0.1
+* top of the ls range, 0.40 V + 70 mV
+alterparam vmid=0.40
+alterparam vamp=0.07
 reset
 tran 1u 4.5m 0 1u
-let margin = v(vdd) - v(pin) - @n.xbuf.xm7.nsg13_lv_pmos[vdss]
+let margin = v(vdd) - v(pin) - abs(@n.xbuf.xm7.nsg13_lv_pmos[vdss])
 meas tran margin_min min margin from=2.5m to=4.5m
 meas tran pin_max max v(pin) from=3.5m to=4.5m
 meas tran pin_min min v(pin) from=3.5m to=4.5m
-meas tran out_max max v(out) from=3.5m to=4.5m
-meas tran out_min min v(out) from=3.5m to=4.5m
-let ratio = (pin_max - pin_min) / (out_max - out_min)
-echo headroom_tran: margin_min=$&margin_min pin_max=$&pin_max pp_ratio=$&ratio
+meas tran ls_max max v(ls) from=3.5m to=4.5m
+meas tran ls_min min v(ls) from=3.5m to=4.5m
+let pp_ratio = (pin_max - pin_min) / (ls_max - ls_min)
+echo top: margin_min=$&margin_min pin_max=$&pin_max pp_ratio=$&pp_ratio
+linearize v(pin)
 fourier 1k v(pin)
 
-* switch-off, 1 ms after switch-on
-alterparam vmid=0.4
+* switch-off 1 ms after switch-on
+alterparam vmid=0.25
 alterparam vamp=0.05
 alterparam toff=1.5m
 reset
 tran 1u 2m 0 1u
-let iin = -i(vout)
-meas tran charge_off integ iin from=1.499m to=1.7m
-let step_off = -charge_off / 7.5p
+let into_ls = (v(ls) - v(ls_src)) / 5e6
+meas tran charge_off integ into_ls from=1.499m to=1.7m
+let charge_off_fc = charge_off * 1e15
 meas tran pin_end find v(pin) at=2m
-echo off_tran: charge_off=$&charge_off step_off=$&step_off pin_end=$&pin_end
+echo switch_off: charge_fc=$&charge_off_fc pin_end=$&pin_end
 .endc
 .end
