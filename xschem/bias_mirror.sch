@@ -15,7 +15,7 @@ C {iopin.sym} -400 -120 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 -90 0 0 {name=p8 lab=vss}
 
 T {reference diode} 0 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP0 l=10u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP0 l=10u w=5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=iref}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=iref}
@@ -37,19 +37,19 @@ C {lab_pin.sym} 520 300 0 1 {name=l16 lab=vss}
 T {nMOS unit diode: 1 nA per w=0.3u l=20u, dense enough that VGS is above 4 UT} 540 320 0 0 0.15 0.15 {}
 
 T {DAC reference line bp_ref} 1000 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MP2 l=10u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MP2 l=10u w=5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 980 0 0 0 {name=l18 lab=bp_ref}
 C {lab_pin.sym} 1020 30 0 1 {name=l19 lab=bp_ref}
 C {lab_pin.sym} 1020 0 0 1 {name=l20 lab=vdd}
 T {pMOS diode of five units at 5 nA: 1 nA per w=1u l=10u} 1040 20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 150 0 0 {name=MN2C l=20u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 150 0 0 {name=MN2C l=20u w=1.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 120 0 1 {name=l21 lab=bp_ref}
 C {lab_pin.sym} 980 150 0 0 {name=l22 lab=bn_casc}
 C {lab_pin.sym} 1020 180 0 1 {name=l23 lab=nc2}
 C {lab_pin.sym} 1020 150 0 1 {name=l24 lab=vss}
 T {cascode} 1040 170 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MN2 l=20u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=MN2 l=20u w=1.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 1 {name=l25 lab=nc2}
 C {lab_pin.sym} 980 300 0 0 {name=l26 lab=bn_ls}
 C {lab_pin.sym} 1020 330 0 1 {name=l27 lab=vss}
