@@ -4,374 +4,345 @@ K {}
 V {}
 S {}
 E {}
-T {peal4c C4 core, code 7 currents: I_tau_h 40 nA, I_tau_l 8 nA} 0 -500 0 0 0.3 0.3 {}
+T {peal4c C4 core on the raised-source level chain (junction areas from the kit's own calculation)} 0 -500 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=in}
 C {iopin.sym} -400 -370 0 0 {name=p2 lab=out}
-C {iopin.sym} -400 -355 0 0 {name=p9 lab=ls}
-C {iopin.sym} -400 -340 0 0 {name=p3 lab=bp_t}
-C {iopin.sym} -400 -310 0 0 {name=p4 lab=bn_ls}
-C {iopin.sym} -400 -280 0 0 {name=p5 lab=bp_r}
-C {iopin.sym} -400 -250 0 0 {name=p6 lab=settle}
-C {iopin.sym} -400 -220 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -400 -190 0 0 {name=p8 lab=vss}
+C {iopin.sym} -400 -340 0 0 {name=p3 lab=ls}
+C {iopin.sym} -400 -310 0 0 {name=p4 lab=bp_t}
+C {iopin.sym} -400 -280 0 0 {name=p5 lab=bn_ls}
+C {iopin.sym} -400 -250 0 0 {name=p6 lab=bp_r}
+C {iopin.sym} -400 -220 0 0 {name=p7 lab=settle}
+C {iopin.sym} -400 -190 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -400 -160 0 0 {name=p9 lab=vss}
 
 T {amplifier} 0 -300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M3A l=40u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1M3A lab=vdd}
-C {lab_pin.sym} -20 0 0 0 {name=l2M3A lab=bp_t}
-C {lab_pin.sym} 20 30 0 1 {name=l3M3A lab=p1}
-C {lab_pin.sym} 20 0 0 1 {name=l4M3A lab=vdd}
-T {five units, each with the W/L of 4 unit-T at twice the length for flicker: about 4 nA per DAC unit; M3R and M3CB copy one unit} 40 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -250 0 0 0 {name=M3B l=40u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -230 -30 0 1 {name=l1M3B lab=vdd}
-C {lab_pin.sym} -270 0 0 0 {name=l2M3B lab=bp_t}
-C {lab_pin.sym} -230 30 0 1 {name=l3M3B lab=p1}
-C {lab_pin.sym} -230 0 0 1 {name=l4M3B lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -500 0 0 0 {name=M3E l=40u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -480 -30 0 1 {name=l1M3E lab=vdd}
-C {lab_pin.sym} -520 0 0 0 {name=l2M3E lab=bp_t}
-C {lab_pin.sym} -480 30 0 1 {name=l3M3E lab=p1}
-C {lab_pin.sym} -480 0 0 1 {name=l4M3E lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -750 0 0 0 {name=M3D l=40u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -730 -30 0 1 {name=l1M3D lab=vdd}
-C {lab_pin.sym} -770 0 0 0 {name=l2M3D lab=bp_t}
-C {lab_pin.sym} -730 30 0 1 {name=l3M3D lab=p1}
-C {lab_pin.sym} -730 0 0 1 {name=l4M3D lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1000 0 0 0 {name=M3F l=40u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -980 -30 0 1 {name=l1M3F lab=vdd}
-C {lab_pin.sym} -1020 0 0 0 {name=l2M3F lab=bp_t}
-C {lab_pin.sym} -980 30 0 1 {name=l3M3F lab=p1}
-C {lab_pin.sym} -980 0 0 1 {name=l4M3F lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 150 0 0 {name=M3C l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 120 0 1 {name=l5 lab=p1}
-C {lab_pin.sym} -20 150 0 0 {name=l6 lab=vcp}
-C {lab_pin.sym} 20 180 0 1 {name=l7 lab=out}
-C {lab_pin.sym} 20 150 0 1 {name=l8 lab=vdd}
-T {cascode for A0 above 70 dB; density as MCD} 40 170 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M2 l=20u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 270 0 1 {name=l9 lab=out}
-C {lab_pin.sym} -20 300 0 0 {name=l10 lab=vc2}
-C {lab_pin.sym} 20 330 0 1 {name=l11 lab=d1}
-C {lab_pin.sym} 20 300 0 1 {name=l12 lab=vss}
-T {long cascode for A0; gate from the MB2 replica} 40 320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=M1A l=240u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 420 0 1 {name=l13 lab=d1}
-C {lab_pin.sym} -20 450 0 0 {name=l14 lab=x}
-C {lab_pin.sym} 20 480 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 20 450 0 1 {name=l16 lab=vss}
-T {four units of W/L 1/800: x near 0.33 V, in moderate inversion for a wider linear range; 288 um2 for flicker} 40 470 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 550 0 0 {name=M1B l=240u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 520 0 1 {name=l13b lab=d1}
-C {lab_pin.sym} -20 550 0 0 {name=l14b lab=x}
-C {lab_pin.sym} 20 580 0 1 {name=l15b lab=vss}
-C {lab_pin.sym} 20 550 0 1 {name=l16b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 650 0 0 {name=M1C l=240u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 620 0 1 {name=l13c lab=d1}
-C {lab_pin.sym} -20 650 0 0 {name=l14c lab=x}
-C {lab_pin.sym} 20 680 0 1 {name=l15c lab=vss}
-C {lab_pin.sym} 20 650 0 1 {name=l16c lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 650 0 0 {name=M1D l=240u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 620 0 1 {name=l13d lab=d1}
-C {lab_pin.sym} 180 650 0 0 {name=l14d lab=x}
-C {lab_pin.sym} 220 680 0 1 {name=l15d lab=vss}
-C {lab_pin.sym} 220 650 0 1 {name=l16d lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M3A l=20u w=18u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=sM3A lab=vdd}
+C {lab_pin.sym} -20 0 0 0 {name=gM3A lab=bp_t}
+C {lab_pin.sym} 20 30 0 1 {name=dM3A lab=p_m3}
+C {lab_pin.sym} 20 0 0 1 {name=bM3A lab=vdd}
+T {36 fingers of the DAC's unit-T (0.5u x 20u). Two in series make I_tau_h, 18 unit-T. One l = 40u device tracked the l = 20u DAC diode only within 0.75 to 1.6 times over the corners} 140 -40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M3B l=20u w=18u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 170 0 1 {name=sM3B lab=p_m3}
+C {lab_pin.sym} -20 200 0 0 {name=gM3B lab=bp_t}
+C {lab_pin.sym} 20 230 0 1 {name=dM3B lab=out}
+C {lab_pin.sym} 20 200 0 1 {name=bM3B lab=vdd}
+T {lower half of the M3 stack; 648 um2 of gate in the pair for flicker} 140 180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M2 l=2u w=128u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 1 {name=dM2 lab=out}
+C {lab_pin.sym} -20 400 0 0 {name=gM2 lab=vc2}
+C {lab_pin.sym} 20 430 0 1 {name=sM2 lab=d1}
+C {lab_pin.sym} 20 400 0 1 {name=bM2 lab=vss}
+T {cascode, W/L 64 so it stays in weak inversion and needs only about 4 U_T; 256 times M2B's density fixes d1 against s at every code} 140 380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M1 l=8u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=dM1 lab=d1}
+C {lab_pin.sym} -20 600 0 0 {name=gM1 lab=x}
+C {lab_pin.sym} 20 630 0 1 {name=sM1 lab=s}
+C {lab_pin.sym} 20 600 0 1 {name=bM1 lab=vss}
+T {weak inversion at every code and corner; 80 um2 for flicker} 140 580 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MD l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 770 0 1 {name=sMD lab=s}
+C {lab_pin.sym} -20 800 0 0 {name=gMD lab=vss}
+C {lab_pin.sym} 20 830 0 1 {name=dMD lab=vss}
+C {lab_pin.sym} 20 800 0 1 {name=bMD lab=vdd}
+T {raised source Md: its VSG lifts s by 0.3 to 0.45 V, so x and g clear vss; degenerates M1 to about 0.55 gm1} 140 780 0 0 0.15 0.15 {}
 
-T {feedback follower and its source} 600 -300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -150 0 0 {name=MLA l=40u w=1.125u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -180 0 1 {name=l17MLA lab=vdd}
-C {lab_pin.sym} 580 -150 0 0 {name=l18MLA lab=bp_t}
-C {lab_pin.sym} 620 -120 0 1 {name=l19MLA lab=x}
-C {lab_pin.sym} 620 -150 0 1 {name=l20MLA lab=vdd}
-T {four long units, 160 um2 in all for flicker: I_tau_h / I_tau_l sets Q; MLR and MNP copy all of them} 640 -200 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 850 -150 0 0 {name=MLB l=40u w=1.125u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 870 -180 0 1 {name=l17MLB lab=vdd}
-C {lab_pin.sym} 830 -150 0 0 {name=l18MLB lab=bp_t}
-C {lab_pin.sym} 870 -120 0 1 {name=l19MLB lab=x}
-C {lab_pin.sym} 870 -150 0 1 {name=l20MLB lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -150 0 0 {name=MLC l=40u w=1.125u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 -180 0 1 {name=l17MLC lab=vdd}
-C {lab_pin.sym} 1080 -150 0 0 {name=l18MLC lab=bp_t}
-C {lab_pin.sym} 1120 -120 0 1 {name=l19MLC lab=x}
-C {lab_pin.sym} 1120 -150 0 1 {name=l20MLC lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1350 -150 0 0 {name=MLD l=40u w=1.125u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1370 -180 0 1 {name=l17MLD lab=vdd}
-C {lab_pin.sym} 1330 -150 0 0 {name=l18MLD lab=bp_t}
-C {lab_pin.sym} 1370 -120 0 1 {name=l19MLD lab=x}
-C {lab_pin.sym} 1370 -150 0 1 {name=l20MLD lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 150 0 0 {name=MFA l=4u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 120 0 1 {name=l21MFA lab=x}
-C {lab_pin.sym} 580 150 0 0 {name=l22MFA lab=g}
-C {lab_pin.sym} 620 180 0 1 {name=l23MFA lab=vss}
-C {lab_pin.sym} 620 150 0 1 {name=l24MFA lab=x}
-T {four units in their own n-well at x; W/L 1.25 each for a low VSG, 80 um2 for flicker, width kept at 20 um because gate tunnelling into g scales with it; drain at vss keeps VGD small} 640 170 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 250 0 0 {name=MFB l=4u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 220 0 1 {name=l21MFB lab=x}
-C {lab_pin.sym} 580 250 0 0 {name=l22MFB lab=g}
-C {lab_pin.sym} 620 280 0 1 {name=l23MFB lab=vss}
-C {lab_pin.sym} 620 250 0 1 {name=l24MFB lab=x}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 350 0 0 {name=MFC l=4u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 320 0 1 {name=l21MFC lab=x}
-C {lab_pin.sym} 580 350 0 0 {name=l22MFC lab=g}
-C {lab_pin.sym} 620 380 0 1 {name=l23MFC lab=vss}
-C {lab_pin.sym} 620 350 0 1 {name=l24MFC lab=x}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 450 0 0 {name=MFD l=4u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 420 0 1 {name=l21MFD lab=x}
-C {lab_pin.sym} 580 450 0 0 {name=l22MFD lab=g}
-C {lab_pin.sym} 620 480 0 1 {name=l23MFD lab=vss}
-C {lab_pin.sym} 620 450 0 1 {name=l24MFD lab=x}
+T {follower and its source} 900 -300 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MLA l=20u w=4.5u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 1 {name=sMLA lab=vdd}
+C {lab_pin.sym} 880 0 0 0 {name=gMLA lab=bp_t}
+C {lab_pin.sym} 920 30 0 1 {name=dMLA lab=p_ml}
+C {lab_pin.sym} 920 0 0 1 {name=bMLA lab=vdd}
+T {nine unit-T fingers against M3's 36: I_tau_l = I_tau_h / 4 sets Q} 1040 -40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=MLB l=20u w=4.5u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 170 0 1 {name=sMLB lab=p_ml}
+C {lab_pin.sym} 880 200 0 0 {name=gMLB lab=bp_t}
+C {lab_pin.sym} 920 230 0 1 {name=dMLB lab=x}
+C {lab_pin.sym} 920 200 0 1 {name=bMLB lab=vdd}
+T {stacked like M3, so the ratio holds over the corners} 1040 180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=MF l=1u w=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 370 0 1 {name=sMF lab=x}
+C {lab_pin.sym} 880 400 0 0 {name=gMF lab=g}
+C {lab_pin.sym} 920 430 0 1 {name=dMF lab=vss}
+C {lab_pin.sym} 920 400 0 1 {name=bMF lab=x}
+T {own n-well at x; small, because its gate tunnelling into g counts against the leakage bound at fast_hot; drain at vss keeps VGD small} 1040 380 0 0 0.15 0.15 {}
 
-T {attenuator and level shifter} 1200 -300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MLS l=100u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l25 lab=vdd}
-C {lab_pin.sym} 1180 0 0 0 {name=l26 lab=out}
-C {lab_pin.sym} 1220 30 0 1 {name=l27 lab=ls}
-C {lab_pin.sym} 1220 0 0 1 {name=l28 lab=vss}
-T {follower from out; 27 nA per square for the largest VGS at fast_hot} 1240 20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MLSS l=20u w=1.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 270 0 1 {name=l33 lab=ls}
-C {lab_pin.sym} 1180 300 0 0 {name=l34 lab=bn_ls}
-C {lab_pin.sym} 1220 330 0 1 {name=l35 lab=vss}
-C {lab_pin.sym} 1220 300 0 1 {name=l36 lab=vss}
-T {four bn_ls units, 4 nA} 1240 320 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=CA model=cap_cmim w=12.6e-6 l=12.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 -30 0 0 {name=l37 lab=out}
-C {lab_pin.sym} 1600 30 0 0 {name=l38 lab=g}
-T {0.48 pF: a = CA / (CA + CB) = 0.07} 1620 20 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 150 0 0 {name=CB model=cap_cmim w=63.7e-6 l=63.7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 120 0 0 {name=l39 lab=x}
-C {lab_pin.sym} 1600 180 0 0 {name=l40 lab=g}
-T {6.1 pF plus MF's gate to its well} 1620 170 0 0 0.15 0.15 {}
+T {level shifter} 1800 -300 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MLS l=300u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 1 {name=dMLS lab=vdd}
+C {lab_pin.sym} 1780 0 0 0 {name=gMLS lab=out}
+C {lab_pin.sym} 1820 30 0 1 {name=sMLS lab=ls}
+C {lab_pin.sym} 1820 0 0 1 {name=bMLS lab=vss}
+T {long and narrow: VGS of 0.4 to 0.55 V puts out far enough above s for M1 and M2; l = 200u squeezed M2 at fast_hot} 1940 -40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MLSS l=20u w=1.8u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 170 0 1 {name=dMLSS lab=ls}
+C {lab_pin.sym} 1780 200 0 0 {name=gMLSS lab=bn_ls}
+C {lab_pin.sym} 1820 230 0 1 {name=sMLSS lab=vss}
+C {lab_pin.sym} 1820 200 0 1 {name=bMLSS lab=vss}
+T {six bn_ls units, 6 nA} 1940 180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 400 0 0 {name=MRC l=40u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 370 0 1 {name=sMRC lab=vdd}
+C {lab_pin.sym} 1780 400 0 0 {name=gMRC lab=bp_r}
+C {lab_pin.sym} 1820 430 0 1 {name=dMRC lab=ls}
+C {lab_pin.sym} 1820 400 0 1 {name=bMRC lab=vdd}
+T {copy of MRP: puts into ls what MRB puts into ls_rep} 1940 380 0 0 0.15 0.15 {}
 
-T {DC hold of g} 2000 -300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MRP l=10u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 -30 0 1 {name=l41 lab=vdd}
-C {lab_pin.sym} 1980 0 0 0 {name=l42 lab=bp_r}
-C {lab_pin.sym} 2020 30 0 1 {name=l43 lab=nb}
-C {lab_pin.sym} 2020 0 0 1 {name=l44 lab=vdd}
-T {a quarter bp_r unit: 0.25 nA} 2040 20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 150 0 0 {name=MRB l=100u w=7.5u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 120 0 1 {name=l45 lab=nb}
-C {lab_pin.sym} 1980 150 0 0 {name=l46 lab=vr}
-C {lab_pin.sym} 2020 180 0 1 {name=l47 lab=ls}
-C {lab_pin.sym} 2020 150 0 1 {name=l48 lab=vss}
-T {fifty MR segments as fingers, source at ls; held saturated by MRF, because as a diode it would sit near 1 UT} 2040 170 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 150 0 0 {name=MRF l=200u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 120 0 1 {name=l45f lab=vdd}
-C {lab_pin.sym} 1680 150 0 0 {name=l46f lab=nb}
-C {lab_pin.sym} 1720 180 0 1 {name=l47f lab=vr}
-C {lab_pin.sym} 1720 150 0 1 {name=l48f lab=vss}
-T {follower closes the bias loop; dense, so MRB keeps 3 UT across it at fast_hot} 1740 170 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 300 0 0 {name=MRS l=20u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 270 0 1 {name=l45s lab=vr}
-C {lab_pin.sym} 1680 300 0 0 {name=l46s lab=bn_ls}
-C {lab_pin.sym} 1720 330 0 1 {name=l47s lab=vss}
-C {lab_pin.sym} 1720 300 0 1 {name=l48s lab=vss}
-T {one bn_ls unit} 1740 320 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1700 450 0 0 {name=CRB model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1700 420 0 0 {name=l45c lab=nb}
-C {lab_pin.sym} 1700 480 0 0 {name=l46c lab=vss}
-T {0.2 pF: dominant pole of the bias loop} 1720 470 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 300 0 0 {name=MR1 l=100u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 270 0 1 {name=lr0a lab=g}
-C {lab_pin.sym} 2280 300 0 0 {name=lr0b lab=vr}
-C {lab_pin.sym} 2320 330 0 1 {name=lr0c lab=r1}
-C {lab_pin.sym} 2320 300 0 1 {name=lr0d lab=vss}
-T {eight segments in series at MRB's gate: 8 UT / 10 pA, about 20 GOhm, corner near 1 Hz on CA + CB} 2340 320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 400 0 0 {name=MR2 l=100u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 370 0 1 {name=lr1a lab=r1}
-C {lab_pin.sym} 2280 400 0 0 {name=lr1b lab=vr}
-C {lab_pin.sym} 2320 430 0 1 {name=lr1c lab=r2}
-C {lab_pin.sym} 2320 400 0 1 {name=lr1d lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 500 0 0 {name=MR3 l=100u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 470 0 1 {name=lr2a lab=r2}
-C {lab_pin.sym} 2280 500 0 0 {name=lr2b lab=vr}
-C {lab_pin.sym} 2320 530 0 1 {name=lr2c lab=r3}
-C {lab_pin.sym} 2320 500 0 1 {name=lr2d lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 600 0 0 {name=MR4 l=100u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 570 0 1 {name=lr3a lab=r3}
-C {lab_pin.sym} 2280 600 0 0 {name=lr3b lab=vr}
-C {lab_pin.sym} 2320 630 0 1 {name=lr3c lab=r4}
-C {lab_pin.sym} 2320 600 0 1 {name=lr3d lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 700 0 0 {name=MR5 l=100u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 670 0 1 {name=lr4a lab=r4}
-C {lab_pin.sym} 2280 700 0 0 {name=lr4b lab=vr}
-C {lab_pin.sym} 2320 730 0 1 {name=lr4c lab=r5}
-C {lab_pin.sym} 2320 700 0 1 {name=lr4d lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 800 0 0 {name=MR6 l=100u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 770 0 1 {name=lr5a lab=r5}
-C {lab_pin.sym} 2280 800 0 0 {name=lr5b lab=vr}
-C {lab_pin.sym} 2320 830 0 1 {name=lr5c lab=r6}
-C {lab_pin.sym} 2320 800 0 1 {name=lr5d lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 900 0 0 {name=MR7 l=100u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 870 0 1 {name=lr6a lab=r6}
-C {lab_pin.sym} 2280 900 0 0 {name=lr6b lab=vr}
-C {lab_pin.sym} 2320 930 0 1 {name=lr6c lab=r7}
-C {lab_pin.sym} 2320 900 0 1 {name=lr6d lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1000 0 0 {name=MR8 l=100u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 970 0 1 {name=lr7a lab=r7}
-C {lab_pin.sym} 2280 1000 0 0 {name=lr7b lab=vr}
-C {lab_pin.sym} 2320 1030 0 1 {name=lr7c lab=ls}
-C {lab_pin.sym} 2320 1000 0 1 {name=lr7d lab=vss}
+T {bias of Mr} 2700 -300 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 0 0 0 {name=MRP l=40u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 -30 0 1 {name=sMRP lab=vdd}
+C {lab_pin.sym} 2680 0 0 0 {name=gMRP lab=bp_r}
+C {lab_pin.sym} 2720 30 0 1 {name=dMRP lab=nb}
+C {lab_pin.sym} 2720 0 0 1 {name=bMRP lab=vdd}
+T {a quarter bp_r unit: 0.25 nA} 2840 -40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 200 0 0 {name=MRB l=20u w=1.8u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 170 0 1 {name=dMRB lab=nb}
+C {lab_pin.sym} 2680 200 0 0 {name=gMRB lab=vr}
+C {lab_pin.sym} 2720 230 0 1 {name=sMRB lab=ls_rep}
+C {lab_pin.sym} 2720 200 0 1 {name=bMRB lab=vss}
+T {twelve Mr segments in parallel on the signal-free ls_rep: R = 12 x 12 n U_T / 0.25 nA, about 15 GOhm} 2840 180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 400 0 0 {name=MRF l=20u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 370 0 1 {name=dMRF lab=vdd}
+C {lab_pin.sym} 2680 400 0 0 {name=gMRF lab=nb}
+C {lab_pin.sym} 2720 430 0 1 {name=sMRF lab=vr}
+C {lab_pin.sym} 2720 400 0 1 {name=bMRF lab=vss}
+T {follower from nb drives vr, so MRB stays saturated; as a diode MRB sat at 2 mV at fast_hot} 2840 380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 600 0 0 {name=MRS l=20u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 570 0 1 {name=dMRS lab=vr}
+C {lab_pin.sym} 2680 600 0 0 {name=gMRS lab=bn_ls}
+C {lab_pin.sym} 2720 630 0 1 {name=sMRS lab=vss}
+C {lab_pin.sym} 2720 600 0 1 {name=bMRS lab=vss}
+T {one bn_ls unit for MRF} 2840 580 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2700 800 0 0 {name=CRB model=cap_cmim w=18e-6 l=18e-6 m=2 spiceprefix=X}
+C {lab_pin.sym} 2700 770 0 0 {name=tCRB lab=nb}
+C {lab_pin.sym} 2700 830 0 0 {name=bCRB lab=vss}
+T {two units, 1 pF: dominant pole of the bias loop} 2740 800 0 0 0.15 0.15 {}
 
-T {settle switches} 2600 -300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 0 0 0 {name=MIP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 -30 0 1 {name=l53 lab=vdd}
-C {lab_pin.sym} 2580 0 0 0 {name=l54 lab=settle}
-C {lab_pin.sym} 2620 30 0 1 {name=l55 lab=settle_n}
-C {lab_pin.sym} 2620 0 0 1 {name=l56 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 150 0 0 {name=MIN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 120 0 1 {name=l57 lab=settle_n}
-C {lab_pin.sym} 2580 150 0 0 {name=l58 lab=settle}
-C {lab_pin.sym} 2620 180 0 1 {name=l59 lab=vss}
-C {lab_pin.sym} 2620 150 0 1 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 0 0 0 {name=MS1 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 -30 0 1 {name=l61 lab=g}
-C {lab_pin.sym} 2980 0 0 0 {name=l62 lab=settle}
-C {lab_pin.sym} 3020 30 0 1 {name=l63 lab=sm}
-C {lab_pin.sym} 3020 0 0 1 {name=l64 lab=vss}
-T {T-switch: sm sits at ls while off, so MS1 sees no VDS} 3040 20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 150 0 0 {name=MS2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 120 0 1 {name=l65 lab=sm}
-C {lab_pin.sym} 2980 150 0 0 {name=l66 lab=settle}
-C {lab_pin.sym} 3020 180 0 1 {name=l67 lab=g_rep}
-C {lab_pin.sym} 3020 150 0 1 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 300 0 0 {name=MST l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 270 0 1 {name=l69 lab=sm}
-C {lab_pin.sym} 2980 300 0 0 {name=l70 lab=settle_n}
-C {lab_pin.sym} 3020 330 0 1 {name=l71 lab=ls}
-C {lab_pin.sym} 3020 300 0 1 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 450 0 0 {name=MO l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 420 0 1 {name=l73 lab=out}
-C {lab_pin.sym} 2980 450 0 0 {name=l74 lab=settle}
-C {lab_pin.sym} 3020 480 0 1 {name=l75 lab=out_rep}
-C {lab_pin.sym} 3020 450 0 1 {name=l76 lab=vss}
-T {holds out at the replica level during settle} 3040 470 0 0 0.15 0.15 {}
+T {Mr, twelve unit segments from g to ls} 3600 -300 0 0 0.25 0.25 {}
+T {each 0.15u x 20u, gate at vr} 3600 -260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 0 0 0 {name=MR1 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 -30 0 1 {name=dMR1 lab=g}
+C {lab_pin.sym} 3580 0 0 0 {name=gMR1 lab=vr}
+C {lab_pin.sym} 3620 30 0 1 {name=sMR1 lab=r1}
+C {lab_pin.sym} 3620 0 0 1 {name=bMR1 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 150 0 0 {name=MR2 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 120 0 1 {name=dMR2 lab=r1}
+C {lab_pin.sym} 3580 150 0 0 {name=gMR2 lab=vr}
+C {lab_pin.sym} 3620 180 0 1 {name=sMR2 lab=r2}
+C {lab_pin.sym} 3620 150 0 1 {name=bMR2 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 300 0 0 {name=MR3 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 270 0 1 {name=dMR3 lab=r2}
+C {lab_pin.sym} 3580 300 0 0 {name=gMR3 lab=vr}
+C {lab_pin.sym} 3620 330 0 1 {name=sMR3 lab=r3}
+C {lab_pin.sym} 3620 300 0 1 {name=bMR3 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 450 0 0 {name=MR4 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 420 0 1 {name=dMR4 lab=r3}
+C {lab_pin.sym} 3580 450 0 0 {name=gMR4 lab=vr}
+C {lab_pin.sym} 3620 480 0 1 {name=sMR4 lab=r4}
+C {lab_pin.sym} 3620 450 0 1 {name=bMR4 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 600 0 0 {name=MR5 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 570 0 1 {name=dMR5 lab=r4}
+C {lab_pin.sym} 3580 600 0 0 {name=gMR5 lab=vr}
+C {lab_pin.sym} 3620 630 0 1 {name=sMR5 lab=r5}
+C {lab_pin.sym} 3620 600 0 1 {name=bMR5 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 750 0 0 {name=MR6 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 720 0 1 {name=dMR6 lab=r5}
+C {lab_pin.sym} 3580 750 0 0 {name=gMR6 lab=vr}
+C {lab_pin.sym} 3620 780 0 1 {name=sMR6 lab=r6}
+C {lab_pin.sym} 3620 750 0 1 {name=bMR6 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 0 0 0 {name=MR7 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3920 -30 0 1 {name=dMR7 lab=r6}
+C {lab_pin.sym} 3880 0 0 0 {name=gMR7 lab=vr}
+C {lab_pin.sym} 3920 30 0 1 {name=sMR7 lab=r7}
+C {lab_pin.sym} 3920 0 0 1 {name=bMR7 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 150 0 0 {name=MR8 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3920 120 0 1 {name=dMR8 lab=r7}
+C {lab_pin.sym} 3880 150 0 0 {name=gMR8 lab=vr}
+C {lab_pin.sym} 3920 180 0 1 {name=sMR8 lab=r8}
+C {lab_pin.sym} 3920 150 0 1 {name=bMR8 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 300 0 0 {name=MR9 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3920 270 0 1 {name=dMR9 lab=r8}
+C {lab_pin.sym} 3880 300 0 0 {name=gMR9 lab=vr}
+C {lab_pin.sym} 3920 330 0 1 {name=sMR9 lab=r9}
+C {lab_pin.sym} 3920 300 0 1 {name=bMR9 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 450 0 0 {name=MR10 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3920 420 0 1 {name=dMR10 lab=r9}
+C {lab_pin.sym} 3880 450 0 0 {name=gMR10 lab=vr}
+C {lab_pin.sym} 3920 480 0 1 {name=sMR10 lab=r10}
+C {lab_pin.sym} 3920 450 0 1 {name=bMR10 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 600 0 0 {name=MR11 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3920 570 0 1 {name=dMR11 lab=r10}
+C {lab_pin.sym} 3880 600 0 0 {name=gMR11 lab=vr}
+C {lab_pin.sym} 3920 630 0 1 {name=sMR11 lab=r11}
+C {lab_pin.sym} 3920 600 0 1 {name=bMR11 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 750 0 0 {name=MR12 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3920 720 0 1 {name=dMR12 lab=r11}
+C {lab_pin.sym} 3880 750 0 0 {name=gMR12 lab=vr}
+C {lab_pin.sym} 3920 780 0 1 {name=sMR12 lab=ls}
+C {lab_pin.sym} 3920 750 0 1 {name=bMR12 lab=vss}
 
-T {replica: one unit of M1 at a quarter current; MF and the level shifter at full current} 0 700 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=M3R l=40u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 970 0 1 {name=l77 lab=vdd}
-C {lab_pin.sym} -20 1000 0 0 {name=l78 lab=bp_t}
-C {lab_pin.sym} 20 1030 0 1 {name=l79 lab=x_rep}
-C {lab_pin.sym} 20 1000 0 1 {name=l80 lab=vdd}
-T {one M3 unit} 40 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1000 0 0 {name=MLR l=40u w=4.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 970 0 1 {name=l81 lab=vdd}
-C {lab_pin.sym} 380 1000 0 0 {name=l82 lab=bp_t}
-C {lab_pin.sym} 420 1030 0 1 {name=l83 lab=x_rep}
-C {lab_pin.sym} 420 1000 0 1 {name=l84 lab=vdd}
-T {copy of ML} 440 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=M1R l=240u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1270 0 1 {name=l85 lab=x_rep}
-C {lab_pin.sym} -20 1300 0 0 {name=l86 lab=x_rep}
-C {lab_pin.sym} 20 1330 0 1 {name=l87 lab=vss}
-C {lab_pin.sym} 20 1300 0 1 {name=l88 lab=vss}
-T {one M1 unit as a diode: x_rep is x's level} 40 1320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1300 0 0 {name=MFR l=4u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 1270 0 1 {name=l89 lab=x_rep}
-C {lab_pin.sym} 380 1300 0 0 {name=l90 lab=g_rep}
-C {lab_pin.sym} 420 1330 0 1 {name=l91 lab=g_rep}
-C {lab_pin.sym} 420 1300 0 1 {name=l92 lab=x_rep}
-T {copy of MF at full I_tau_l, as a diode: g_rep is g's level} 440 1320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1000 0 0 {name=MNP l=40u w=4.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 970 0 1 {name=l93 lab=vdd}
-C {lab_pin.sym} 780 1000 0 0 {name=l94 lab=bp_t}
-C {lab_pin.sym} 820 1030 0 1 {name=l95 lab=nd}
-C {lab_pin.sym} 820 1000 0 1 {name=l96 lab=vdd}
-T {copy of ML, turned into a sink} 840 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1300 0 0 {name=MND l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1270 0 1 {name=l97 lab=nd}
-C {lab_pin.sym} 780 1300 0 0 {name=l98 lab=nd}
-C {lab_pin.sym} 820 1330 0 1 {name=l99 lab=vss}
-C {lab_pin.sym} 820 1300 0 1 {name=l100 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1300 0 0 {name=MNS l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1270 0 1 {name=l101 lab=g_rep}
-C {lab_pin.sym} 1180 1300 0 0 {name=l102 lab=nd}
-C {lab_pin.sym} 1220 1330 0 1 {name=l103 lab=vss}
-C {lab_pin.sym} 1220 1300 0 1 {name=l104 lab=vss}
-T {takes MFR's current out of g_rep} 1240 1320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1300 0 0 {name=MLSSR l=20u w=1.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1270 0 1 {name=l105 lab=g_rep}
-C {lab_pin.sym} 1580 1300 0 0 {name=l106 lab=bn_ls}
-C {lab_pin.sym} 1620 1330 0 1 {name=l107 lab=vss}
-C {lab_pin.sym} 1620 1300 0 1 {name=l108 lab=vss}
-T {copy of MLSS} 1640 1320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1000 0 0 {name=MLSP l=10u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 970 0 1 {name=l109 lab=vdd}
-C {lab_pin.sym} 1980 1000 0 0 {name=l110 lab=bp_r}
-C {lab_pin.sym} 2020 1030 0 1 {name=l111 lab=out_rep}
-C {lab_pin.sym} 2020 1000 0 1 {name=l112 lab=vdd}
-T {four bp_r units, 4 nA, as MLSSR} 2040 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1300 0 0 {name=MLSR l=100u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 1270 0 1 {name=l113 lab=out_rep}
-C {lab_pin.sym} 1980 1300 0 0 {name=l114 lab=out_rep}
-C {lab_pin.sym} 2020 1330 0 1 {name=l115 lab=g_rep}
-C {lab_pin.sym} 2020 1300 0 1 {name=l116 lab=vss}
-T {copy of MLS as a diode} 2040 1320 0 0 0.15 0.15 {}
+T {replica at full current: it sets g_rep (= ls_rep) and out_rep for the settle hold} 0 1200 0 0 0.25 0.25 {}
+T {Full current, because Mls's gate current is the same in MLSR whatever the branch carries; a quarter replica sat off by it at fast_hot.} 0 1240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=M3RA l=20u w=18u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 1 {name=sM3RA lab=vdd}
+C {lab_pin.sym} -20 1500 0 0 {name=gM3RA lab=bp_t}
+C {lab_pin.sym} 20 1530 0 1 {name=dM3RA lab=p_m3r}
+C {lab_pin.sym} 20 1500 0 1 {name=bM3RA lab=vdd}
+T {copy of M3A} 140 1460 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1700 0 0 {name=M3RB l=20u w=18u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1670 0 1 {name=sM3RB lab=p_m3r}
+C {lab_pin.sym} -20 1700 0 0 {name=gM3RB lab=bp_t}
+C {lab_pin.sym} 20 1730 0 1 {name=dM3RB lab=out_rep}
+C {lab_pin.sym} 20 1700 0 1 {name=bM3RB lab=vdd}
+T {copy of M3B} 140 1680 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1900 0 0 {name=M2R l=2u w=128u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1870 0 1 {name=dM2R lab=out_rep}
+C {lab_pin.sym} -20 1900 0 0 {name=gM2R lab=vc2}
+C {lab_pin.sym} 20 1930 0 1 {name=sM2R lab=d1_rep}
+C {lab_pin.sym} 20 1900 0 1 {name=bM2R lab=vss}
+T {copy of M2} 140 1880 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=M1R l=8u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2070 0 1 {name=dM1R lab=d1_rep}
+C {lab_pin.sym} -20 2100 0 0 {name=gM1R lab=x_rep}
+C {lab_pin.sym} 20 2130 0 1 {name=sM1R lab=s_rep}
+C {lab_pin.sym} 20 2100 0 1 {name=bM1R lab=vss}
+T {copy of M1} 140 2080 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2300 0 0 {name=MDR l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2270 0 1 {name=sMDR lab=s_rep}
+C {lab_pin.sym} -20 2300 0 0 {name=gMDR lab=vss}
+C {lab_pin.sym} 20 2330 0 1 {name=dMDR lab=vss}
+C {lab_pin.sym} 20 2300 0 1 {name=bMDR lab=vdd}
+T {copy of MD} 140 2280 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1500 0 0 {name=MLRA l=20u w=4.5u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1470 0 1 {name=sMLRA lab=vdd}
+C {lab_pin.sym} 880 1500 0 0 {name=gMLRA lab=bp_t}
+C {lab_pin.sym} 920 1530 0 1 {name=dMLRA lab=p_mlr}
+C {lab_pin.sym} 920 1500 0 1 {name=bMLRA lab=vdd}
+T {copy of MLA} 1040 1460 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1700 0 0 {name=MLRB l=20u w=4.5u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1670 0 1 {name=sMLRB lab=p_mlr}
+C {lab_pin.sym} 880 1700 0 0 {name=gMLRB lab=bp_t}
+C {lab_pin.sym} 920 1730 0 1 {name=dMLRB lab=x_rep}
+C {lab_pin.sym} 920 1700 0 1 {name=bMLRB lab=vdd}
+T {copy of MLB} 1040 1680 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1900 0 0 {name=MFR l=1u w=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1870 0 1 {name=sMFR lab=x_rep}
+C {lab_pin.sym} 880 1900 0 0 {name=gMFR lab=ls_rep}
+C {lab_pin.sym} 920 1930 0 1 {name=dMFR lab=vss}
+C {lab_pin.sym} 920 1900 0 1 {name=bMFR lab=x_rep}
+T {copy of MF, own n-well at x_rep; its gate at ls_rep, since Mr carries no DC and g sits at ls} 1040 1880 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1500 0 0 {name=MLSR l=300u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1470 0 1 {name=dMLSR lab=vdd}
+C {lab_pin.sym} 1780 1500 0 0 {name=gMLSR lab=out_rep}
+C {lab_pin.sym} 1820 1530 0 1 {name=sMLSR lab=ls_rep}
+C {lab_pin.sym} 1820 1500 0 1 {name=bMLSR lab=vss}
+T {copy of MLS} 1940 1460 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1700 0 0 {name=MLSSR l=20u w=1.8u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1670 0 1 {name=dMLSSR lab=ls_rep}
+C {lab_pin.sym} 1780 1700 0 0 {name=gMLSSR lab=bn_ls}
+C {lab_pin.sym} 1820 1730 0 1 {name=sMLSSR lab=vss}
+C {lab_pin.sym} 1820 1700 0 1 {name=bMLSSR lab=vss}
+T {copy of MLSS} 1940 1680 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 1900 0 0 {name=CR model=cap_cmim w=18e-6 l=18e-6 m=2 spiceprefix=X}
+C {lab_pin.sym} 1800 1870 0 0 {name=tCR lab=out_rep}
+C {lab_pin.sym} 1800 1930 0 0 {name=bCR lab=vss}
+T {two units, 1 pF: dominant pole of the replica loop} 1840 1900 0 0 0.15 0.15 {}
 
-T {cascode gate lines, a quarter current each} 2600 700 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1000 0 0 {name=M3CB l=40u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 970 0 1 {name=l121 lab=vdd}
-C {lab_pin.sym} 2580 1000 0 0 {name=l122 lab=bp_t}
-C {lab_pin.sym} 2620 1030 0 1 {name=l123 lab=vc2}
-C {lab_pin.sym} 2620 1000 0 1 {name=l124 lab=vdd}
-T {one M3 unit} 2640 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1150 0 0 {name=MB2 l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 1120 0 1 {name=l125 lab=vc2}
-C {lab_pin.sym} 2580 1150 0 0 {name=l126 lab=vc2}
-C {lab_pin.sym} 2620 1180 0 1 {name=l127 lab=d1b}
-C {lab_pin.sym} 2620 1150 0 1 {name=l128 lab=vss}
-T {M2 / 4: d1b is M1's drain level} 2640 1170 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1300 0 0 {name=MB1 l=300u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 1270 0 1 {name=l129 lab=d1b}
-C {lab_pin.sym} 2580 1300 0 0 {name=l130 lab=vc2}
-C {lab_pin.sym} 2620 1330 0 1 {name=l131 lab=vss}
-C {lab_pin.sym} 2620 1300 0 1 {name=l132 lab=vss}
-T {W/L 1/80 of MB2: M1 gets about 0.2 V, which keeps A0 above 70 dB} 2640 1320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 1000 0 0 {name=MCS l=22u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 970 0 1 {name=l133 lab=vdd}
-C {lab_pin.sym} 3180 1000 0 0 {name=l134 lab=vcp}
-C {lab_pin.sym} 3220 1030 0 1 {name=l135 lab=pc}
-C {lab_pin.sym} 3220 1000 0 1 {name=l136 lab=vdd}
-T {W/L 1/150 of MCD: M3's VSD about 5 UT} 3240 1020 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 1150 0 0 {name=MCD l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 1120 0 1 {name=l137 lab=pc}
-C {lab_pin.sym} 3180 1150 0 0 {name=l138 lab=vcp}
-C {lab_pin.sym} 3220 1180 0 1 {name=l139 lab=vcp}
-C {lab_pin.sym} 3220 1150 0 1 {name=l140 lab=vdd}
-T {M3C / 4} 3240 1170 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1300 0 0 {name=M1X l=240u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 1270 0 1 {name=l141 lab=vcp}
-C {lab_pin.sym} 3180 1300 0 0 {name=l142 lab=x_rep}
-C {lab_pin.sym} 3220 1330 0 1 {name=l143 lab=vss}
-C {lab_pin.sym} 3220 1300 0 1 {name=l144 lab=vss}
-T {one M1 unit at x_rep: I_tau_h / 4} 3240 1320 0 0 0.15 0.15 {}
+T {cascode gate vc2} 2700 1200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1500 0 0 {name=M3BA l=20u w=4.5u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 1470 0 1 {name=sM3BA lab=vdd}
+C {lab_pin.sym} 2680 1500 0 0 {name=gM3BA lab=bp_t}
+C {lab_pin.sym} 2720 1530 0 1 {name=dM3BA lab=p_m3b}
+C {lab_pin.sym} 2720 1500 0 1 {name=bM3BA lab=vdd}
+T {a quarter of M3A: I_tau_h / 4} 2840 1460 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1700 0 0 {name=M3BB l=20u w=4.5u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 1670 0 1 {name=sM3BB lab=p_m3b}
+C {lab_pin.sym} 2680 1700 0 0 {name=gM3BB lab=bp_t}
+C {lab_pin.sym} 2720 1730 0 1 {name=dM3BB lab=vc2}
+C {lab_pin.sym} 2720 1700 0 1 {name=bM3BB lab=vdd}
+T {a quarter of M3B} 2840 1680 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1900 0 0 {name=M2B l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 1870 0 1 {name=dM2B lab=vc2}
+C {lab_pin.sym} 2680 1900 0 0 {name=gM2B lab=vc2}
+C {lab_pin.sym} 2720 1930 0 1 {name=sM2B lab=sb}
+C {lab_pin.sym} 2720 1900 0 1 {name=bM2B lab=vss}
+T {dense diode, W/L 1/4: vc2 sits n U_T ln 256 above what M2 needs, which is d1's margin over s} 2840 1880 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 2100 0 0 {name=MDB l=2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 2070 0 1 {name=sMDB lab=sb}
+C {lab_pin.sym} 2680 2100 0 0 {name=gMDB lab=vss}
+C {lab_pin.sym} 2720 2130 0 1 {name=dMDB lab=vss}
+C {lab_pin.sym} 2720 2100 0 1 {name=bMDB lab=vdd}
+T {one MD finger at a quarter current: sb tracks s} 2840 2080 0 0 0.15 0.15 {}
 
-T {capacitors} 0 1600 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=C1 model=cap_cmim w=89e-6 l=89e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1770 0 0 {name=l145 lab=in}
-C {lab_pin.sym} 0 1830 0 0 {name=l146 lab=x}
-T {12 pF} 20 1820 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 300 1800 0 0 {name=C2 model=cap_cmim w=14.5e-6 l=14.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 1770 0 0 {name=l147 lab=out}
-C {lab_pin.sym} 300 1830 0 0 {name=l148 lab=x}
-T {0.05 pF: CA and CB in series add 0.45 pF} 320 1820 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 600 1800 0 0 {name=CW model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 600 1770 0 0 {name=l149 lab=x}
-C {lab_pin.sym} 600 1830 0 0 {name=l150 lab=vss}
-T {3 pF} 620 1820 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 900 1800 0 0 {name=CL model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 900 1770 0 0 {name=l151 lab=out}
-C {lab_pin.sym} 900 1830 0 0 {name=l152 lab=vss}
-T {3 pF: small C_O for a wider linear range of M1} 920 1820 0 0 0.15 0.15 {}
+T {settle switches} 3600 1200 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 1500 0 0 {name=MIP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 1470 0 1 {name=sMIP lab=vdd}
+C {lab_pin.sym} 3580 1500 0 0 {name=gMIP lab=settle}
+C {lab_pin.sym} 3620 1530 0 1 {name=dMIP lab=settle_n}
+C {lab_pin.sym} 3620 1500 0 1 {name=bMIP lab=vdd}
+T {inverter for the pMOS switch gates; long, so it draws little while settle moves} 3740 1460 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 1700 0 0 {name=MIN l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 1670 0 1 {name=dMIN lab=settle_n}
+C {lab_pin.sym} 3580 1700 0 0 {name=gMIN lab=settle}
+C {lab_pin.sym} 3620 1730 0 1 {name=sMIN lab=vss}
+C {lab_pin.sym} 3620 1700 0 1 {name=bMIN lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 1900 0 0 {name=MS l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 1870 0 1 {name=sMS lab=ls_rep}
+C {lab_pin.sym} 3580 1900 0 0 {name=gMS lab=settle_n}
+C {lab_pin.sym} 3620 1930 0 1 {name=dMS lab=g}
+C {lab_pin.sym} 3620 1900 0 1 {name=bMS lab=vdd}
+T {Ms: pMOS with its gate at vdd when off, so its off conductance on g is far below Mr's} 3740 1880 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 2100 0 0 {name=MON l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 2070 0 1 {name=dMON lab=out}
+C {lab_pin.sym} 3580 2100 0 0 {name=gMON lab=settle}
+C {lab_pin.sym} 3620 2130 0 1 {name=sMON lab=out_rep}
+C {lab_pin.sym} 3620 2100 0 1 {name=bMON lab=vss}
+T {Mo: transmission gate holds out at out_rep while settle is high} 3740 2080 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 2300 0 0 {name=MOP l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 2270 0 1 {name=sMOP lab=out_rep}
+C {lab_pin.sym} 3580 2300 0 0 {name=gMOP lab=settle_n}
+C {lab_pin.sym} 3620 2330 0 1 {name=dMOP lab=out}
+C {lab_pin.sym} 3620 2300 0 1 {name=bMOP lab=vdd}
 
-T {wire estimates until layout} 1300 1600 0 0 0.25 0.25 {}
-C {capa.sym} 1300 1800 0 0 {name=CPX value=50f m=1}
-C {lab_pin.sym} 1300 1770 0 0 {name=l153 lab=x}
-C {lab_pin.sym} 1300 1830 0 0 {name=l154 lab=vss}
-T {x wiring and MF's well} 1320 1820 0 0 0.15 0.15 {}
-C {capa.sym} 1600 1800 0 0 {name=CPG value=10f m=1}
-C {lab_pin.sym} 1600 1770 0 0 {name=l155 lab=g}
-C {lab_pin.sym} 1600 1830 0 0 {name=l156 lab=vss}
-C {capa.sym} 1900 1800 0 0 {name=CPO value=30f m=1}
-C {lab_pin.sym} 1900 1770 0 0 {name=l157 lab=out}
-C {lab_pin.sym} 1900 1830 0 0 {name=l158 lab=vss}
+T {capacitors, one unit cap_cmim 18u x 18u (0.489 pF) except C2} 0 2600 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2800 0 0 {name=C1 model=cap_cmim w=18e-6 l=18e-6 m=52 spiceprefix=X}
+C {lab_pin.sym} 0 2770 0 0 {name=tC1 lab=in}
+C {lab_pin.sym} 0 2830 0 0 {name=bC1 lab=x}
+T {25.4 pF: C1 / C2eff near 26, raised to make up the loss 1 / (1 + x^2 (C_O / C2 - 1)) near f0} 40 2800 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 700 2800 0 0 {name=CB model=cap_cmim w=18e-6 l=18e-6 m=26 spiceprefix=X}
+C {lab_pin.sym} 700 2770 0 0 {name=tCB lab=x}
+C {lab_pin.sym} 700 2830 0 0 {name=bCB lab=g}
+T {Cb 12.7 pF with Ca: a = 0.07, grown with Ca for the leakage bound on g} 740 2800 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 2800 0 0 {name=CA model=cap_cmim w=18e-6 l=18e-6 m=2 spiceprefix=X}
+C {lab_pin.sym} 1400 2770 0 0 {name=tCA lab=out}
+C {lab_pin.sym} 1400 2830 0 0 {name=bCA lab=g}
+T {Ca 0.98 pF} 1440 2800 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 2800 0 0 {name=C2 model=cap_cmim w=6.8e-6 l=6.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2100 2770 0 0 {name=tC2 lab=out}
+C {lab_pin.sym} 2100 2830 0 0 {name=bC2 lab=x}
+T {70 fF: Ca and Cb in series add 0.91 pF to C2eff} 2140 2800 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 2800 0 0 {name=CW model=cap_cmim w=18e-6 l=18e-6 m=6 spiceprefix=X}
+C {lab_pin.sym} 2800 2770 0 0 {name=tCW lab=x}
+C {lab_pin.sym} 2800 2830 0 0 {name=bCW lab=vss}
+T {2.9 pF} 2840 2800 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 3500 2800 0 0 {name=CL model=cap_cmim w=18e-6 l=18e-6 m=16 spiceprefix=X}
+C {lab_pin.sym} 3500 2770 0 0 {name=tCL lab=out}
+C {lab_pin.sym} 3500 2830 0 0 {name=bCL lab=vss}
+T {7.8 pF, at least 7.5 pF for noise} 3540 2800 0 0 0.15 0.15 {}
+
+T {wire estimates until layout} 0 3100 0 0 0.25 0.25 {}
+C {capa.sym} 0 3300 0 0 {name=CPX value=50f m=1}
+C {lab_pin.sym} 0 3270 0 0 {name=tCPX lab=x}
+C {lab_pin.sym} 0 3330 0 0 {name=bCPX lab=vss}
+T {x wiring and MF's well} 40 3300 0 0 0.15 0.15 {}
+C {capa.sym} 700 3300 0 0 {name=CPG value=20f m=1}
+C {lab_pin.sym} 700 3270 0 0 {name=tCPG lab=g}
+C {lab_pin.sym} 700 3330 0 0 {name=bCPG lab=vss}
+T {g wiring} 740 3300 0 0 0.15 0.15 {}
+C {capa.sym} 1400 3300 0 0 {name=CPO value=30f m=1}
+C {lab_pin.sym} 1400 3270 0 0 {name=tCPO lab=out}
+C {lab_pin.sym} 1400 3330 0 0 {name=bCPO lab=vss}
+T {out wiring} 1440 3300 0 0 0.15 0.15 {}
+C {capa.sym} 2100 3300 0 0 {name=CPS value=20f m=1}
+C {lab_pin.sym} 2100 3270 0 0 {name=tCPS lab=s}
+C {lab_pin.sym} 2100 3330 0 0 {name=bCPS lab=vss}
+T {s wiring} 2140 3300 0 0 0.15 0.15 {}
