@@ -67,6 +67,19 @@ def test_worst_of_nothing_fails():
         script.worst({}, "source_margin")
 
 
+def test_largest_current_in_either_order_and_sign():
+    hot = {"0.15": {"into_ls_pa": 32.6}, "0.40": {"into_ls_pa": 19.4}}
+    cold = {"0.15": {"into_ls_pa": 0.8}, "0.40": {"into_ls_pa": -40.0}}
+    assert script.largest({"fast_hot": hot, "slow_cold": cold}, "into_ls_pa") == ("slow_cold", "0.40", -40.0)
+    assert script.largest({"slow_cold": cold, "fast_hot": hot}, "into_ls_pa") == ("slow_cold", "0.40", -40.0)
+    assert script.largest({"fast_hot": hot}, "into_ls_pa") == ("fast_hot", "0.15", 32.6)
+
+
+def test_largest_of_nothing_fails():
+    with pytest.raises(ValueError):
+        script.largest({}, "into_ls_pa")
+
+
 # bad input
 
 def test_missing_level_fails():

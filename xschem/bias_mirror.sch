@@ -113,16 +113,16 @@ C {lab_pin.sym} 3020 120 0 1 {name=l65 lab=bp_buf}
 C {lab_pin.sym} 2980 150 0 0 {name=l66 lab=test_en}
 C {lab_pin.sym} 3020 180 0 1 {name=l67 lab=nc6}
 C {lab_pin.sym} 3020 150 0 1 {name=l68 lab=vss}
-T {enable switch; narrow, it passes only 47 nA} 3040 170 0 0 0.15 0.15 {}
+T {enable switch; narrow, it passes at most 45 nA} 3040 170 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 300 0 0 {name=MN6C l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 270 0 1 {name=l69 lab=nc6}
 C {lab_pin.sym} 2980 300 0 0 {name=l70 lab=bn_casc}
 C {lab_pin.sym} 3020 330 0 1 {name=l71 lab=nd6}
 C {lab_pin.sym} 3020 300 0 1 {name=l72 lab=vss}
-T {cascode, a copy of MN6: it gives MN6 about the VDS of MN1, so the ratio holds over the corners (uncascoded it ran from 47 to 65 nA)} 3040 320 0 0 0.15 0.15 {}
+T {cascode, a copy of MN6: it gives MN6 about the VDS of MN1, so the ratio holds over the corners (uncascoded it spread by 38%)} 3040 320 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 450 0 0 {name=MN6 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 420 0 1 {name=l73 lab=nd6}
 C {lab_pin.sym} 2980 450 0 0 {name=l74 lab=bn_ls}
 C {lab_pin.sym} 3020 480 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 3020 450 0 1 {name=l76 lab=vss}
-T {45 to 50 nA from the 1 nA unit: short and wide for 8 um2 of gate on bn_ls and bn_casc, the ratio set by simulation} 3040 470 0 0 0.15 0.15 {}
+T {37 to 44 nA from the 1 nA unit: short and wide for 8 um2 of gate on bn_ls and bn_casc, the ratio set by simulation} 3040 470 0 0 0.15 0.15 {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {test_buf: test mux on ls and pMOS follower to the tester pin, about 1.5 uA in test mode} -200 -460 0 0 0.35 0.35 {}
+T {test_buf: test mux on ls and pMOS follower to the tester pin, about 1.2 uA in test mode} -200 -460 0 0 0.35 0.35 {}
 T {Junction areas are left at zero, so the kit's sg13_lv subcircuits compute as, ad, ps and pd.} -200 -420 0 0 0.2 0.2 {}
 C {iopin.sym} -180 -300 0 0 {name=p1 lab=ls}
 C {iopin.sym} -180 -270 0 0 {name=p2 lab=test_en}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 1420 -250 0 1 {name=p31 lab=vdd}
 C {lab_pin.sym} 1380 -220 0 0 {name=p32 lab=bp_buf}
 C {lab_pin.sym} 1420 -190 0 1 {name=p33 lab=pin}
 C {lab_pin.sym} 1420 -220 0 1 {name=p34 lab=vdd}
-T {32 fingers of bias_mirror's 2u/1u diode at about 47 nA: 1.5 uA} 1340 -290 0 0 0.2 0.2 {}
+T {32 fingers of bias_mirror's 2u/1u diode at 37 to 44 nA: 1.2 to 1.4 uA} 1340 -290 0 0 0.2 0.2 {}
 
 T {wire estimates until layout} 1340 -130 0 0 0.25 0.25 {}
 C {capa.sym} 1400 -40 0 0 {name=CPL value=10f m=1}

@@ -22,12 +22,13 @@ FAST_LOW = {"ff_1v08_70c": ("ff", "bcs", 1.08, 70)}
 CROSSINGS = {
     "ff_1v08_70c": ("ff", "bcs", 1.08, 70),
     "ss_1v32_0c": ("ss", "wcs", 1.32, 0),
-    "tt_passives_wcs": ("tt", "wcs", 1.2, 27),
-    "tt_passives_bcs": ("tt", "bcs", 1.2, 27),
+    "ss_passives_bcs": ("ss", "bcs", 1.08, 0),
+    "ff_passives_wcs": ("ff", "wcs", 1.32, 70),
 }
 
-# Rls in the block decks, the output impedance of the core's level shifter
+# Rls in the block decks, the output impedance of the core's level shifter, and the sink behind it
 SOURCE_OHMS = 5e6
+SINK_PA = 5000
 
 DC_KEYS = ("pin", "gate", "follower_vsg", "follower_vsd", "follower_vdsat", "source_vsd", "source_vdsat",
            "source_ua", "follower_ua", "diode_na", "supply_ua", "ls_drop_uv")
@@ -178,6 +179,16 @@ def worst(cases, key):
     return case, level, value
 
 
+def largest(cases, key):
+    """The (case, level) whose value of key is largest in magnitude, over {case: {level: {key: value}}}."""
+    pairs = [(abs(points[level][key]), case, level, points[level][key]) for case, points in cases.items()
+             for level in points]
+    if not pairs:
+        raise ValueError("nothing to pick a largest value from")
+    _, case, level, value = max(pairs)
+    return case, level, value
+
+
 def dc_points(case, options=None):
     text = simulate(header(case, options=options) + deck_body("blocks/test_buf_dc.sp"))
     return with_figures(parse(text, "on", DC_KEYS)), with_figures(parse(text, "off", OFF_KEYS))
@@ -225,6 +236,8 @@ def headroom():
     cases.update(FAST_LOW)
     results = {name: dc_points(case, options) for name, case in cases.items()}
     case, level, value = worst({name: on for name, (on, _) in results.items()}, "source_margin")
+    on_case, on_level, on_value = largest({name: on for name, (on, _) in results.items()}, "into_ls_pa")
+    off_case, off_level, off_value = largest({name: off for name, (_, off) in results.items()}, "into_ls_pa")
     text = [
         f"test_buf headroom, written by `{COMMAND} headroom` from benches/blocks/test_buf_dc.sp on the schematic netlists",
         "",
@@ -239,6 +252,10 @@ def headroom():
         "Test mode off (current into ls at each ls level, and the block's supply current at ls = 0.25 V):",
         "",
         table(OFF_COLUMNS, off_rows(results)),
+        "",
+        f"Largest DC current into ls: {on_value:.1f} pA in test mode ({on_case}, ls = {on_level} V) and "
+        f"{off_value:.1f} pA with test mode off ({off_case}, ls = {off_level} V),",
+        f"that is {abs(on_value) / SINK_PA:.2%} and {abs(off_value) / SINK_PA:.2%} of the 5 nA sink in Mls.",
         "",
         "Cases: " + "; ".join(f"{name} = {p}, passives {c}, {v} V, {t} C" for name, (p, c, v, t) in cases.items()) + ".",
     ]
@@ -325,7 +342,21 @@ def tran():
                  "top_margin_v", "top_pin_v", "top_thd_pct", "supply_on_ua", "supply_off_na"], rows))
 
 
-RUNS = {"headroom": headroom, "crossings": crossings, "ac": ac, "tran": tran}
+def switch():
+    corners, options = load_config()
+    cells = ("c4_core", "tune_dac", "bias_mirror", "test_buf")
+    rows = []
+    for name, case in corners.items():
+        text = simulate(header(case, cells, options) + deck_body("blocks/test_buf_switch.sp"))
+        values = tagged(text, "switch", ("on_step_mv", "ls_step_mv", "recover_us", "shift_mv", "off_step_mv",
+                                         "return_mv"))
+        rows.append([name, f"{values['ls_step_mv']:.0f}", f"{values['on_step_mv']:.1f}", f"{values['recover_us']:.0f}",
+                     f"{values['shift_mv']:.3f}", f"{values['off_step_mv']:.2f}", f"{values['return_mv']:.3f}"])
+    print(table(["corner", "ls_step_mv", "out_step_on_mv", "recover_1mv_us", "out_shift_mv", "out_step_off_mv",
+                 "out_return_mv"], rows))
+
+
+RUNS = {"headroom": headroom, "crossings": crossings, "ac": ac, "tran": tran, "switch": switch}
 
 
 def main(names):
