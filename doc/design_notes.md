@@ -44,6 +44,8 @@ Each entry is a failure met while building the first cut on transistors, with it
 
 **The first filter bias of tune_dac had little headroom.** The nMOS filter resistor needed its gate one nMOS VGS with body effect above bp_diode, which left its feeding finger 0.16 V at fast_hot. It was replaced by a pMOS resistor in its own n-well below bp_diode (doc/blocks/tune_dac.md). Its bias sink was first one narrow device (w=0.2u l=20u) as a fifth of the summing diode's W/L, and it ran 2 times high at tt and 4 times high at fast_hot because of the narrow-width threshold shift. Five copies of the summing diode in series now set it within 3% at tt and slow_cold and 23% at fast_hot.
 
+**The test buffer's current fell by a fifth when the reference diode was split into fingers.** MN6's ratio in the buffer bias had been set against a bn_ls line that ran 1.13 to 1.30 nA, because the single 5 um finger of MP0 did not match MP1's 1 um unit. With MP0 in five 1 um fingers bn_ls carries 1.00 nA at every corner, so MN6 gives 37 to 44 nA and test_buf's M7 1.2 to 1.4 uA instead of about 1.5 uA. We kept the sizes, because the lower current leaves M7 more headroom at slow_cold (0.215 V above vdss with ls at 0.40 V, doc/records/testbuf_headroom.txt) and both testmode rows hold with a wide margin.
+
 ## Noise
 
 **A smaller C_O raised the noise.** CL was cut from 7.5 to 3 pF to widen M1's linear range, and with the current changes that followed the input noise went from 29 uV to 42 to 44 uV at tt. Most of it is channel shot noise of MF, ML and M3, which falls only with larger capacitors and more current. Open; the power limit leaves room for about twice the present current.
@@ -53,5 +55,7 @@ Each entry is a failure met while building the first cut on transistors, with it
 **A linear detrend took part of the tone with it.** The first THD script removed a fitted line before the FFT, which over whole cycles correlates with the tone. A pure sine read 0.11% and a 1% second harmonic read 0.93%. The script now fits the line and the harmonics together; its tests caught the error.
 
 **ngspice control-language traps.** In `let`, a `<` is taken as a redirection, so comparisons use `lt`. Vectors made before another analysis need their plot's name (`tran1.tx`). A name such as `$case.txt` is read as one variable, so file names use `{$case}`. A vector made before `reset` is gone afterwards, so loops keep values in `set` variables.
+
+**A cold .op of the testmode bench found the bias lines off.** With the rebuilt core at slow_cold, the first .op with test mode off failed gmin and source stepping, and the pseudo-transient stopped with bn_ls at 54 mV and out at 2.5 mV, so no centre frequency was found. The same deck converged at codes 0 and 63, with test_buf taken out, and with test_en driven without its 1 kOhm, so the state depends on the solver's path and not on the buffer's DC. The testmode bench now runs a transient released from settle before each .op, as the ac bench does, and prints its figures only if the .op agrees with the end of the transient within 3 mV.
 
 **The channel record repeats time points.** ngspice writes a breakpoint twice, so the readers keep the later of two equal times instead of rejecting the file.
