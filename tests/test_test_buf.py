@@ -2,7 +2,6 @@
 
 import os
 import re
-import shutil
 import sys
 
 import pytest
@@ -115,11 +114,6 @@ def test_missing_printed_scalar_fails():
 
 # through ngspice
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None or not os.path.exists(os.path.join(script.KIT, ".spiceinit")),
-                                   reason="ngspice or the kit is not installed")
-
-
-@needs_ngspice
 def test_divider_through_ngspice():
     deck = """* divider
 V1 a 0 1.2
@@ -137,13 +131,11 @@ echo on: ls=0.25 ls_drop_uv=$&third
     assert values["0.25"]["into_ls_pa"] == pytest.approx(6e4, rel=1e-6)
 
 
-@needs_ngspice
 def test_ngspice_error_fails():
     with pytest.raises(RuntimeError):
         script.simulate("* bad\nX1 a b nosuchmodel\n.control\nop\n.endc\n.end\n")
 
 
-@needs_ngspice
 def test_failed_measurement_fails():
     deck = """* meas
 V1 a 0 dc 0 sin(0 1 1k)
