@@ -16,18 +16,18 @@ C {iopin.sym} -400 -190 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -400 -160 0 0 {name=p9 lab=vss}
 
 T {amplifier} 0 -300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M3A l=20u w=18u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M3A l=20u w=20u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=sM3A lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=gM3A lab=bp_t}
 C {lab_pin.sym} 20 30 0 1 {name=dM3A lab=p_m3}
 C {lab_pin.sym} 20 0 0 1 {name=bM3A lab=vdd}
-T {36 fingers of the DAC's unit-T (0.5u x 20u). Two in series make I_tau_h, 18 unit-T. One l = 40u device tracked the l = 20u DAC diode only within 0.75 to 1.6 times over the corners} 140 -40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M3B l=20u w=18u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {40 fingers of the DAC's unit-T (0.5u x 20u); the stacked pair is 20 unit-T, about 35 nA at code 7 and tt, so f0 is 1 kHz. One l = 40u device tracked the l = 20u DAC diode only within 0.75 to 1.6 times over the corners} 140 -40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M3B l=20u w=20u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=sM3B lab=p_m3}
 C {lab_pin.sym} -20 200 0 0 {name=gM3B lab=bp_t}
 C {lab_pin.sym} 20 230 0 1 {name=dM3B lab=out}
 C {lab_pin.sym} 20 200 0 1 {name=bM3B lab=vdd}
-T {lower half of the M3 stack; 648 um2 of gate in the pair for flicker} 140 180 0 0 0.15 0.15 {}
+T {lower half of the M3 stack; 800 um2 of gate in the pair for flicker} 140 180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M2 l=2u w=128u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=dM2 lab=out}
 C {lab_pin.sym} -20 400 0 0 {name=gM2 lab=vc2}
@@ -48,24 +48,24 @@ C {lab_pin.sym} 20 800 0 1 {name=bMD lab=vdd}
 T {raised source Md: its VSG lifts s by 0.3 to 0.45 V, so x and g clear vss; degenerates M1 to about 0.55 gm1} 140 780 0 0 0.15 0.15 {}
 
 T {follower and its source} 900 -300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MLA l=20u w=4.5u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MLA l=20u w=5u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=sMLA lab=vdd}
 C {lab_pin.sym} 880 0 0 0 {name=gMLA lab=bp_t}
 C {lab_pin.sym} 920 30 0 1 {name=dMLA lab=p_ml}
 C {lab_pin.sym} 920 0 0 1 {name=bMLA lab=vdd}
-T {nine unit-T fingers against M3's 36: I_tau_l = I_tau_h / 4 sets Q} 1040 -40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=MLB l=20u w=4.5u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {ten unit-T fingers against M3's 40: I_tau_l = I_tau_h / 4 sets Q} 1040 -40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=MLB l=20u w=5u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 1 {name=sMLB lab=p_ml}
 C {lab_pin.sym} 880 200 0 0 {name=gMLB lab=bp_t}
 C {lab_pin.sym} 920 230 0 1 {name=dMLB lab=x}
 C {lab_pin.sym} 920 200 0 1 {name=bMLB lab=vdd}
 T {stacked like M3, so the ratio holds over the corners} 1040 180 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=MF l=1u w=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=MF l=2u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 370 0 1 {name=sMF lab=x}
 C {lab_pin.sym} 880 400 0 0 {name=gMF lab=g}
 C {lab_pin.sym} 920 430 0 1 {name=dMF lab=vss}
 C {lab_pin.sym} 920 400 0 1 {name=bMF lab=x}
-T {own n-well at x; small, because its gate tunnelling into g counts against the leakage bound at fast_hot; drain at vss keeps VGD small} 1040 380 0 0 0.15 0.15 {}
+T {own n-well at x; 32 um2 of gate, because at 8 um2 its flicker noise was three quarters of the output noise at fast_hot; wider with the length, so VSG and the level chain stay; drain at vss keeps VGD small} 1040 380 0 0 0.15 0.15 {}
 
 T {level shifter} 1800 -300 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MLS l=300u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -94,18 +94,18 @@ C {lab_pin.sym} 2680 0 0 0 {name=gMRP lab=bp_r}
 C {lab_pin.sym} 2720 30 0 1 {name=dMRP lab=nb}
 C {lab_pin.sym} 2720 0 0 1 {name=bMRP lab=vdd}
 T {a quarter bp_r unit: 0.25 nA} 2840 -40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 200 0 0 {name=MRB l=20u w=1.8u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 200 0 0 {name=MRB l=5u w=1.8u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 170 0 1 {name=dMRB lab=nb}
 C {lab_pin.sym} 2680 200 0 0 {name=gMRB lab=vr}
 C {lab_pin.sym} 2720 230 0 1 {name=sMRB lab=ls_rep}
 C {lab_pin.sym} 2720 200 0 1 {name=bMRB lab=vss}
 T {twelve Mr segments in parallel on the signal-free ls_rep: R = 12 x 12 n U_T / 0.25 nA, about 15 GOhm} 2840 180 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 400 0 0 {name=MRF l=20u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 400 0 0 {name=MRF l=200u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 370 0 1 {name=dMRF lab=vdd}
 C {lab_pin.sym} 2680 400 0 0 {name=gMRF lab=nb}
 C {lab_pin.sym} 2720 430 0 1 {name=sMRF lab=vr}
 C {lab_pin.sym} 2720 400 0 1 {name=bMRF lab=vss}
-T {follower from nb drives vr, so MRB stays saturated; as a diode MRB sat at 2 mV at fast_hot} 2840 380 0 0 0.15 0.15 {}
+T {follower from nb drives vr, so MRB keeps its drain above its source; long, so its VGS is near 5 U_T at fast_hot (at l = 20u it was 2 U_T, MRB sat in triode at 12 mV and Mr fell to 5 GOhm)} 2840 380 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 600 0 0 {name=MRS l=20u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 570 0 1 {name=dMRS lab=vr}
 C {lab_pin.sym} 2680 600 0 0 {name=gMRS lab=bn_ls}
@@ -118,63 +118,63 @@ C {lab_pin.sym} 2700 830 0 0 {name=bCRB lab=vss}
 T {two units, 1 pF: dominant pole of the bias loop} 2740 800 0 0 0.15 0.15 {}
 
 T {Mr, twelve unit segments from g to ls} 3600 -300 0 0 0.25 0.25 {}
-T {each 0.15u x 20u, gate at vr} 3600 -260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 0 0 0 {name=MR1 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {each 0.15u x 5u, gate at vr; short, because their gate tunnelling into the chain pulled g 24 mV off ls at fast_hot when they were 20u long} 3600 -260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 0 0 0 {name=MR1 l=5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 -30 0 1 {name=dMR1 lab=g}
 C {lab_pin.sym} 3580 0 0 0 {name=gMR1 lab=vr}
 C {lab_pin.sym} 3620 30 0 1 {name=sMR1 lab=r1}
 C {lab_pin.sym} 3620 0 0 1 {name=bMR1 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 150 0 0 {name=MR2 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 150 0 0 {name=MR2 l=5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 120 0 1 {name=dMR2 lab=r1}
 C {lab_pin.sym} 3580 150 0 0 {name=gMR2 lab=vr}
 C {lab_pin.sym} 3620 180 0 1 {name=sMR2 lab=r2}
 C {lab_pin.sym} 3620 150 0 1 {name=bMR2 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 300 0 0 {name=MR3 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 300 0 0 {name=MR3 l=5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 270 0 1 {name=dMR3 lab=r2}
 C {lab_pin.sym} 3580 300 0 0 {name=gMR3 lab=vr}
 C {lab_pin.sym} 3620 330 0 1 {name=sMR3 lab=r3}
 C {lab_pin.sym} 3620 300 0 1 {name=bMR3 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 450 0 0 {name=MR4 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 450 0 0 {name=MR4 l=5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 420 0 1 {name=dMR4 lab=r3}
 C {lab_pin.sym} 3580 450 0 0 {name=gMR4 lab=vr}
 C {lab_pin.sym} 3620 480 0 1 {name=sMR4 lab=r4}
 C {lab_pin.sym} 3620 450 0 1 {name=bMR4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 600 0 0 {name=MR5 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 600 0 0 {name=MR5 l=5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 570 0 1 {name=dMR5 lab=r4}
 C {lab_pin.sym} 3580 600 0 0 {name=gMR5 lab=vr}
 C {lab_pin.sym} 3620 630 0 1 {name=sMR5 lab=r5}
 C {lab_pin.sym} 3620 600 0 1 {name=bMR5 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 750 0 0 {name=MR6 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 750 0 0 {name=MR6 l=5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 720 0 1 {name=dMR6 lab=r5}
 C {lab_pin.sym} 3580 750 0 0 {name=gMR6 lab=vr}
 C {lab_pin.sym} 3620 780 0 1 {name=sMR6 lab=r6}
 C {lab_pin.sym} 3620 750 0 1 {name=bMR6 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 0 0 0 {name=MR7 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 0 0 0 {name=MR7 l=5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3920 -30 0 1 {name=dMR7 lab=r6}
 C {lab_pin.sym} 3880 0 0 0 {name=gMR7 lab=vr}
 C {lab_pin.sym} 3920 30 0 1 {name=sMR7 lab=r7}
 C {lab_pin.sym} 3920 0 0 1 {name=bMR7 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 150 0 0 {name=MR8 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 150 0 0 {name=MR8 l=5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3920 120 0 1 {name=dMR8 lab=r7}
 C {lab_pin.sym} 3880 150 0 0 {name=gMR8 lab=vr}
 C {lab_pin.sym} 3920 180 0 1 {name=sMR8 lab=r8}
 C {lab_pin.sym} 3920 150 0 1 {name=bMR8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 300 0 0 {name=MR9 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 300 0 0 {name=MR9 l=5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3920 270 0 1 {name=dMR9 lab=r8}
 C {lab_pin.sym} 3880 300 0 0 {name=gMR9 lab=vr}
 C {lab_pin.sym} 3920 330 0 1 {name=sMR9 lab=r9}
 C {lab_pin.sym} 3920 300 0 1 {name=bMR9 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 450 0 0 {name=MR10 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 450 0 0 {name=MR10 l=5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3920 420 0 1 {name=dMR10 lab=r9}
 C {lab_pin.sym} 3880 450 0 0 {name=gMR10 lab=vr}
 C {lab_pin.sym} 3920 480 0 1 {name=sMR10 lab=r10}
 C {lab_pin.sym} 3920 450 0 1 {name=bMR10 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 600 0 0 {name=MR11 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 600 0 0 {name=MR11 l=5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3920 570 0 1 {name=dMR11 lab=r10}
 C {lab_pin.sym} 3880 600 0 0 {name=gMR11 lab=vr}
 C {lab_pin.sym} 3920 630 0 1 {name=sMR11 lab=r11}
 C {lab_pin.sym} 3920 600 0 1 {name=bMR11 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 750 0 0 {name=MR12 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 750 0 0 {name=MR12 l=5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3920 720 0 1 {name=dMR12 lab=r11}
 C {lab_pin.sym} 3880 750 0 0 {name=gMR12 lab=vr}
 C {lab_pin.sym} 3920 780 0 1 {name=sMR12 lab=ls}
@@ -182,13 +182,13 @@ C {lab_pin.sym} 3920 750 0 1 {name=bMR12 lab=vss}
 
 T {replica at full current: it sets g_rep (= ls_rep) and out_rep for the settle hold} 0 1200 0 0 0.25 0.25 {}
 T {Full current, because Mls's gate current is the same in MLSR whatever the branch carries; a quarter replica sat off by it at fast_hot.} 0 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=M3RA l=20u w=18u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=M3RA l=20u w=20u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 1 {name=sM3RA lab=vdd}
 C {lab_pin.sym} -20 1500 0 0 {name=gM3RA lab=bp_t}
 C {lab_pin.sym} 20 1530 0 1 {name=dM3RA lab=p_m3r}
 C {lab_pin.sym} 20 1500 0 1 {name=bM3RA lab=vdd}
 T {copy of M3A} 140 1460 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1700 0 0 {name=M3RB l=20u w=18u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1700 0 0 {name=M3RB l=20u w=20u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1670 0 1 {name=sM3RB lab=p_m3r}
 C {lab_pin.sym} -20 1700 0 0 {name=gM3RB lab=bp_t}
 C {lab_pin.sym} 20 1730 0 1 {name=dM3RB lab=out_rep}
@@ -212,19 +212,19 @@ C {lab_pin.sym} -20 2300 0 0 {name=gMDR lab=vss}
 C {lab_pin.sym} 20 2330 0 1 {name=dMDR lab=vss}
 C {lab_pin.sym} 20 2300 0 1 {name=bMDR lab=vdd}
 T {copy of MD} 140 2280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1500 0 0 {name=MLRA l=20u w=4.5u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1500 0 0 {name=MLRA l=20u w=5u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1470 0 1 {name=sMLRA lab=vdd}
 C {lab_pin.sym} 880 1500 0 0 {name=gMLRA lab=bp_t}
 C {lab_pin.sym} 920 1530 0 1 {name=dMLRA lab=p_mlr}
 C {lab_pin.sym} 920 1500 0 1 {name=bMLRA lab=vdd}
 T {copy of MLA} 1040 1460 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1700 0 0 {name=MLRB l=20u w=4.5u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1700 0 0 {name=MLRB l=20u w=5u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1670 0 1 {name=sMLRB lab=p_mlr}
 C {lab_pin.sym} 880 1700 0 0 {name=gMLRB lab=bp_t}
 C {lab_pin.sym} 920 1730 0 1 {name=dMLRB lab=x_rep}
 C {lab_pin.sym} 920 1700 0 1 {name=bMLRB lab=vdd}
 T {copy of MLB} 1040 1680 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1900 0 0 {name=MFR l=1u w=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1900 0 0 {name=MFR l=2u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1870 0 1 {name=sMFR lab=x_rep}
 C {lab_pin.sym} 880 1900 0 0 {name=gMFR lab=ls_rep}
 C {lab_pin.sym} 920 1930 0 1 {name=dMFR lab=vss}
@@ -248,13 +248,13 @@ C {lab_pin.sym} 1800 1930 0 0 {name=bCR lab=vss}
 T {two units, 1 pF: dominant pole of the replica loop} 1840 1900 0 0 0.15 0.15 {}
 
 T {cascode gate vc2} 2700 1200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1500 0 0 {name=M3BA l=20u w=4.5u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1500 0 0 {name=M3BA l=20u w=5u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 1470 0 1 {name=sM3BA lab=vdd}
 C {lab_pin.sym} 2680 1500 0 0 {name=gM3BA lab=bp_t}
 C {lab_pin.sym} 2720 1530 0 1 {name=dM3BA lab=p_m3b}
 C {lab_pin.sym} 2720 1500 0 1 {name=bM3BA lab=vdd}
 T {a quarter of M3A: I_tau_h / 4} 2840 1460 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1700 0 0 {name=M3BB l=20u w=4.5u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1700 0 0 {name=M3BB l=20u w=5u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 1670 0 1 {name=sM3BB lab=p_m3b}
 C {lab_pin.sym} 2680 1700 0 0 {name=gM3BB lab=bp_t}
 C {lab_pin.sym} 2720 1730 0 1 {name=dM3BB lab=vc2}
