@@ -1,4 +1,4 @@
-"""Recorded runs of the first cut, written as text tables under doc/records.
+"""Recorded runs of the channel, written as text tables under doc/records.
 
 Each record is a plain ngspice run outside signoff, at the corners that signoff uses,
 on the netlists that `make netlist` writes. Run from the project root: python3 benches/records/records.py
@@ -105,10 +105,10 @@ Vtest test_en 0 {{vdd*{test}}}
 """
 
 
-def write(name, title, rows, columns, note=""):
+def write(name, title, rows, columns, note="", command=None):
     os.makedirs(OUT, exist_ok=True)
     widths = [max(len(str(column)), *(len(str(row[i])) for row in rows)) for i, column in enumerate(columns)]
-    lines = [f"{title}", f"Made by: {COMMAND} {name}", ""]
+    lines = [f"{title}", f"Made by: {command or COMMAND + ' ' + name}", ""]
     if note:
         lines += [note, ""]
     lines.append("  ".join(str(c).ljust(w) for c, w in zip(columns, widths)))
@@ -142,29 +142,91 @@ def operating_point():
           "Nodes: " + ", ".join(f"{n.split('.')[-1]} = {values['v(' + n + ')']:.4f} V" for n in nodes))
 
 
+# the crossing that squeezes the level chain most: fast devices, hot, at the low supply
+CROSSINGS = {"ff_1v08_70c": ("ff", "bcs", 1.08, 70)}
+
+UNIT_CAP_PF_PER_UM2 = 1.5e-3
+UNIT_CAP_PF_PER_UM = 40e-6
+
+
+def cap_pf(width_um, length_um, count=1):
+    """cap_cmim value from the kit's area and perimeter terms."""
+    return count * (UNIT_CAP_PF_PER_UM2 * width_um * length_um + UNIT_CAP_PF_PER_UM * 2 * (width_um + length_um))
+
+
+def core_caps():
+    caps = {}
+    with open(os.path.join(ROOT, "build", "netlist", "c4_core.spice")) as handle:
+        for line in handle:
+            words = line.split()
+            if words and words[0].startswith("XC") and "cap_cmim" in words:
+                fields = dict(word.split("=") for word in words[4:] if "=" in word)
+                caps[words[0][1:]] = cap_pf(float(fields["w"]) * 1e6, float(fields["l"]) * 1e6, int(fields["m"]))
+    if not caps:
+        raise RuntimeError("no cap_cmim found in the c4_core netlist")
+    return caps
+
+
+def series_resistance(conductances):
+    """Resistance of segments in series from their channel conductances."""
+    if not conductances or min(conductances) <= 0:
+        raise ValueError("every segment needs a positive conductance")
+    return sum(1 / g for g in conductances)
+
+
+def degenerated_gm(gm, gm_source):
+    """M1's transconductance with Md's diode in its source."""
+    if gm <= 0 or gm_source <= 0:
+        raise ValueError("transconductances must be positive")
+    return gm / (1 + gm / gm_source)
+
+
+def corner_header(corner, mismatch=False, seed=1):
+    if corner in CROSSINGS:
+        CORNERS[corner] = CROSSINGS[corner]
+    return header(corner, mismatch, seed)
+
+
+LEVEL_DEVICES = [("m1", "nmos", "xcore"), ("m2", "nmos", "xcore"), ("m3b", "pmos", "xcore"),
+                 ("mlss", "nmos", "xcore"), ("m7", "pmos", "xbuf")]
+
+
 def headroom():
     rows = []
-    for corner in CORNERS:
+    least = None
+    for corner in list(CORNERS) + list(CROSSINGS):
         for code in (0, 7, 63):
-            names = [("m1a", "nmos", "xcore"), ("m2", "nmos", "xcore"), ("m3c", "pmos", "xcore"), ("m7", "pmos", "xbuf")]
-            deck = header(corner) + static(code=code, test=1) + ".control\nop\nprint v(out) v(pin)\n"
-            deck += "".join(f"print {probe(n, k, 'vds', b)}\nprint {probe(n, k, 'vdss', b)}\n" for n, k, b in names)
+            deck = corner_header(corner) + static(code=code, test=1) + ".control\nop\n"
+            deck += "print v(xdut.xcore.s) v(xdut.xcore.x) v(xdut.xcore.g) v(xdut.ls) v(out) v(pin)\n"
+            deck += "".join(f"print {probe(n, k, 'vds', b)}\nprint {probe(n, k, 'vdss', b)}\n" for n, k, b in LEVEL_DEVICES)
             deck += ".endc\n.end\n"
             values = run(deck)
             if values["op_failed"]:
-                rows.append([corner, code] + ["no .op"] * 6)
+                rows.append([corner, code] + ["no .op"] * 11)
                 continue
             margins = [abs(values[probe(n, k, 'vds', b).lower()]) - abs(values[probe(n, k, 'vdss', b).lower()])
-                       for n, k, b in names]
-            rows.append([corner, code, fmt(values["v(out)"]), fmt(values["v(pin)"])] + [fmt(m) for m in margins])
-    write("headroom", "Headroom at codes 0, 7 and 63, test mode on (VDS minus VDSsat in V)", rows,
-          ["corner", "code", "out_v", "pin_v", "M1A", "M2", "M3C", "buffer_source_M7"],
-          "A negative margin means the device has left saturation. 'no .op' marks a point where ngspice found no DC "
-          "solution; at slow_cold and code 63 the released transient puts x, M1's VGS, at 0.96 V (doc/design_notes.md).")
+                       for n, k, b in LEVEL_DEVICES]
+            g_margin = values["v(xdut.xcore.g)"] - 0.1
+            for name, margin in zip(["M1", "M2", "M3B", "MLSS", "buffer M7", "g over 0.1 V"], margins + [g_margin]):
+                if least is None or margin < least[0]:
+                    least = (margin, name, corner, code)
+            levels = [values[f"v({n})"] for n in ("xdut.xcore.s", "xdut.xcore.x", "xdut.xcore.g", "xdut.ls", "out")]
+            rows.append([corner, code] + [fmt(v, 1, 3) for v in levels] + [fmt(m, 1, 3) for m in margins + [g_margin]])
+    write("headroom", "Level chain and headroom at codes 0, 7 and 63, test mode on (margins are VDS minus VDSsat, in V)", rows,
+          ["corner", "code", "s", "x", "g", "ls", "out", "M1", "M2", "M3B", "MLSS", "buf_M7", "g_minus_0.1"],
+          "Margins of 30 mV or more are the aim. M3B is the lower device of the M3 stack (the upper one runs in triode "
+          "by design). ff_1v08_70c is the ff devices at 70 C with the supply at 1.08 V and the passives at bcs. "
+          f"Least margin: {least[0] * 1e3:.0f} mV, {least[1]} at {least[2]}, code {least[3]}.")
+
+
+# ngspice's per-source parts of a device's noise; the device total is kept
+NOISE_PARTS = r"_(flicker|idid|ibd|ibs|igd|igs|igig|ididedge|thermal|1overf|igcs|igcd)$"
 
 
 def noise_contributions():
-    deck = header("fast_hot") + static() + """.control
+    totals = []
+    for corner in CORNERS:
+        deck = header(corner) + static() + """.control
 op
 noise v(out) vmic dec 20 100 10k 100
 setplot noise2
@@ -172,38 +234,120 @@ print all
 .endc
 .end
 """
-    values = run(deck)
+        totals.append((corner, run(deck)))
+    worst_corner, values = max(totals, key=lambda item: item[1]["onoise_total"])
     total = values["onoise_total"]
-    devices = {k[len("onoise_total_"):]: v for k, v in values.items()
-               if k.startswith("onoise_total_") and not re.search(r"_(flicker|idid|ibd|ibs|igd|igs|igig|ididedge|thermal|1overf|igcs|igcd)$", k)}
+    devices = {}
+    for key, value in values.items():
+        if key.startswith("onoise_total_") and not re.search(NOISE_PARTS, key):
+            name = re.sub(r"^n\.|\.n?sg13_lv_[np]mos$", "", key[len("onoise_total_"):])
+            devices[name] = devices.get(name, 0.0) + value ** 2
     ranked = sorted(devices.items(), key=lambda item: -item[1])[:25]
-    rows = [[name, fmt(value, 1e6), fmt((value / total) ** 2 * 100, 1, 3)] for name, value in ranked]
-    write("noise_fast_hot", "Output noise by device at fast_hot, code 7, 100 Hz to 10 kHz", rows,
-          ["device", "out_noise_uv", "share_of_power_pct"],
-          f"Total output noise {total * 1e6:.4g} uV rms; the 25 largest are listed.")
+    rows = [[name, fmt(value ** 0.5, 1e6), fmt(value / total ** 2 * 100, 1, 3)] for name, value in ranked]
+    note = "Total output noise per corner: " + ", ".join(f"{c} {v['onoise_total'] * 1e6:.4g} uV" for c, v in totals)
+    write("noise_contributions", f"Output noise by device at {worst_corner}, the corner with the most output noise, "
+          "code 7, 100 Hz to 10 kHz", rows, ["device", "out_noise_uv", "share_of_power_pct"],
+          note + f". The 25 largest at {worst_corner} are listed; the noise row refers this to the input by the peak gain.")
 
 
 def leakage():
-    parts = [("mfa", "pmos", "xcore"), ("mfb", "pmos", "xcore"), ("mfc", "pmos", "xcore"), ("mfd", "pmos", "xcore")]
-    deck = header("fast_hot") + static() + ".control\nop\n"
-    deck += "".join(f"print {probe(n, k, p, b)}\n" for n, k, b in parts for p in ("igs", "igd", "igb"))
-    deck += f"print {probe('ms1', 'nmos', 'ids')}\nprint {probe('mr1', 'nmos', 'ids')}\n"
+    corner, code = "fast_hot", 0
+    segments = [f"mr{i}" for i in range(1, 13)]
+    deck = header(corner) + static(code=code) + ".control\nop\n"
+    deck += "".join(f"print {probe('mf', 'pmos', p)}\n" for p in ("igs", "igd", "igb"))
+    deck += f"print {probe('ms', 'pmos', 'ids')}\nprint {probe('ms', 'pmos', 'gds')}\nprint {probe('mr1', 'nmos', 'ids')}\n"
+    deck += "".join(f"print {probe(s, 'nmos', 'gds')}\n" for s in segments)
     deck += "print v(xdut.xcore.g)-v(xdut.ls)\nprint v(out)\n"
-    deck += "print v(xdut.xdac.bp_diode)-v(xdut.bp_t)\n"
-    loads = [(n, "pmos") for n in ("m3a", "m3b", "m3e", "m3d", "m3f", "mla", "mlb", "mlc", "mld", "m3r", "m3cb", "mlr", "mnp")]
-    deck += "".join(f"print {probe(n, k, 'ig')}\n" for n, k in loads).replace("[ig]", "[igs]")
-    deck += ".endc\n.end\n"
+    deck += "ac dec 100 50 20k\nlet gdb = db(v(out))\nmeas ac peak max gdb\nlet half = peak - 3.0103\n"
+    deck += "meas ac f_lo when gdb=half rise=1\nmeas ac f_hi when gdb=half fall=1\n.endc\n.end\n"
     values = run(deck)
+    resistance = series_resistance([values[probe(s, 'nmos', 'gds').lower()] for s in segments])
+    f0 = (values["f_lo"] * values["f_hi"]) ** 0.5
+    ca = core_caps()["CA"] * 1e-12
+    omega_ca = 2 * 3.141592653589793 * f0 * ca
+    switch_g = values[probe('ms', 'pmos', 'gds').lower()]
+    gate = sum(values[probe('mf', 'pmos', p).lower()] for p in ("igs", "igd", "igb"))
+    rows = [
+        ["MF gate (igs + igd + igb)", fmt(gate, 1e12)],
+        ["MS drain (off switch)", fmt(values[probe('ms', 'pmos', 'ids').lower()], 1e12)],
+        ["MR1 drain (net current Mr returns)", fmt(values[probe('mr1', 'nmos', 'ids').lower()], 1e12)],
+    ]
+    note = (f"At {corner}, code {code}, settle low: f0 = {f0:.0f} Hz, Ca = {ca * 1e12:.3f} pF, omega0 Ca = {omega_ca * 1e12:.2f} pS. "
+            f"Mr = {resistance / 1e9:.2f} GOhm (sum of the twelve segments' channel resistances), "
+            f"MS off conductance {switch_g * 1e12:.3f} pS; together {(1 / resistance + switch_g) / omega_ca * 100:.1f}% of "
+            f"omega0 Ca (bound 5%). v(g) - v(ls) = {values['v(xdut.xcore.g)-v(xdut.ls)'] * 1e3:.3f} mV, "
+            f"so the net leakage into g is {values['v(xdut.xcore.g)-v(xdut.ls)'] / resistance * 1e12:.3f} pA against the "
+            f"bound 0.5 mV times omega0 Ca = {0.5e-3 * omega_ca * 1e12:.3f} pA. Currents are positive into the device's first terminal.")
+    write("leakage_fast_hot", "Currents into g at fast_hot and code 0 (pA)", rows, ["path", "current_pa"], note)
+
+
+def mr_resistance():
+    segments = [f"mr{i}" for i in range(1, 13)]
     rows = []
-    for n, k, b in parts:
-        total = sum(values[probe(n, k, p, b).lower()] for p in ("igs", "igd", "igb"))
-        rows.append([f"{n} gate", fmt(total, 1e12)])
-    rows.append(["ms1 drain", fmt(values[probe('ms1', 'nmos', 'ids').lower()], 1e12)])
-    rows.append(["mr1 drain (first MR segment)", fmt(values[probe('mr1', 'nmos', 'ids').lower()], 1e12)])
-    note = (f"v(g) - v(ls) = {values['v(xdut.xcore.g)-v(xdut.ls)'] * 1e3:.3f} mV, out = {values['v(out)']:.4f} V, "
-            f"drop across the bp_t filter = {values['v(xdut.xdac.bp_diode)-v(xdut.bp_t)'] * 1e3:.3f} mV")
-    write("leakage_fast_hot", "Currents into g and the bp_t filter drop at fast_hot, code 7 (pA)", rows,
-          ["path", "current_pa"], note + ". Gate currents are the sums of igs, igd and igb; positive flows into the device.")
+    for corner in CORNERS:
+        for code in (0, 7, 63):
+            deck = header(corner) + static(code=code) + ".control\nop\n"
+            deck += "".join(f"print {probe(s, 'nmos', 'gds')}\n" for s in segments)
+            deck += "print v(xdut.xcore.g)-v(xdut.ls) v(xdut.xcore.vr) v(xdut.xcore.ls_rep)\n.endc\n.end\n"
+            values = run(deck)
+            resistance = series_resistance([values[probe(s, 'nmos', 'gds').lower()] for s in segments])
+            rows.append([corner, code, fmt(resistance / 1e9, 1, 3), fmt(values["v(xdut.xcore.g)-v(xdut.ls)"] * 1e3, 1, 3),
+                         fmt(values["v(xdut.xcore.vr)"] - values["v(xdut.xcore.ls_rep)"], 1, 3)])
+    spread = [float(row[2]) for row in rows]
+    write("mr_resistance", "Mr's resistance per corner and code, settle low", rows,
+          ["corner", "code", "mr_gohm", "g_minus_ls_mv", "vr_minus_ls_rep_v"],
+          f"Resistance is the sum of the twelve segments' channel resistances (1 / gds at the operating point). "
+          f"Spread over every row: {max(spread) / min(spread):.2f} times (bound 1.5).")
+
+
+def f0_spread():
+    caps = core_caps()
+    rows = []
+    for corner in CORNERS:
+        deck = header(corner) + static() + ".control\nop\n"
+        deck += "".join(f"print {probe(n, k, p)}\n" for n, k in (("m3b", "pmos"), ("mlb", "pmos")) for p in ("ids",))
+        deck += "".join(f"print {probe(n, k, p)}\n" for n, k in (("m1", "nmos"), ("md", "pmos")) for p in ("ids", "gm"))
+        deck += "ac dec 100 50 20k\nlet gdb = db(v(out))\nmeas ac peak max gdb\nlet half = peak - 3.0103\n"
+        deck += "meas ac f_lo when gdb=half rise=1\nmeas ac f_hi when gdb=half fall=1\n.endc\n.end\n"
+        values = run(deck)
+        get = lambda n, k, p: abs(values[probe(n, k, p).lower()])
+        current = get("m1", "nmos", "ids")
+        gm_eff = degenerated_gm(get("m1", "nmos", "gm"), get("md", "pmos", "gm"))
+        f0 = (values["f_lo"] * values["f_hi"]) ** 0.5
+        rows.append([corner, fmt(f0, 1, 4), fmt(get("m3b", "pmos", "ids"), 1e9, 3), fmt(get("mlb", "pmos", "ids"), 1e9, 3),
+                     fmt(gm_eff / current, 1, 3), fmt(get("m1", "nmos", "gm") / current, 1, 3)])
+    write("f0_spread", "Centre frequency at code 7 per corner, with the currents and transconductances that set it", rows,
+          ["corner", "f0_hz", "i_tau_h_na", "i_tau_l_na", "gm_eff_per_i", "gm1_per_i"],
+          "gm_eff is M1's gm with Md's diode in its source, gm1 / (1 + gm1 / gm_md). Capacitors from the netlist (pF): "
+          + ", ".join(f"{name} {value:.3f}" for name, value in sorted(caps.items()))
+          + ". The specification's band for f0 at code 7 is 800 Hz to 1.55 kHz.")
+
+
+def rectification():
+    rows = []
+    for corner in CORNERS:
+        for amplitude_mvpp in (0, 10, 30):
+            deck = corner_header(corner).replace("* record", "* record") + f"""
+.param code=7
+Vmic mic_src 0 dc 0 sin(0 {amplitude_mvpp / 2}m 1k)
+Vsettle settle 0 pwl(0 {{vdd}} 5m {{vdd}} 5.00001m 0)
+Vtest test_en 0 0
+.control
+save v(out) v(xdut.xcore.g)
+tran 20u 400m 0 20u
+meas tran out_dc avg v(out) from=300m to=400m
+meas tran g_dc avg v(xdut.xcore.g) from=300m to=400m
+.endc
+.end
+"""
+            values = run(deck)
+            rows.append([corner, amplitude_mvpp, fmt(values["out_dc"], 1, 5), fmt(values["g_dc"], 1, 5)])
+    quiet = {row[0]: row for row in rows if row[1] == 0}
+    for row in rows:
+        row += [fmt((float(row[2]) - float(quiet[row[0]][2])) * 1e3, 1, 3), fmt((float(row[3]) - float(quiet[row[0]][3])) * 1e3, 1, 3)]
+    write("rectification", "DC of out and g with a 1 kHz tone at code 7, averaged over 300 to 400 ms", rows,
+          ["corner", "in_mvpp", "out_v", "g_v", "out_shift_mv", "g_shift_mv"],
+          "Settle is released at 5 ms and the tone runs throughout, so the average is taken after many DC-loop time constants.")
 
 
 def dac_leakage():
@@ -258,8 +402,11 @@ meas tran ih_final avg @n.xdut.xcore.xm3a.nsg13_lv_pmos[ids] from=40m to=41m
 RECORDS = {
     "op_tt": operating_point,
     "headroom": headroom,
-    "noise_fast_hot": noise_contributions,
+    "noise_contributions": noise_contributions,
     "leakage_fast_hot": leakage,
+    "mr_resistance": mr_resistance,
+    "f0_spread": f0_spread,
+    "rectification": rectification,
     "dac_leakage_fast_hot": dac_leakage,
     "code_step": code_step,
 }
