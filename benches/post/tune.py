@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -9,6 +10,7 @@ import numpy as np
 CODES = 64
 # below this peak gain a code has no working operating point, and no centre frequency
 WORKING_GAIN = 1.0
+FALLBACK = "Transient op started"
 
 
 class TuneError(ValueError):
@@ -53,6 +55,28 @@ def centre_frequency(frequency, magnitude):
     return math.sqrt(low * high)
 
 
+def fallback_codes(text):
+    """Codes whose operating point fell back to a transient one, from the part of the log after each marker."""
+    fell_back, code, count, ended = set(), None, 0, False
+    for number, line in enumerate(text.splitlines(), 1):
+        marker = re.match(r"^tune_code (\d+)\s*$", line)
+        if marker:
+            if ended or int(marker.group(1)) != count:
+                raise TuneError(f"log line {number}: code {marker.group(1)} out of order")
+            code, count = count, count + 1
+            continue
+        if re.match(r"^tune_end\s*$", line):
+            ended, code = True, None
+            continue
+        if FALLBACK in line:
+            if code is None:
+                raise TuneError(f"log line {number}: a transient operating point outside any code")
+            fell_back.add(code)
+    if not ended or count != CODES:
+        raise TuneError(f"the log ends after {count} codes")
+    return sorted(fell_back)
+
+
 def figures(frequencies):
     steps = [high - low for low, high in zip(frequencies, frequencies[1:])]
     return {
@@ -64,6 +88,11 @@ def figures(frequencies):
 
 
 def main(folder):
+    with open(os.path.join(folder, "run.log"), errors="replace") as handle:
+        fell_back = fallback_codes(handle.read())
+    if fell_back:
+        raise TuneError(f"operating point fell back to a transient one at codes {fell_back}")
+
     frequencies, missing = [], []
     for code in range(CODES):
         f0 = centre_frequency(*read_response(os.path.join(folder, f"tune_ac_{code}.txt")))
