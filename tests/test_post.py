@@ -134,6 +134,10 @@ def write_responses(folder, centres, gains=None):
     for code, centre in enumerate(centres):
         gain = 20.0 if gains is None else gains[code]
         np.savetxt(folder / f"tune_ac_{code}.txt", np.column_stack([frequency, bandpass(frequency, centre, gain=gain)]))
+    with open(os.path.join(ROOT, "tests", "cases", "tune_part_clean.log")) as handle:
+        clean = handle.read()
+    log = "".join(f"tune_code {code}\n{clean}" for code in range(len(centres)))
+    (folder / "run.log").write_text(log + "tune_end\n")
 
 
 def test_centre_frequency_of_a_known_bandpass():
