@@ -257,21 +257,26 @@ C {lab_pin.sym} 3620 170 0 1 {name=l141 lab=bp_diode}
 C {lab_pin.sym} 3580 200 0 0 {name=l142 lab=filter_gate}
 C {lab_pin.sym} 3620 230 0 1 {name=l143 lab=bp_t}
 C {lab_pin.sym} 3620 200 0 1 {name=l144 lab=bp_diode}
-T {filter resistor with MPF2, each one of MPB's three fingers at the same VSG and VDS near 0: R = 1.5 UT / I_MPB, about 20 Mohm at code 7} 3640 220 0 0 0.15 0.15 {}
-T {R scales as 1/(3 + code), so the drop from the core's gate current on bp_t stays near 2 mV at most, at fast_hot} 3640 240 0 0 0.15 0.15 {}
+T {filter resistor with MPF2 and MPF3, each one of MPB's three fingers at the same VSG and VDS near 0: R = UT / I_MPB, about 13 Mohm at code 7} 3640 220 0 0 0.15 0.15 {}
+T {R scales as 1/(3 + code), and the drop from the core's gate current on bp_t stays below 1.5 mV at every corner} 3640 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 400 0 0 {name=MPF2 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 370 0 1 {name=l320 lab=bp_diode}
 C {lab_pin.sym} 3580 400 0 0 {name=l321 lab=filter_gate}
 C {lab_pin.sym} 3620 430 0 1 {name=l322 lab=bp_t}
 C {lab_pin.sym} 3620 400 0 1 {name=l323 lab=bp_diode}
-T {second copy of MPF, which halves R against one copy; a single w=2u ng=2 device left the slow_cold operating point at code 10 unsolved} 3640 420 0 0 0.15 0.15 {}
+T {copies of MPF; one copy let the core's gate current move I_tau by up to 7.5% after release, and a single w=2u ng=2 device left the slow_cold operating point at code 10 unsolved} 3640 420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 600 0 0 {name=MPF3 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 570 0 1 {name=l324 lab=bp_diode}
+C {lab_pin.sym} 3580 600 0 0 {name=l325 lab=filter_gate}
+C {lab_pin.sym} 3620 630 0 1 {name=l326 lab=bp_t}
+C {lab_pin.sym} 3620 600 0 1 {name=l327 lab=bp_diode}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 0 0 0 {name=MPS l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 -30 0 1 {name=l145 lab=bp_diode}
 C {lab_pin.sym} 3580 0 0 0 {name=l146 lab=settle_n}
 C {lab_pin.sym} 3620 30 0 1 {name=l147 lab=bp_t}
 C {lab_pin.sym} 3620 0 0 1 {name=l148 lab=vdd}
 T {settle bypass, minimum size because its gate current loads bp_diode while on} 3640 20 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 4100 0 0 0 {name=C1 model=cap_cmim w=72e-6 l=72e-6 m=13 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4100 0 0 0 {name=C1 model=cap_cmim w=72e-6 l=72e-6 m=17 spiceprefix=X}
 C {lab_pin.sym} 4100 -30 0 1 {name=l149 lab=bp_t}
 C {lab_pin.sym} 4100 30 0 1 {name=l150 lab=vdd}
-T {13 x 7.8 pF to vdd (67,400 um2), the least that keeps chain and MPF noise below M3's shot noise with margin} 4120 20 0 0 0.15 0.15 {}
+T {17 x 7.8 pF to vdd (88,100 um2), which keeps chain and MPF noise below M3's shot noise with about 10% to spare} 4120 20 0 0 0.15 0.15 {}

@@ -34,7 +34,7 @@ CROSSINGS = {
 }
 CASES = {**CORNERS, **CROSSINGS}
 FALLBACK = "Transient op started"
-CAPACITOR = "w=72e-6 l=72e-6 m=13"
+CAPACITOR = "w=72e-6 l=72e-6 m=17"
 
 
 def netlist(name, capacitor=None):
@@ -72,7 +72,7 @@ def fixture(code=0):
     return body.replace(".param code=0", f".param code={code}")
 
 
-def simulate(deck):
+def simulate(deck, printed=True):
     """Runs one deck and gives its printed values and its whole log."""
     with tempfile.TemporaryDirectory() as folder:
         path = os.path.join(folder, "deck.sp")
@@ -92,7 +92,7 @@ def simulate(deck):
                 values[match.group(1).lower()] = float(match.group(2))
             except ValueError:
                 pass
-    if result.returncode != 0 or not values or re.search(r"^Error", result.stdout, re.M):
+    if result.returncode != 0 or (printed and not values) or re.search(r"^Error", result.stdout, re.M):
         raise RuntimeError(f"ngspice failed ({result.returncode}):\n{result.stdout[-3000:]}")
     return values, result.stdout
 
@@ -183,7 +183,7 @@ def noise_groups(devices):
     groups = {"shot": 0.0, "m3_other": 0.0, "load": 0.0, "resistor": 0.0, "chain": 0.0}
     for name, power in devices.items():
         group = {"m3 shot": "shot", "m3 other": "m3_other", "xload": "load", "xdac.xmpf": "resistor",
-                 "xdac.xmpf2": "resistor"}.get(name, "chain")
+                 "xdac.xmpf2": "resistor", "xdac.xmpf3": "resistor"}.get(name, "chain")
         groups[group] += power
     return groups
 
@@ -238,7 +238,7 @@ def noise_row(case, label, area, current, groups):
 
 UNIT_PF = 7.8
 UNIT_AREA = 72 * 72
-MULTIPLIERS = (4, 7, 10, 12, 13, 14, 20)
+MULTIPLIERS = (4, 7, 10, 14, 16, 17, 20, 24)
 
 
 def filter_record():
@@ -274,7 +274,7 @@ def filter_record():
              "Noise of M3's drain current at code 7, integrated over 100 Hz to 10 kHz (pA rms). M3 is two stacked "
              "pMOS on bp_t (vdd to p_m3 to its drain at 0.45 V), each w=18u l=20u ng=36, and 21 unit-T "
              "(w=10.5u l=20u ng=21) stand for the rest of the core's load. shot is M3's channel noise, both devices. "
-             "chain is every device of bias_mirror and tune_dac except the filter resistor (MPF and MPF2). m3_other is M3's "
+             "chain is every device of bias_mirror and tune_dac except the filter resistor (MPF, MPF2 and MPF3). m3_other is M3's "
              "flicker and gate-current noise, which no filter on bp_t removes. ratio is (chain + resistor) over "
              "shot in rms, and the filter must hold it at or below 1. The capacitor is swept by its multiplier in "
              f"a copy of the netlist (one unit is 72 um x 72 um, about {UNIT_PF} pF). The 'shorted' row has settle "
@@ -322,25 +322,36 @@ def final_current(case, code):
 
 
 def release_error(release, final):
-    """Current at release against its final value, as a fraction; M3 sources current, so both are positive."""
+    """Current at release against its final value, as a fraction. Both are the current that M3 sources."""
     if not release > 0 or not final > 0:
         raise ValueError(f"M3's current is not positive ({release}, {final})")
     return release / final - 1
 
 
-def code_step():
+# the largest steps, and steps to code 7, where the drop across the filter is largest at fast_hot
+STEPS = ((63, 0), (0, 63), (63, 7), (0, 7))
+
+
+def step_rows(cases):
     rows = []
-    for case in ("tt", "slow_cold", "fast_hot"):
-        for start, end in ((63, 0), (0, 63)):
+    for case in cases:
+        for start, end in STEPS:
             values = solved(*simulate(step_deck(case, start, end)))
             final = final_current(case, end)
             error = release_error(values["release"], final)
             rows.append([case, f"{start} to {end}", fmt(values["before"], 1e9), fmt(values["release"], 1e9),
                          fmt(values["after"], 1e9), fmt(final, 1e9), fmt(error, 100, 3),
                          "yes" if abs(error) <= 0.05 else "no"])
-    write("code_step", "M3's current after a code step with the settle bypass, tune_dac fed from bias_mirror", rows,
-          ["corner", "step", "start_na", "release_na", "5ms_later_na", "final_na", "release_error_pct",
-           "within_5pct"],
+    return rows
+
+
+STEP_COLUMNS = ["corner", "step", "start_na", "release_na", "5ms_later_na", "final_na", "release_error_pct",
+                "within_5pct"]
+
+
+def code_step():
+    write("code_step", "M3's current after a code step with the settle bypass, tune_dac fed from bias_mirror",
+          step_rows(("tt", "slow_cold", "fast_hot")), STEP_COLUMNS,
           "The code changes at 1 ms with settle high (10 ns edges through 1 kOhm), and settle falls at 11 ms, after "
           "the 10 ms dwell. I_tau is the current of M3, two stacked pMOS (w=18u l=20u ng=36 each) with its drain "
           "at 0.45 V, beside 21 unit-T for the rest of the core's load on bp_t. release is I_tau at 10.99 ms, "
@@ -354,62 +365,34 @@ def dac_sweep(case):
     deck = header(case) + fixture()
     with open(os.path.join(ROOT, "benches", "dac.sp")) as handle:
         deck += ".control" + handle.read().split(".control", 1)[1]
-    values, log = simulate(deck)
+    values, log = simulate(deck, printed=False)
     currents, fell_back = dac_post.read_log(log)
     if fell_back:
         return None, fell_back
     return dac_post.figures(currents), fell_back
 
 
-def bias_lines(case):
-    """bias_mirror alone in test mode, each line loaded with one copy of its unit, drains at 0.45 V."""
-    deck = header(case) + """
-Iref iref 0 5n
-Vdd vdd 0 {vdd}
-Vtest test_en 0 {vdd}
-xbias iref test_en bp_ref bn_ls bp_r bp_buf vdd 0 bias_mirror
-xref ref_drain bp_ref vdd vdd sg13_lv_pmos w=1u l=10u ng=1
-Vref ref_drain 0 0.45
-xls ls_drain bn_ls 0 0 sg13_lv_nmos w=0.3u l=20u ng=1
-Vls ls_drain 0 0.45
-xr r_drain bp_r vdd vdd sg13_lv_pmos w=1u l=10u ng=1
-Vr r_drain 0 0.45
-xbuf buf_drain bp_buf vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-Vbuf buf_drain 0 0.45
-.control
-op
-print i(vref) i(vls) i(vr) i(vbuf)
-.endc
-.end
-"""
-    return solved(*simulate(deck))
-
-
 def crossings():
-    lines = ["tune_dac and bias_mirror", "", f"Made by: {records.COMMAND} crossings_dac", ""]
-    lines.append("tune_dac: the dac bench's sweep of all 64 codes (load current in nA, smallest step in units of the "
-                 "mean step).")
-    lines.append("")
+    lines = ["tune_dac fed from bias_mirror at the crossings of the specification's ranges",
+             f"Made by: {records.COMMAND} crossings_dac", "",
+             "The dac bench's sweep of all 64 codes (load current of its 48 unit-T in nA, smallest step in units of "
+             "the mean step), on a copy of the sign-off header with the process, passives, supply and temperature "
+             "of each case. The three corners are repeated for comparison with the sign-off runs.", ""]
     rows = []
     for case in CASES:
         figures, fell_back = dac_sweep(case)
         if figures is None:
-            rows.append([case] + ["fell back at codes " + str(fell_back)] + [""] * 5)
+            rows.append([case, f"fell back at codes {fell_back}", "", "", "", "", ""])
             continue
         rows.append([case, fmt(figures["load_0_na"]), fmt(figures["load_7_na"]), fmt(figures["load_63_na"]),
                      fmt(figures["min_step_units"], 1, 3), figures["min_step_code"], figures["monotonic"]])
     lines += table(rows, ["case", "load_0_na", "load_7_na", "load_63_na", "min_step_units", "at_code", "monotonic"])
-    lines += ["", "bias_mirror: test mode on, each line loaded with one unit copy whose drain sits at 0.45 V "
-                  "(current in nA; one unit is 1 nA by design, bp_buf 100 nA).", ""]
-    rows = []
-    for case in CASES:
-        values = bias_lines(case)
-        rows.append([case, fmt(values["i(vref)"], 1e9), fmt(-values["i(vls)"], 1e9), fmt(values["i(vr)"], 1e9),
-                     fmt(values["i(vbuf)"], 1e9)])
-    lines += table(rows, ["case", "bp_ref_unit_na", "bn_ls_unit_na", "bp_r_unit_na", "bp_buf_na"])
-    lines += ["", "Cases: tt, slow_cold and fast_hot as in the sign-off configuration; ff_1v08_70c is ff at 1.08 V "
-                  "and 70 C with passives bcs; ss_1v32_0c is ss at 1.32 V and 0 C with passives wcs; tt_wcs and "
-                  "tt_bcs are tt at 1.2 V and 27 C with the passives at wcs and at bcs."]
+    lines += ["", "Code steps with the settle bypass at the crossings, as in the code_step record (M3's current, "
+                  "bound 5%).", ""]
+    lines += table(step_rows(CROSSINGS), STEP_COLUMNS)
+    lines += ["", "Cases: ff_1v08_70c is ff at 1.08 V and 70 C with the passives at bcs, ss_1v32_0c is ss at 1.32 V "
+                  "and 0 C with the passives at wcs, and tt_wcs and tt_bcs are tt at 1.2 V and 27 C with the "
+                  "passives at wcs and at bcs."]
     with open(os.path.join(ROOT, "doc", "records", "crossings_dac.txt"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
