@@ -30,7 +30,7 @@ peal4c.spice (in spice/) places the four leaves and is the cell that every bench
 | Block | Source | What it does |
 |---|---|---|
 | c4_core | xschem/c4_core.sch | C4 bandpass: M1 with cascode M2 and cascoded pMOS source M3, pMOS follower Mf behind the Ca/Cb attenuator, feedback source Ml, level shifter Mls, MOS resistor Mr, and the replica that holds g and out while settle is high |
-| tune_dac | xschem/tune_dac.sch | base of 3 units plus binary branches of 1 to 32 units, summing mirror, and the bp_t low-pass filter (pMOS resistor in weak inversion, 78 pF), shorted while settle is high |
+| tune_dac | xschem/tune_dac.sch | base of 3 units plus binary branches of 1 to 32 units, summing mirror, and the bp_t low-pass filter (pMOS resistor in weak inversion, 133 pF), shorted while settle is high |
 | bias_mirror | xschem/bias_mirror.sch | cascoded mirrors from iref that make bp_ref, bn_ls, bp_r, and bp_buf while test_en is high |
 | test_buf | xschem/test_buf.sch | transmission-gate mux with its off-state clamp and a pMOS source follower (about 3 uA in test mode) driving the pin |
 | ctrl | rtl/ctrl.sv | 8-bit serial frame (settle, test_en, code[5:0], MSB first), latched only after exactly 8 sclk edges, read back on sdo; rst_n gives code 7, test_en 0, settle 1 |

@@ -44,6 +44,10 @@ Each entry is a failure met while building the first cut on transistors, with it
 
 **The first filter bias of tune_dac had little headroom.** The nMOS filter resistor needed its gate one nMOS VGS with body effect above bp_diode, which left its feeding finger 0.16 V at fast_hot. It was replaced by a pMOS resistor in its own n-well below bp_diode (doc/blocks/tune_dac.md). Its bias sink was first one narrow device (w=0.2u l=20u) as a fifth of the summing diode's W/L, and it ran 2 times high at tt and 4 times high at fast_hot because of the narrow-width threshold shift. Five copies of the summing diode in series now set it within 3% at tt and slow_cold and 23% at fast_hot.
 
+**The new M3 moved I_tau after release.** The core's M3 became two stacked pMOS of w=18u l=20u ng=36, about 720 um2 of gate on bp_t. Its gate current flows through the filter resistor, and with one MPF the drop reached 2.4 mV at tt and code 0 and 3.9 mV at fast_hot and code 63. MPS shorts that drop while settle is high, so it only appears after release. After the 63 to 0 step M3's current at release was 7.5% above its final value at tt and 5.5% above it at fast_hot (`python3 benches/records/dac.py code_step`). Two MPF copies brought the corners within 3.9% but left 4.96% at ff, 1.08 V and 70 C. The resistor is now three copies of MPF, R = UT / I(MPB), and C1 grew from 10 to 17 units to hold the chain noise below M3's own shot noise. The worst release error is now 3.5% over the corners and crossings, and the drop at fast_hot is 1.4 mV, still above the 1 mV budget (doc/blocks/tune_dac.md).
+
+**One wide MPF lost the slow_cold operating point at code 10.** MPF drawn as a single w=2u ng=2 device made Newton, gmin and source stepping all fail at slow_cold and code 10 in the dac bench, and the pseudo-transient ended with 1.6 pA in the load. Separate w=1u copies (two, and now three) converge at all 64 codes at the three corners and the four crossings. We did not find out why the single device fails. The copies match MPB's fingers anyway, so they were kept.
+
 ## Noise
 
 **A smaller C_O raised the noise.** CL was cut from 7.5 to 3 pF to widen M1's linear range, and with the current changes that followed the input noise went from 29 uV to 42 to 44 uV at tt. Most of it is channel shot noise of MF, ML and M3, which falls only with larger capacitors and more current. Open; the power limit leaves room for about twice the present current.

@@ -1,123 +1,98 @@
 # tune_dac
 
-tune_dac turns the 6-bit code into the tuning line `bp_t`. Seven pMOS mirror branches on `bp_ref` give a base of 3 units and binary weights of 1 to 32 units, where one unit is the 1 nA of a w=1u l=10u pMOS at `bp_ref`. Each binary branch reaches the summing node through a series pMOS switch, which a small inverter turns on when its code bit is high. The summed (3 + code) nA goes into a cascoded nMOS mirror, which pulls the same current from a pMOS diode of six unit-T fingers (w=0.5u l=20u); the filter's bias adds a fifth of it, so each finger carries (3 + code)/5 nA. The diode gate `bp_diode` reaches `bp_t` through a low-pass filter, a pMOS resistor MPF in weak inversion and 78 pF of cap_cmim to vdd. A unit-T device on `bp_t` therefore carries (3 + code) x 0.2 nA, for example 2 nA at code 7.
+tune_dac turns the 6-bit code into the tuning line `bp_t` that M3, Ml and their replicas in the core hang on. Seven pMOS mirror branches on `bp_ref` give a base of 3 units and binary weights of 1 to 32 units, where one unit is the current of a w=1u l=10u pMOS at `bp_ref` (1 nA by design). Each binary branch reaches the summing node through a long series pMOS switch, which a small inverter turns on when its code bit is high. The summed (3 + code) units go into a cascoded nMOS mirror, and its copy pulls the same current out of the pMOS diode MPD, six unit-T fingers (w=0.5u l=20u). The filter's bias adds a fifth of it, so each finger of MPD carries (3 + code)/5 units, and so does every unit-T device on `bp_t`. At code 7 that is 2 nA per unit-T.
 
-The summing mirror is cascoded because the lv nMOS has a large output conductance in weak inversion. In our runs the output of a w=0.3u l=20u mirror at 3 nA rose by about 25% per volt of drain voltage at tt, and a plain mirror with its output at 0.5 V came out 8 to 20% high at 3 nA. MNT and MNK copy the drain voltage of the summing diode MNB onto its copy MNC. At 3 nA and fast_hot the nMOS VGS is only 62 mV for MNB and 71 mV for MNT, so MNT is made as narrow and long as the headroom at slow_cold allows (the summing node reaches 0.70 V there at code 63, which leaves MU5 0.36 V).
+The diode gate `bp_diode` reaches `bp_t` through a low-pass filter. Its resistor is three pMOS copies (MPF, MPF2, MPF3) in weak inversion at a VDS near zero, and its capacitor C1 is 17 units of cap_cmim to vdd (133 pF). The resistor's gate comes from MPB, a pMOS diode with the same source and three fingers of the same size, which carries (3 + code)/5 units from MNX1 to MNX5 (five copies of the summing diode in series). The three copies together therefore look like UT over MPB's current, about 13 Mohm at code 7, and R falls as 1/(3 + code). The filter keeps the noise of the bias chain out of M3, and its resistor is kept small so that the gate current of the core's devices on `bp_t` drops little across it.
 
-The filter resistor is set by the DAC current. MNX1 to MNX5, five copies of the summing diode MNB in series, sink (3 + code)/5 nA through MPB, a pMOS diode whose source sits at `bp_diode`. MPF shares MPB's gate and source, and with its drain at `bp_t` it works at a VDS near zero, where a weak-inversion channel conducts like a resistor of UT over its saturated current. With one finger against MPB's three, R is 3 UT / I(MPB), 39 Mohm at code 7. MPB and MPF sit in their own n-well tied to `bp_diode`, so their VSG carries no body effect; at slow_cold and code 0 `filter_gate` sits 0.48 V above vss, which leaves the sink ample headroom. R scales as 1/(3 + code) because the gate current on `bp_t` grows with the code: the 20 unit-T test load draws 15 pA at code 7 and 124 pA at code 63 at fast_hot, mostly channel tunnelling. A fixed resistor that drops less than 1 mV at code 63 would be 8 Mohm and would need about 400 pF for a 50 Hz corner. With R scaling as 1/(3 + code) the drop stays below 1 mV at every code with the test load, the corner is near 50 Hz at code 7 and it moves with the code, so it stays near one twentieth of the centre frequency.
+While `settle` is high the small pMOS MPS shorts the resistor, so `bp_t` follows a code change as fast as MPD can charge C1. When `settle` falls MPS opens and `bp_t` moves only by the resistor's drop, which the code-step record below keeps within 5% of M3's final current.
 
-The first cut used an nMOS resistor MNF, biased by a diode-connected copy MNR whose source sat at `bp_diode` and whose gate was fed by a fifth unit-T finger. That gate had to sit one nMOS VGS, with body effect, above `bp_diode`, which left the feeding finger only 0.16 V at fast_hot. The pMOS resistor hangs below `bp_diode` instead. A single narrow sink (w=0.2u l=20u) was tried for MNX first: the narrow-width shift of its threshold made it run 2 times high at tt and 4 times high at fast_hot, so the sink is built from MNB's own geometry. The dead operating points that the whole channel showed at slow_cold came from the .op's iteration limit and not from this filter (doc/design_notes.md).
-
-While `settle` is high the small pMOS MPS shorts MPF, so `bp_t` follows a code change as fast as the diode can charge the capacitor. When `settle` falls MPS opens and nothing else changes.
+The mirrors, switches and summing pair are unchanged from the first cut. What changed is the filter. The core's new M3 (two stacked pMOS, each w=18u l=20u ng=36) puts about 720 um2 of gate on `bp_t`, and with one resistor copy the drop moved I_tau by 7.5% after a release at tt (doc/design_notes.md).
 
 ## Ports
 
 | Port | Direction | Use |
 |---|---|---|
-| bp_ref | in | unit gate from bias_mirror, 1 nA in w=1u l=10u at tt |
-| code5 to code0 | in | code bits, logic levels 0 or vdd, code5 is the MSB |
+| bp_ref | in | unit gate from bias_mirror |
+| code5 to code0 | in | code bits at 0 or vdd, code5 is the MSB |
 | settle | in | logic level, high shorts the filter resistor |
-| bp_t | out | tuning gate, (3 + code) x 0.2 nA per unit-T device |
+| bp_t | out | tuning gate, (3 + code)/5 units per unit-T device |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 The port order of the subcircuit is `bp_ref code5 code4 code3 code2 code1 code0 settle bp_t vdd vss`.
 
 ## Devices
 
-All devices are sg13_lv with m=1 except C1. Junction areas are left to the kit's subcircuits. Multi-finger devices stand for repeated units, and their mismatch scales with the whole area as for the same number of separate units.
+All devices are sg13_lv MOS with m=1, except C1. Junction areas are left to the kit's subcircuits. The reason for each size is beside the device in the schematic.
 
-| Device | Role | Type | W / L | Fingers | Reason |
-|---|---|---|---|---|---|
-| MUB | base branch | pMOS | 3u / 10u | 3 | three units, always on |
-| MU0 to MU5 | binary branches | pMOS | 1u to 32u / 10u | 1 to 32 | unit fingers, so weights follow finger counts, and MU5's 320 um2 puts its sigma near 0.1 unit |
-| MSB | base switch | pMOS | 0.15u / 20u | 1 | always on, gives the base branch the drain of the others |
-| MS0 to MS2 | switches | pMOS | 0.15u / 20u | 1 | l=20u for about 1.5 pA per finger when off at fast_hot |
-| MS3, MS4, MS5 | switches | pMOS | 0.3u, 0.6u, 1.2u / 20u | 2, 4, 8 | 4 nA per finger as in MS2, so the top branches see the same switch drop |
-| MIP0 to MIP5, MIPS | inverters | pMOS | 0.15u / 1u | 1 | l=1u for low static leakage |
-| MIN0 to MIN5, MINS | inverters | nMOS | 0.15u / 1u | 1 | as above |
-| MNT, MNK | cascode pair | nMOS | 0.3u / 10u | 1 | narrow and long for VGS at 3 nA, within the headroom at slow_cold |
-| MNB, MNC | summing pair | nMOS | 1u / 20u | 1 | 20 um2 each for about 1 mV sigma |
-| MPD | pMOS diode | pMOS | 3u / 20u | 6 | six unit-T fingers, (3 + code)/5 nA each |
-| MPB | resistor bias diode | pMOS | 3u / 2u | 3 | own n-well on `bp_diode`; W/L of 1.5 keeps it deep in weak inversion |
-| MNX1 to MNX5 | resistor bias sink | nMOS | 1u / 20u each, in series | 1 each | act as one w=1u l=100u copy of MNB: (3 + code)/5 nA |
-| MPF | filter resistor | pMOS | 1u / 2u | 1 | one of MPB's three fingers, 39 Mohm at code 7 and tt; own n-well on `bp_diode` |
-| MPS | settle bypass | pMOS | 0.15u / 0.13u | 1 | minimum size, because its gate current loads `bp_diode` while it is on |
-| C1 | filter capacitor | cap_cmim | 72u x 72u, m=10 | | 78 pF, 52 Hz with MPF at code 7 |
+| Device | Role | W / L | Fingers |
+|---|---|---|---|
+| MUB, MU0 to MU5 | mirror branches | 3u, 1u to 32u / 10u | 3, 1 to 32 |
+| MSB, MS0 to MS2 | switches | 0.15u / 20u | 1 |
+| MS3, MS4, MS5 | switches | 0.3u, 0.6u, 1.2u / 20u | 2, 4, 8 |
+| MIP0 to MIP5, MIPS, MIN0 to MIN5, MINS | inverters | 0.15u / 1u | 1 |
+| MNT, MNK | cascode pair | 0.3u / 10u | 1 |
+| MNB, MNC | summing pair | 1u / 20u | 1 |
+| MPD | pMOS diode | 3u / 20u | 6 |
+| MPB | resistor bias diode | 3u / 2u | 3 |
+| MNX1 to MNX5 | resistor bias sink, in series | 1u / 20u | 1 each |
+| MPF, MPF2, MPF3 | filter resistor | 1u / 2u | 1 each |
+| MPS | settle bypass | 0.15u / 0.13u | 1 |
+| C1 | filter capacitor | 72u x 72u, m=17 | 88,100 um2 |
 
-The switch length was chosen over a steering arrangement. Steering the off current into a dump node would leave no drain voltage across the off switch, but it burns the full 63 nA at every code. With l=20u the six off switches leak 40 pA at fast_hot, 4% of a unit.
+Devices with l=20u exceed the kit's 10 um PCell length, so a drawn version would put two l=10u devices in series.
 
 ## Results
 
-All figures come from the schematic netlist with the kit's junction areas and no wire load. The benches take `bp_ref` from a w=5u l=10u pMOS diode on an ideal 5 nA sink, drive the code bits and `settle` from ideal sources at 0 or vdd, and load `bp_t` with 20 unit-T fingers (w=10u l=20u ng=20) whose drains sit at 0.45 V. Load current is the current of that load. Each deck carries the tt corner lines and was run at slow_cold and fast_hot with those four lines changed.
+Every figure comes from the schematic netlists with the kit's junction areas and no wire load. The dac bench feeds tune_dac from bias_mirror on a 5 nA reference, drives the code bits through 1 kOhm and loads `bp_t` with 48 unit-T whose drains sit at 0.45 V. The records replace that load with M3 as drawn (two stacked w=18u l=20u ng=36, drain at 0.45 V) beside 21 unit-T for the rest of the core, and read I_tau as M3's current. No mismatch sample was run for these figures.
 
-Deck `benches/blocks/tune_dac_sweep.sp` (operating points at all 64 codes):
-
-| Figure | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| Load current, code 0 | 11.92 nA | 11.85 nA | 13.25 nA |
-| Load current, code 7 | 39.65 nA | 39.50 nA | 40.49 nA |
-| Load current, code 63 | 262.7 nA | 260.8 nA | 267.4 nA |
-| Ratio, code 63 to code 0 | 22.04 | 22.01 | 20.19 |
-| Smallest step, and against the mean step | 3.95 nA, 0.99 | 3.92 nA, 0.99 | 3.84 nA, 0.95 |
-| Step from code 31 to code 32 | 4.00 nA | 3.98 nA | 4.07 nA |
-| Off-branch leakage at code 0, against one unit | 0.06% | below 0.04% | 4.0% (39.6 pA) |
-| Drop across MPF over all codes | 0.40 to 0.48 mV | 0.21 to 0.31 mV | -0.24 to 0.81 mV |
-| Load gate current at codes 0, 7, 63 | 3.6, 12.5, 66 pA | 2.6, 7.6, 36 pA | -2.2, 15.3, 124 pA |
-| Supply current at code 7, reference and load excluded | 22.2 nA | 21.9 nA | 37.3 nA |
-
-Off-branch leakage is the current into the summing node beyond what the base branch's switch delivers. At slow_cold it comes out slightly negative, because the switches' gate current is larger than their leakage there. The extra supply current at fast_hot is inverter leakage.
-
-Code 0 is 11% high at fast_hot. MNX, whose drain is not cascoded, adds about 3.5% of it through `bp_diode` (0.74 nA against 0.6 nA). The cascode leaves the drain of MNC 11 mV above that of MNB (73 mV against 62 mV), which gives about 5% at a drain voltage of about 2 UT. The off branches add 1.6% and the load against the diode 1.1%, while the base branch comes out 0.8% low because the DAC's gate current on `bp_ref` (66 pA) is taken from the 5 nA reference. This is a smooth error that fades towards code 63, so it costs ratio but not monotonicity.
-
-Deck `benches/blocks/tune_dac_settle.sp` (transient with 1 ns edges, `settle` high for both steps, then released):
+The sweep of all 64 codes comes from `signoff sim signoff/peal4c.toml dac --corner CORNER --samples 0` after `make netlist`.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Code 63 to 0, load within 0.5% of its settled value | 4.00 ms | 4.11 ms | 3.78 ms |
-| Code 0 to 63, load within 0.5% | 0.45 ms | 0.61 ms | 0.43 ms |
-| Change 0.1 ms after release, code 0 | -0.02% | -0.01% | 0.00% |
-| Change 0.1 ms after release, code 63 | -0.11% | -0.05% | -0.20% |
-| Change 5 ms after release, code 0 | -0.51% | -0.37% | +0.24% |
-| Change 5 ms after release, code 63 | -0.62% | -0.32% | -1.14% |
+| Load current at code 0 | 28.81 nA | 28.59 nA | 35.21 nA |
+| Load current at code 7 | 95.84 nA | 95.23 nA | 108.9 nA |
+| Load current at code 63 | 634.3 nA | 628.5 nA | 719.0 nA |
+| Smallest step against the mean step | 0.994 (code 59) | 0.993 (code 59) | 0.960 (code 1) |
+| Monotonic | yes | yes | yes |
 
-The step down is slow because the capacitor discharges through the diode's own gm at 3 nA. The charge of MPS moves the load by 0.2% at most. The later change is the filter's DC drop returning once MPS no longer shorts it. It settles with the filter's time constant (10 ms at code 0, 0.5 ms at code 63), and at fast_hot and code 63 it ends 1.14% low, which is the 0.81 mV drop in the table above.
+At fast_hot code 0 is 22% above tt, while code 63 is only 13% above it. The off branches add 39 pA at code 0 there (3.5% of one unit, doc/records/dac_leakage_fast_hot.txt, `python3 benches/records/dac.py dac_leakage_fast_hot`), which is well inside the 10% that keeps the step from code 0 to code 1 monotonic.
 
-Deck `benches/blocks/tune_dac_filter.sp` (AC from `bp_diode` to `bp_t` and .noise of the load current, `settle` low):
-
-| Figure | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| Filter corner, code 0 | 16.5 Hz | 15.7 Hz | 20.1 Hz |
-| Filter corner, code 7 | 53.7 Hz | 50.7 Hz | 57.0 Hz |
-| Filter corner, code 63 | 333 Hz | 315 Hz | 348 Hz |
-| MPF noise in the load current at 1 kHz, code 7 | 53.3 fA/rtHz | 50.9 fA/rtHz | 56.0 fA/rtHz |
-| Load channel noise at 1 kHz, code 7 | 122 fA/rtHz | 121 fA/rtHz | 124 fA/rtHz |
-| Ratio of the two | 0.44 | 0.42 | 0.45 |
-
-MPF's noise, filtered by its own 54 Hz corner, is below half the load's own channel noise at 1 kHz. The nMOS resistor of the first cut gave a ratio of 0.29 to 0.34 at the same corners; why the pMOS resistor gives more was not looked into.
-
-All figures in the three tables above come from the decks as committed, run by hand with ngspice at the three corners (the four corner lines changed), on the netlist with MPF.
-
-## Mismatch
-
-With the first cut's nMOS filter (MNF), the sweep deck was rerun with `mos_tt_mismatch`, `mos_ss_mismatch` and `mos_ff_mismatch` and `.option seed=1` to `seed=10` at each corner, 30 runs in all. The same seed gives the same draws at every corner, and the test load and reference diode take draws too.
+The filter figures come from `python3 benches/records/dac.py dac_filter` (doc/records/dac_filter.txt). Noise is M3's current noise at code 7 over 100 Hz to 10 kHz. The ratio is that of the chain and resistor noise to M3's own channel noise, in rms, and the filter must keep it at or below 1.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Monotonic | 10 of 10 | 10 of 10 | 10 of 10 |
-| Smallest step against the mean step | 0.72 | 0.69 | 0.76 |
-| Smallest step from code 31 to code 32 | 2.92 nA | 2.81 nA | 3.11 nA |
-| Ratio, code 63 to code 0 | 21.56 to 22.57 | 21.39 to 22.54 | 20.34 to 21.04 |
-| Largest off-branch leakage against one unit | 0.06% | below 0.04% | 4.3% |
-| Largest drop across MNF (first cut) | 0.54 mV | 0.36 mV | 0.86 mV |
+| M3's channel noise | 12.6 pA | 12.5 pA | 13.5 pA |
+| Chain noise with the filter shorted | 31.5 pA | 31.1 pA | 28.1 pA |
+| Ratio with 133 pF | 0.913 | 0.895 | 0.839 |
+| Capacitor for a ratio of 1 | 118 pF | 116 pF | 105 pF |
+| Drop across the resistor, code 0, 7, 63 | 0.85, 0.81, 0.67 mV | 0.50, 0.45, 0.35 mV | 0.76, 1.34, 1.38 mV |
+| Gate current on `bp_t`, code 0, 7, 63 | 21, 64, 334 pA | 13, 37, 180 pA | 24, 113, 709 pA |
 
-## Other runs
+Without the filter the bias chain would put about 2.5 times M3's own noise into its current. The drop and gate current give R = 12.7 Mohm at code 7 and tt, so the corner is near 94 Hz there with 133 pF.
 
-With the first cut's filter, the sweep deck also ran at fast_hot with 1.08 V (ratio 20.92, monotonic, leakage 3.5% of a unit, largest drop 0.79 mV) and at slow_cold with 1.32 V (ratio 22.12, monotonic). The passive crossings and the settle and filter decks at the crossings were not run.
+The code steps come from `python3 benches/records/dac.py code_step` (doc/records/code_step.txt). The code changes with `settle` high, and `settle` falls after the 10 ms dwell. The error is M3's current at release against its operating point at the new code with `settle` low.
 
-The planted fault in `tests/faults/dac_top_branch.patch` draws MU5 with 30 fingers. In a patched copy the sweep deck gives a step from code 31 to code 32 of -3.97 nA at tt, -3.96 nA at slow_cold and -4.03 nA at fast_hot, and reports the sweep as not monotonic.
+| Step | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 63 to 0 | 2.60% | 1.66% | 2.02% |
+| 0 to 63 | 1.04% | 0.46% | 1.88% |
+| 63 to 7, 0 to 7 | 2.08% | 1.23% | 3.03% |
+
+The crossings of the specification's ranges come from `python3 benches/records/dac.py crossings_dac` (doc/records/crossings_dac.txt), which runs the dac bench's sweep and the code steps on a copy of the sign-off header. The bench was also run through `signoff sim signoff/peal4c.toml dac --corner fast_hot --at vdd=1.08 --samples 0` and `signoff sim signoff/peal4c.toml dac --corner slow_cold --at vdd=1.32 --samples 0`, and printed the same loads to four digits.
+
+| Case | Code 0 | Code 63 | Smallest step | Monotonic | Worst release error |
+|---|---|---|---|---|---|
+| ff, 1.08 V, 70 C, passives bcs | 33.94 nA | 701.8 nA | 0.967 | yes | 3.46% (to code 7) |
+| ss, 1.32 V, 0 C, passives wcs | 28.82 nA | 634.4 nA | 0.994 | yes | 1.61% (63 to 0) |
+| tt, passives wcs | 28.81 nA | 634.3 nA | 0.994 | yes | 2.64% (63 to 0) |
+| tt, passives bcs | 28.81 nA | 634.3 nA | 0.994 | yes | 2.58% (63 to 0) |
+
+The planted fault in `tests/faults/dac_top_branch.patch` draws MU5 with 30 fingers. In a patched copy `signoff sim signoff/peal4c.toml dac --corner tt --samples 0` gives a smallest step of -1.03 mean steps at code 32 and reports the sweep as not monotonic.
 
 ## Open points
 
-The mismatch runs and the crossing runs above were made with the first cut's nMOS filter and were not repeated with MPF; the mirror branches, switches and summing pair that decide monotonicity did not change. The drop across MPF scales with the gate current that the core really hangs on `bp_t`, about ten times the test load's at fast_hot (doc/records/leakage_fast_hot.txt). MPF can get more fingers, with MPB in proportion, which lowers the drop in proportion, and C1 grows by the same factor to keep 50 Hz at code 7. C1 is already about 52,000 um2 of MIM.
+The drop across the resistor reaches 1.34 to 1.38 mV at fast_hot at codes 7 and 63, above the 1 mV that the architecture's budget allows (peal4c architecture, Budgets). The release error, which that budget protects, stays at 3.5% or below. Meeting 1 mV as well needs R about 30% lower, and C1 would have to grow by about the same factor to hold the noise ratio. That is an estimate from the records and was not run.
 
-Devices with l=20u exceed the kit's 10 um PCell length. A drawn version would put two l=10u devices in series, and the nMOS pairs would need their drain matching checked again.
+C1 is 88,100 um2 of MIM, larger than the whole core's plan of about 20,000 um2. The chain noise that sets it comes mostly from bias_mirror (MP1, MN1, MP2 and MP0 at fast_hot), so a quieter mirror would shrink C1 first.
+
+The records hold M3's drain at 0.45 V, while the core's out sits between 0.54 and 0.90 V. The gate-to-drain part of M3's gate current depends on that level, so the drop is to be checked again on the whole channel once the new core lands. The noise ratio was not run at the crossings or with mismatch, and the dac bench's mismatch row (10 samples) was not run with the new filter.
