@@ -206,22 +206,6 @@ def leakage():
           ["path", "current_pa"], note + ". Gate currents are the sums of igs, igd and igb; positive flows into the device.")
 
 
-def dac_leakage():
-    rows = []
-    for code in (0, 1):
-        deck = header("fast_hot") + static(code=code) + ".control\nop\n"
-        deck += f"print {probe('mnb', 'nmos', 'ids', 'xdac')}\n" + "".join(
-            f"print {probe(f'ms{b}', 'pmos', 'ids', 'xdac')}\n" for b in range(6))
-        deck += f"print {probe('mub', 'pmos', 'ids', 'xdac')}\n.endc\n.end\n"
-        values = run(deck)
-        rows.append([code, fmt(values[probe('mnb', 'nmos', 'ids', 'xdac').lower()], 1e9),
-                     fmt(sum(abs(values[probe(f'ms{b}', 'pmos', 'ids', 'xdac').lower()]) for b in range(6) if not (code >> b) & 1), 1e12),
-                     fmt(abs(values[probe('mub', 'pmos', 'ids', 'xdac').lower()]) / 3, 1e12)])
-    write("dac_leakage_fast_hot", "DAC summing current and off-branch leakage at fast_hot", rows,
-          ["code", "sum_na", "off_branch_leak_pa", "one_unit_pa"],
-          "The off-branch leakage is the sum of the currents through the switches of the branches that are off.")
-
-
 def code_step():
     rows = []
     for corner in ("fast_hot", "slow_cold"):
@@ -250,7 +234,7 @@ meas tran ih_final avg @n.xdut.xcore.xm3a.nsg13_lv_pmos[ids] from=40m to=41m
             values = run(deck)
             rows.append([corner, f"{start} to {end}", fmt(values["held"]), fmt(values["released"]), fmt(values["later"]),
                          fmt(values["ih_release"], 1e9), fmt(values["ih_final"], 1e9)])
-    write("code_step", "Code steps with settle, mismatch seed 3, 10 mVpp at 1 kHz through the release", rows,
+    write("channel_code_step", "Code steps of the whole channel with settle, mismatch seed 3, 10 mVpp at 1 kHz through the release", rows,
           ["corner", "step", "out_settle_v", "out_release_v", "out_10ms_v", "m3a_release_na", "m3a_final_na"],
           "The code changes at 20 ms with settle high, settle falls at 30 ms; out is averaged over 1 ms (one tone period).")
 
@@ -260,8 +244,7 @@ RECORDS = {
     "headroom": headroom,
     "noise_fast_hot": noise_contributions,
     "leakage_fast_hot": leakage,
-    "dac_leakage_fast_hot": dac_leakage,
-    "code_step": code_step,
+    "channel_code_step": code_step,
 }
 
 
