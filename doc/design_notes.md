@@ -36,6 +36,8 @@ Each entry is a failure met while building the first cut on transistors, with it
 
 **The .op found dead states at slow_cold.** With ngspice's default of 100 Newton iterations, the operating point at slow_cold failed, and the pseudo-transient fallback stopped in a state with the bias lines off, bp_t near vdd and nodes below ground, which broke every .ac and .noise there (op_held 0, 531 mV off the released transient at code 7). A diagnostic run showed that KCL did not hold in that state, so it was a convergence failure and not a second solution. `itl1=1000` in the [spice] options lets Newton converge at codes 0 to 18, where the .op then agrees with the transient within 0.16 mV at code 7 (`signoff sim signoff/peal4c.toml ac --corner slow_cold --samples 0`). Nodesets on the bias lines, gmin and pivot settings and longer pseudo-transients did not help at the higher codes.
 
+**Which slow_cold codes fall back depends on the deck, not only on the circuit.** With the three-copy filter the tune bench at slow_cold fell back at code 1 and at 21 codes from 29 up (`signoff sim signoff/peal4c.toml tune --corner slow_cold --samples 0`). On the netlists before the filter change it fell back at 19 codes from 29 up, and code 1 was fine. The bench's own deck, run by hand with only its code list cut to 0, 1 and 2, fell back at code 0 instead, every time, and a deck with code 1 alone converged. So a fallback at one low code there says that Newton is marginal in the whole channel at slow_cold, and a small change anywhere moves it. The tune bench still fails such a code, which is what it must do.
+
 **The core runs out of headroom at high codes at slow_cold.** Above about code 19 at slow_cold no .op converges, and the released transient shows why: x, which is M1's VGS, climbs to 0.65 V at code 24 and 0.96 V at code 63, where Ml keeps only 0.12 V and the cascode bias source M3CB only 60 mV. M1 (four w=0.3u l=240u units) is in strong inversion at 22 times the code-7 current. The tune bench therefore fails at slow_cold, naming the dead codes, and the stab bench finds no centre frequency at code 63 there. The fix is the weak-inversion M1 of the note on f0 scaling, with THD recovered by the capacitor ratios as the second review proposes. Open.
 
 **The DC loop through Mls and Mr lets go at slow_cold and code 24.** A scratch transient of the channel at slow_cold and code 24, released from settle at 5 ms, starts near the replica's levels (x 0.63 V, out 0.66 V, ls 0.29 V at 20 ms) and then drifts for about a second to x 0.64 V, out 0.31 V and ls 20 mV, where it stays until 6 s. The ls sink is then in triode, and g sits far enough above ls that the eight Mr segments saturate, so Mr no longer closes the DC loop. The bias loop of Mr (MRP, MRB, MRF, MRS) sits low with it (nb 0.39 V, vr 0.10 V). A scratch run that widened M2 tenfold (and MB2 with it) changed nothing at slow_cold and lowered f_high at tt from 4.45 to 3.87 kHz, so it was dropped. The same run with a larger time step ended at 3 s in a different state (out 0.73 V), so the high-code behaviour at slow_cold needs a longer and more careful look before the core is changed.
