@@ -264,12 +264,13 @@ C {lab_pin.sym} 3620 370 0 1 {name=l320 lab=bp_diode}
 C {lab_pin.sym} 3580 400 0 0 {name=l321 lab=filter_gate}
 C {lab_pin.sym} 3620 430 0 1 {name=l322 lab=bp_t}
 C {lab_pin.sym} 3620 400 0 1 {name=l323 lab=bp_diode}
-T {copies of MPF; one copy let the core's gate current move I_tau by up to 7.5% after release, and a single w=2u ng=2 device left the slow_cold operating point at code 10 unsolved} 3640 420 0 0 0.15 0.15 {}
+T {copies of MPF. One copy let the core's gate current move I_tau by up to 7.5% after release, and a single w=2u ng=2 device left the slow_cold operating point at code 10 unsolved} 3640 420 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 600 0 0 {name=MPF3 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 570 0 1 {name=l324 lab=bp_diode}
 C {lab_pin.sym} 3580 600 0 0 {name=l325 lab=filter_gate}
 C {lab_pin.sym} 3620 630 0 1 {name=l326 lab=bp_t}
 C {lab_pin.sym} 3620 600 0 1 {name=l327 lab=bp_diode}
+T {third copy, as MPF2} 3640 620 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 0 0 0 {name=MPS l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 -30 0 1 {name=l145 lab=bp_diode}
 C {lab_pin.sym} 3580 0 0 0 {name=l146 lab=settle_n}
