@@ -9,6 +9,11 @@ Vmic mic_src 0 dc 0 ac 1
 Vsettle settle 0 0
 Vtest test_en 0 0
 
+* KLU, with the shunt of the sign-off options, finds every code's operating point at the
+* three corners; Sparse's Newton, gmin and source stepping failed at a few codes that moved
+* with small deck changes
+.options klu
+
 * ngspice reports a fallback to a transient operating point only in the log, so
 * every code's part of it starts with a marker that the post script splits on.
 .control

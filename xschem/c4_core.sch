@@ -16,18 +16,18 @@ C {iopin.sym} -400 -190 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -400 -160 0 0 {name=p9 lab=vss}
 
 T {amplifier} 0 -300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M3A l=20u w=20u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M3A l=20u w=18u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=sM3A lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=gM3A lab=bp_t}
 C {lab_pin.sym} 20 30 0 1 {name=dM3A lab=p_m3}
 C {lab_pin.sym} 20 0 0 1 {name=bM3A lab=vdd}
-T {40 fingers of the DAC's unit-T (0.5u x 20u); the stacked pair is 20 unit-T, about 35 nA at code 7 and tt, so f0 is 1 kHz. One l = 40u device tracked the l = 20u DAC diode only within 0.75 to 1.6 times over the corners} 140 -40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M3B l=20u w=20u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {36 fingers of the DAC's unit-T (0.5u x 20u); the stacked pair is 18 unit-T, about 36 nA at code 7 and tt, so f0 is 1 kHz. One l = 40u device tracked the l = 20u DAC diode only within 0.75 to 1.6 times over the corners} 140 -40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M3B l=20u w=18u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=sM3B lab=p_m3}
 C {lab_pin.sym} -20 200 0 0 {name=gM3B lab=bp_t}
 C {lab_pin.sym} 20 230 0 1 {name=dM3B lab=out}
 C {lab_pin.sym} 20 200 0 1 {name=bM3B lab=vdd}
-T {lower half of the M3 stack; 800 um2 of gate in the pair for flicker} 140 180 0 0 0.15 0.15 {}
+T {lower half of the M3 stack; 720 um2 of gate in the pair for flicker} 140 180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M2 l=2u w=128u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=dM2 lab=out}
 C {lab_pin.sym} -20 400 0 0 {name=gM2 lab=vc2}
@@ -48,13 +48,13 @@ C {lab_pin.sym} 20 800 0 1 {name=bMD lab=vdd}
 T {raised source Md: its VSG lifts s by 0.3 to 0.45 V, so x and g clear vss; degenerates M1 to about 0.55 gm1} 140 780 0 0 0.15 0.15 {}
 
 T {follower and its source} 900 -300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MLA l=20u w=5u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MLA l=20u w=4.5u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=sMLA lab=vdd}
 C {lab_pin.sym} 880 0 0 0 {name=gMLA lab=bp_t}
 C {lab_pin.sym} 920 30 0 1 {name=dMLA lab=p_ml}
 C {lab_pin.sym} 920 0 0 1 {name=bMLA lab=vdd}
-T {ten unit-T fingers against M3's 40: I_tau_l = I_tau_h / 4 sets Q} 1040 -40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=MLB l=20u w=5u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {nine unit-T fingers against M3's 36: I_tau_l = I_tau_h / 4 sets Q} 1040 -40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=MLB l=20u w=4.5u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 1 {name=sMLB lab=p_ml}
 C {lab_pin.sym} 880 200 0 0 {name=gMLB lab=bp_t}
 C {lab_pin.sym} 920 230 0 1 {name=dMLB lab=x}
@@ -182,13 +182,13 @@ C {lab_pin.sym} 3920 750 0 1 {name=bMR12 lab=vss}
 
 T {replica at full current: it sets g_rep (= ls_rep) and out_rep for the settle hold} 0 1200 0 0 0.25 0.25 {}
 T {Full current, because Mls's gate current is the same in MLSR whatever the branch carries; a quarter replica sat off by it at fast_hot.} 0 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=M3RA l=20u w=20u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=M3RA l=20u w=18u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 1 {name=sM3RA lab=vdd}
 C {lab_pin.sym} -20 1500 0 0 {name=gM3RA lab=bp_t}
 C {lab_pin.sym} 20 1530 0 1 {name=dM3RA lab=p_m3r}
 C {lab_pin.sym} 20 1500 0 1 {name=bM3RA lab=vdd}
 T {copy of M3A} 140 1460 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1700 0 0 {name=M3RB l=20u w=20u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1700 0 0 {name=M3RB l=20u w=18u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1670 0 1 {name=sM3RB lab=p_m3r}
 C {lab_pin.sym} -20 1700 0 0 {name=gM3RB lab=bp_t}
 C {lab_pin.sym} 20 1730 0 1 {name=dM3RB lab=out_rep}
@@ -212,13 +212,13 @@ C {lab_pin.sym} -20 2300 0 0 {name=gMDR lab=vss}
 C {lab_pin.sym} 20 2330 0 1 {name=dMDR lab=vss}
 C {lab_pin.sym} 20 2300 0 1 {name=bMDR lab=vdd}
 T {copy of MD} 140 2280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1500 0 0 {name=MLRA l=20u w=5u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1500 0 0 {name=MLRA l=20u w=4.5u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1470 0 1 {name=sMLRA lab=vdd}
 C {lab_pin.sym} 880 1500 0 0 {name=gMLRA lab=bp_t}
 C {lab_pin.sym} 920 1530 0 1 {name=dMLRA lab=p_mlr}
 C {lab_pin.sym} 920 1500 0 1 {name=bMLRA lab=vdd}
 T {copy of MLA} 1040 1460 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1700 0 0 {name=MLRB l=20u w=5u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1700 0 0 {name=MLRB l=20u w=4.5u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1670 0 1 {name=sMLRB lab=p_mlr}
 C {lab_pin.sym} 880 1700 0 0 {name=gMLRB lab=bp_t}
 C {lab_pin.sym} 920 1730 0 1 {name=dMLRB lab=x_rep}
@@ -248,13 +248,13 @@ C {lab_pin.sym} 1800 1930 0 0 {name=bCR lab=vss}
 T {two units, 1 pF: dominant pole of the replica loop} 1840 1900 0 0 0.15 0.15 {}
 
 T {cascode gate vc2} 2700 1200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1500 0 0 {name=M3BA l=20u w=5u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1500 0 0 {name=M3BA l=20u w=4.5u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 1470 0 1 {name=sM3BA lab=vdd}
 C {lab_pin.sym} 2680 1500 0 0 {name=gM3BA lab=bp_t}
 C {lab_pin.sym} 2720 1530 0 1 {name=dM3BA lab=p_m3b}
 C {lab_pin.sym} 2720 1500 0 1 {name=bM3BA lab=vdd}
 T {a quarter of M3A: I_tau_h / 4} 2840 1460 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1700 0 0 {name=M3BB l=20u w=5u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1700 0 0 {name=M3BB l=20u w=4.5u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 1670 0 1 {name=sM3BB lab=p_m3b}
 C {lab_pin.sym} 2680 1700 0 0 {name=gM3BB lab=bp_t}
 C {lab_pin.sym} 2720 1730 0 1 {name=dM3BB lab=vc2}
