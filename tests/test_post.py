@@ -11,8 +11,10 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 POST = os.path.join(ROOT, "benches", "post")
 sys.path.insert(0, POST)
+sys.path.insert(0, os.path.join(ROOT, "benches", "gen"))
 
 import channel  # noqa: E402
+import channel_frames  # noqa: E402
 import ring  # noqa: E402
 import spectrum  # noqa: E402
 import tune  # noqa: E402
@@ -186,16 +188,16 @@ def test_tune_fails_on_a_garbled_response(tmp_path):
 
 # channel post script
 
-def channel_wave(gain, pin_gain, words, shift):
-    """A channel record with a tone, sdo answering each frame, and a jump after each release."""
-    frames = [(0.3e-3 + index * 10e-3, word) for index, word in enumerate(words)]
-    time = np.arange(0, frames[-1][0] + 12e-3, 1e-6)
-    tone = np.where(time > 11e-3, channel.TONE_PEAK * gain * np.sin(2 * math.pi * 1000 * time), 0)
-    out = 0.4 + tone
-    for index, (start, word) in enumerate(frames):
-        if index >= 2 and not word >> 7:
-            out = out + np.where(time > start + 0.1e-3, shift, 0)
-    pin = 0.6 + pin_gain * (out - 0.4)
+def channel_wave(gain, pin_gain, shift, tone_hz=1000.0):
+    """A channel record at the committed frames: sdo answering each frame, the tone, and a step after each release."""
+    frames = channel_frames.FRAMES
+    time = np.arange(0, frames[-1][0] + 1e-3, 0.5e-6)
+    on = (time >= channel.TONE_START) & (time < channel.TONE_START + 50 / tone_hz)
+    tone = np.where(on, channel.TONE_PEAK * gain * np.sin(2 * math.pi * tone_hz * (time - channel.TONE_START)), 0)
+    out = 0.7 + tone
+    for index in channel.releases(frames):
+        out = out + np.where(time > frames[index][0] + 0.1e-3, shift, 0)
+    pin = 0.6 + pin_gain * tone
     sdo = np.zeros_like(time)
     previous = [channel.RESET_WORD] + [word for _, word in frames[:-1]]
     for (start, _), word in zip(frames, previous):
@@ -206,34 +208,62 @@ def channel_wave(gain, pin_gain, words, shift):
     return wave, frames
 
 
+def test_channel_counts_every_release_the_power_up_one_too():
+    assert channel.releases(channel_frames.FRAMES) == [1, 4, 6, 8]
+
+
 def test_channel_figures_of_a_good_run():
-    wave, frames = channel_wave(20.0, 0.95, [0xC7, 0x47, 0xFF, 0x7F], 0.0)
-    figures = channel.figures(wave, frames, 1.2)
+    wave, frames = channel_wave(20.0, 0.8, 0.0)
+    figures = channel.figures(wave, frames, 1.2, 1000.0, 0.8)
     assert figures["readback_errors"] == 0
     assert figures["gain_db"] == pytest.approx(20 * math.log10(20), abs=0.05)
-    assert figures["pin_ratio"] == pytest.approx(0.95, rel=0.01)
+    assert figures["pin_track_db"] == pytest.approx(0, abs=0.02)
+    assert figures["release_count"] == 4
     assert figures["ok"] == 1
 
 
+def test_channel_tone_at_the_given_frequency():
+    wave, frames = channel_wave(20.0, 0.8, 0.0, tone_hz=1300.0)
+    assert channel.figures(wave, frames, 1.2, 1300.0, 0.8)["gain_db"] == pytest.approx(20 * math.log10(20), abs=0.05)
+
+
 def test_channel_catches_a_low_gain():
-    wave, frames = channel_wave(10.0, 0.95, [0xC7, 0x47, 0xFF, 0x7F], 0.0)
-    assert channel.figures(wave, frames, 1.2)["ok"] == 0
+    wave, frames = channel_wave(10.0, 0.8, 0.0)
+    assert channel.figures(wave, frames, 1.2, 1000.0, 0.8)["ok"] == 0
+
+
+def test_channel_divides_out_the_pin_dc_gain():
+    wave, frames = channel_wave(20.0, 0.4, 0.0)
+    figures = channel.figures(wave, frames, 1.2, 1000.0, 0.8)
+    assert figures["pin_track_db"] == pytest.approx(20 * math.log10(0.5), abs=0.02)
+    assert figures["ok"] == 0
 
 
 def test_channel_catches_a_wrong_readback():
-    wave, frames = channel_wave(20.0, 0.95, [0xC7, 0x47, 0xFF, 0x7F], 0.0)
-    start = frames[2][0] + channel.PERIOD
+    wave, frames = channel_wave(20.0, 0.8, 0.0)
+    start = frames[3][0] + channel.PERIOD
     wave["sdo"][(wave["time"] >= start) & (wave["time"] < start + channel.PERIOD)] = 0
-    figures = channel.figures(wave, frames, 1.2)
+    figures = channel.figures(wave, frames, 1.2, 1000.0, 0.8)
     assert figures["readback_errors"] == 1 and figures["ok"] == 0
 
 
-@pytest.mark.parametrize("shift", [0.05, -0.05])
-def test_channel_catches_a_release_jump_of_either_sign(shift):
-    wave, frames = channel_wave(20.0, 0.95, [0xC7, 0x47, 0xFF, 0x7F], shift)
-    figures = channel.figures(wave, frames, 1.2)
+@pytest.mark.parametrize("shift", [0.03, -0.03])
+def test_channel_catches_a_release_step_of_either_sign(shift):
+    wave, frames = channel_wave(20.0, 0.8, shift)
+    figures = channel.figures(wave, frames, 1.2, 1000.0, 0.8)
+    assert figures["release_1_shift_mv"] == pytest.approx(1000 * shift, abs=1)
     assert figures["release_shift_mv"] == pytest.approx(1000 * shift, abs=1)
     assert figures["ok"] == 0
+
+
+@pytest.mark.parametrize("first, last", [(0.005, -0.012), (0.012, -0.005)])
+def test_channel_worst_release_in_either_order(first, last):
+    wave, frames = channel_wave(20.0, 0.8, 0.0)
+    for index, step in ((1, first), (8, last)):
+        wave["out"] = wave["out"] + np.where(wave["time"] > frames[index][0] + 0.1e-3, step, 0)
+    figures = channel.figures(wave, frames, 1.2, 1000.0, 0.8)
+    worst = first if abs(first) > abs(last) else last
+    assert figures["release_shift_mv"] == pytest.approx(1000 * worst, abs=1)
 
 
 def test_channel_fails_on_a_garbled_file(tmp_path):

@@ -6,15 +6,19 @@ PERIOD = 2e-6
 EDGE = 20e-9
 
 # (cs_n falls, word): settle, test_en, code[5:0], MSB first
+# Each release is followed by 60 ms, three of the DC loop's time constants at most, with
+# no tone, and the tone runs from 70 ms for 50 cycles: first with test mode off, then on.
 FRAMES = [
-    (0.3e-3, 0b11000111),   # settle, test mode, code 7
-    (10.3e-3, 0b01000111),  # release
-    (40.3e-3, 0b11111111),  # settle, code 63
-    (50.3e-3, 0b01111111),  # release
-    (70.3e-3, 0b11000000),  # settle, code 0
-    (80.3e-3, 0b01000000),  # release
-    (90.3e-3, 0b11111111),  # settle, code 0 to 63
-    (100.3e-3, 0b01111111),  # release
+    (0.3e-3, 0b10000111),    # settle, code 7, test mode off
+    (10.3e-3, 0b00000111),   # power-up release
+    (95.3e-3, 0b01000111),   # test mode on, for the pin
+    (125.3e-3, 0b11111111),  # settle, code 63
+    (135.3e-3, 0b01111111),  # release
+    (195.3e-3, 0b11000000),  # settle, code 0
+    (205.3e-3, 0b01000000),  # release
+    (265.3e-3, 0b11000111),  # settle, code 7
+    (275.3e-3, 0b01000111),  # release
+    (335.3e-3, 0b01000111),  # same word, so that the last one is read back
 ]
 
 

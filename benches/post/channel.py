@@ -11,13 +11,15 @@ from spectrum import WaveformError, tone_amplitude, unique_times, whole_cycles  
 
 RESET_WORD = 0b10000111
 PERIOD = 2e-6
-TONE_HZ = 1000.0
 TONE_PEAK = 5e-3
 TONE_CYCLES = 20
-TONE_END = 40e-3
+TONE_START = 70e-3
+TONE_END = 95e-3
+PIN_END = 120e-3
 GAIN_LIMITS = (24.5, 27.5)
-PIN_LIMITS = (0.85, 1.05)
-RELEASE_SETTLE = 10e-3
+PIN_LIMIT_DB = 0.5
+RELEASE_WAIT = 59e-3
+RELEASE_WINDOW = 2e-3
 RELEASE_LIMIT = 0.020
 
 
@@ -60,58 +62,58 @@ def readback(wave, start, vdd):
     return word
 
 
-def mean_between(wave, name, start, end):
-    inside = (wave["time"] >= start) & (wave["time"] <= end)
-    if np.count_nonzero(inside) < 2:
-        raise WaveformError(f"no samples of {name} between {start} and {end}")
-    return float(np.trapezoid(wave[name][inside], wave["time"][inside]) / (end - start))
+def cycle_mean(wave, name, end, tone_hz):
+    """Mean over the whole tone cycles in the window that ends at `end`."""
+    cycles = max(1, int(RELEASE_WINDOW * tone_hz))
+    return float(np.mean(whole_cycles(wave["time"], wave[name], tone_hz, cycles, end=end)))
 
 
-def figures(wave, frames, vdd):
+def releases(frames):
+    """Indices of the frames that clear settle after a frame, or the reset, that set it."""
+    found, settle = [], RESET_WORD >> 7
+    for index, (_, word) in enumerate(frames):
+        if settle and not word >> 7:
+            found.append(index)
+        settle = word >> 7
+    return found
+
+
+def figures(wave, frames, vdd, tone_hz, pin_dc):
     result = {}
     expected = [RESET_WORD] + [word for _, word in frames[:-1]]
     read = [readback(wave, start, vdd) for start, _ in frames]
     result["readback_errors"] = sum(1 for got, want in zip(read, expected) if got != want)
 
-    cut = wave["time"] <= TONE_END + 1e-9
-    part = {"time": wave["time"][cut]}
-    out = whole_cycles(part["time"], wave["out"][cut], TONE_HZ, TONE_CYCLES)
-    pin = whole_cycles(part["time"], wave["pin"][cut], TONE_HZ, TONE_CYCLES)
-    out_peak = tone_amplitude(out, TONE_CYCLES)
-    result["gain_db"] = 20 * math.log10(out_peak / TONE_PEAK)
-    result["pin_ratio"] = tone_amplitude(pin, TONE_CYCLES) / out_peak
+    # tone with test mode off, then the pin with it on
+    out = whole_cycles(wave["time"], wave["out"], tone_hz, TONE_CYCLES, end=TONE_END)
+    result["gain_db"] = 20 * math.log10(tone_amplitude(out, TONE_CYCLES) / TONE_PEAK)
+    out = whole_cycles(wave["time"], wave["out"], tone_hz, TONE_CYCLES, end=PIN_END)
+    pin = whole_cycles(wave["time"], wave["pin"], tone_hz, TONE_CYCLES, end=PIN_END)
+    ratio = tone_amplitude(pin, TONE_CYCLES) / tone_amplitude(out, TONE_CYCLES)
+    result["pin_track_db"] = 20 * math.log10(ratio / pin_dc)
 
-    # each release after a code step: out held during settle against out 10 ms later
+    # every release, the power-up one too: out held during settle against out RELEASE_WAIT later
     shifts = []
-    for index, (start, word) in enumerate(frames):
-        settle = word >> 7
-        if settle or index == 0 or index == 1:
-            continue
-        held = mean_between(wave, "out", start - 1e-3, start)
-        later = start + RELEASE_SETTLE
-        free = mean_between(wave, "out", later - 1e-3, later)
+    for count, index in enumerate(releases(frames), 1):
+        start = frames[index][0]
+        held = cycle_mean(wave, "out", start, tone_hz)
+        free = cycle_mean(wave, "out", start + RELEASE_WAIT, tone_hz)
         shifts.append(free - held)
-        result[f"release_{index}_shift_mv"] = 1000 * (free - held)
-    worst = max(shifts, key=abs) if shifts else 0.0
-    result["release_shift_mv"] = 1000 * worst
+        result[f"release_{count}_shift_mv"] = 1000 * (free - held)
+    if not shifts:
+        raise WaveformError("the frames hold no release")
+    result["release_count"] = len(shifts)
+    result["release_shift_mv"] = 1000 * max(shifts, key=abs)
 
     low, high = GAIN_LIMITS
     ok = (result["readback_errors"] == 0 and low <= result["gain_db"] <= high
-          and PIN_LIMITS[0] <= result["pin_ratio"] <= PIN_LIMITS[1] and abs(worst) <= RELEASE_LIMIT)
+          and abs(result["pin_track_db"]) <= PIN_LIMIT_DB and max(abs(shift) for shift in shifts) <= RELEASE_LIMIT)
     result["ok"] = 1 if ok else 0
     return result
 
 
-def main(folder, vdd):
-    frames = read_frames(os.path.join("benches", "common", "channel_frames.inc"))
+def main(folder, vdd, tone_hz, pin_dc):
+    frames = read_frames(os.path.join(os.path.dirname(__file__), "..", "common", "channel_frames.inc"))
     wave = read_channel(os.path.join(folder, "channel_wave.txt"))
-    for name, value in figures(wave, frames, vdd).items():
+    for name, value in figures(wave, frames, vdd, tone_hz, pin_dc).items():
         print(f"{name} = {value:.6g}")
-
-
-if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR", "."), float(os.environ["SIGNOFF_VDD"]))
-    except (WaveformError, OSError, ValueError, KeyError) as error:
-        print(f"channel: {error}", file=sys.stderr)
-        sys.exit(1)

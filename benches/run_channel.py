@@ -1,0 +1,79 @@
+"""Command of the channel bench: channel_ac finds f0 at this corner and sample, then channel runs the tone there.
+
+The controller runs in d_cosim, whose Icarus run can serve one analysis only, so the .ac
+that finds f0 cannot share a deck with the transient. Both decks get the same header and
+netlist from signoff, and so the same corner and mismatch sample.
+"""
+
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "post"))
+import channel  # noqa: E402
+from spectrum import WaveformError  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+FALLBACK = "Transient op started"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def compose(deck, header, netlist, extra=""):
+    """The deck with signoff's header and cells in place of its title line."""
+    with open(os.path.join(ROOT, "benches", deck)) as handle:
+        title, body = handle.read().split("\n", 1)
+    return "\n".join([title, f".include {header}", f".include {netlist}", extra, body.replace("$ROOT", ROOT)])
+
+
+def simulate(folder, name, text):
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0 or re.search(r"(?m)^\s*Error", log):
+        raise BenchError(f"{name}: ngspice failed, see {name}.log")
+    if FALLBACK in log:
+        raise BenchError(f"{name}: the operating point fell back to a transient one, see {name}.log")
+    return log
+
+
+def printed(log, name):
+    match = re.search(rf"(?m)^{name}\s+=\s+(\S+)", log)
+    if not match:
+        raise BenchError(f"channel_ac printed no {name}")
+    return float(match.group(1))
+
+
+def main():
+    folder, header, netlist = (os.environ[key] for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    log = simulate(folder, "channel_ac", compose("channel_ac.sp", header, netlist))
+    tone_hz, pin_dc = printed(log, "f_tone"), printed(log, "pin_dc")
+    print(f"tone_hz = {tone_hz:.6g}")
+    print(f"pin_dc = {pin_dc:.6g}")
+
+    compiled = os.path.join(ROOT, "build", "ctrl", "ctrl.vvp")
+    if not os.path.isfile(compiled):
+        raise BenchError(f"{compiled} is missing; d_cosim would hang on it (make all builds it)")
+    link = os.path.join(folder, "ctrl.vvp")
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(compiled, link)
+    simulate(folder, "channel", compose("channel.sp", header, netlist, f".param tone_hz={tone_hz:.6g}"))
+    channel.main(folder, vdd, tone_hz, pin_dc)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, WaveformError, OSError, ValueError, KeyError) as error:
+        print(f"channel: {error}", file=sys.stderr)
+        sys.exit(1)
