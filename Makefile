@@ -11,7 +11,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 .PHONY: all netlist clean
 all: netlist build/ctrl/ctrl.vvp
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/c4_core_drawn.spice
 
 # undo_type memory keeps parallel xschem runs from sharing an undo folder
 build/netlist/%.spice: xschem/%.sch
@@ -21,8 +21,26 @@ build/netlist/%.spice: xschem/%.sch
 	@test -s $@
 	@if grep -q 'IS MISSING' $@; then grep 'IS MISSING' $@; rm -f $@; exit 1; fi
 
+# c4_core as drawn: the schematic's estimated wire loads (plain C elements) are left out,
+# because the layout carries its own extracted wiring in their place
+build/netlist/c4_core_drawn.spice: build/netlist/c4_core.spice
+	grep -v '^[Cc]' $< > $@
+
 clean:
 	rm -rf build
+
+# c4_core drawn in Magic from the kit's generators, then extracted
+.PHONY: layout
+layout: build/layout/c4_core.gds
+
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+build/layout/c4_core.gds: layout/c4_core.tcl build/netlist/c4_core.spice
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/*.ext
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/c4_core.tcl </dev/null >magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	@grep -q '^c4_core: ' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s build/layout/c4_core.spice
 
 # controller for d_cosim (Icarus)
 build/ctrl/ctrl.vvp: rtl/ctrl.sv

@@ -1,0 +1,611 @@
+# c4_core layout from the kit's MOS and MIM generators, sized from the schematic netlist
+
+set netlist ../netlist/c4_core.spice
+set ports {in out ls bp_t bn_ls bp_r settle vdd vss}
+set cap_unit 18.0
+
+# Rows from the bottom up. An n row sits on the substrate with a tie stripe below it, a p row
+# in one n-well at vdd with its tie stripe above. A group starting with "ring" gets a tie ring.
+# An entry is a device (all its fingers left), {NAME count}, or {abba A B [count]} for two
+# devices interdigitated A B B A.
+set rows {
+    {n {
+        {ring {abba M1 M1R}}
+        {ring {abba M2 M2R}}
+        {M2B MIN MON}
+        {{abba MLSS MLSSR}}
+        {MRB}
+    }}
+    {n {
+        {MLS MLSR}
+    }}
+    {n {
+        {MR1 MR2 MR3 MR4 MR5 MR6 MR7 MR8 MR9 MR10 MR11 MR12 MRF MRS}
+        {MF MFR}
+    }}
+    {p {
+        {ring {abba MD MDR}}
+        {MDB MIP MS MOP MRC MRP}
+    }}
+    {p {{{abba M3A M3RA 18}}}}
+    {p {{{abba M3B M3RB 18}}}}
+    {p {{{abba M3A M3RA 18}}}}
+    {p {{{abba M3B M3RB 18}}}}
+    {p {{{abba MLA MLRA}} {{abba MLB MLRB}}}}
+    {p {{{abba M3BA M3BB}}}}
+}
+
+# wiring pitches (um)
+set bus_pitch 0.9
+set bus_width 0.4
+set strap_width 0.3
+set riser_pitch 1.2
+set riser_width 0.5
+set track_pitch 1.2
+set device_gap 1.2
+
+# schematic devices
+proc microns {text} {
+    set text [string tolower $text]
+    if {[regexp {^([-+0-9.e]+)u$} $text -> number]} {return [expr {double($number)}]}
+    return [expr {double($text) * 1e6}]
+}
+
+set devices [dict create]
+set capacitors {}
+set handle [open $netlist]
+set lines [split [string map [list "\n+" " "] [read $handle]] "\n"]
+close $handle
+foreach line $lines {
+    if {![regexp -nocase {^x} $line]} continue
+    set words [regexp -all -inline {\S+} $line]
+    set parameters [dict create m 1 ng 1]
+    set count 0
+    foreach word $words {
+        if {[regexp {^(\w+)=(.*)$} $word -> key value]} {
+            dict set parameters [string tolower $key] $value
+            incr count
+        }
+    }
+    set name [string range [lindex $words 0] 1 end]
+    set model [lindex $words end-$count]
+    set w [microns [dict get $parameters w]]
+    set l [microns [dict get $parameters l]]
+    switch -- $model {
+        sg13_lv_nmos - sg13_lv_pmos {
+            lassign [lrange $words 1 4] drain gate source bulk
+            set type [expr {$model eq "sg13_lv_nmos" ? "n" : "p"}]
+            if {$type eq "p" && $bulk ne "vdd"} {
+                if {$bulk ne $source} {error "$name: own well must be tied to its source"}
+                set type pw
+            }
+            set fingers [dict get $parameters ng]
+            dict set devices $name [list $type [expr {$w / $fingers}] $l $drain $gate $source $fingers]
+        }
+        cap_cmim {
+            lappend capacitors [list $name {*}[lrange $words 1 2] $w [dict get $parameters m]]
+        }
+        default {error "$name: no generator for $model"}
+    }
+}
+
+# fingers of each row group, in placement order
+set taken [dict create]
+proc take {name count} {
+    global devices taken
+    if {![dict exists $devices $name]} {error "$name is placed but not in the netlist"}
+    set total [lindex [dict get $devices $name] 6]
+    set start [expr {[dict exists $taken $name] ? [dict get $taken $name] : 0}]
+    if {$count eq "all"} {set count [expr {$total - $start}]}
+    if {$start + $count > $total} {error "$name has only $total fingers"}
+    dict set taken $name [expr {$start + $count}]
+    set list {}
+    for {set k $start} {$k < $start + $count} {incr k} {lappend list [list $name [expr {$k + 1}]]}
+    return $list
+}
+
+proc expand {group} {
+    set fingers {}
+    foreach entry $group {
+        if {[lindex $entry 0] eq "abba"} {
+            lassign $entry - first second count
+            if {$count eq ""} {set count all}
+            set a [take $first $count]
+            set b [take $second $count]
+            for {set k 0} {$k < [llength $a]} {incr k} {
+                if {$k % 2 == 0} {
+                    lappend fingers [lindex $a $k] [lindex $b $k]
+                } else {
+                    lappend fingers [lindex $b $k] [lindex $a $k]
+                }
+            }
+        } elseif {[llength $entry] == 2} {
+            lappend fingers {*}[take {*}$entry]
+        } else {
+            lappend fingers {*}[take $entry all]
+        }
+    }
+    return $fingers
+}
+
+proc um {value} {
+    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# tie stripes and rings
+proc tie_stripe {kind x0 y0 x1 y1} {
+    if {$kind eq "n"} {set diffusion psd; set contact psc} else {set diffusion nsd; set contact nsc}
+    rect $diffusion $x0 $y0 $x1 $y1
+    rect $contact [expr {$x0 + 0.07}] [expr {$y0 + 0.07}] [expr {$x1 - 0.07}] [expr {$y1 - 0.07}]
+}
+
+proc tie_ring {kind x0 y0 x1 y1} {
+    tie_stripe $kind $x0 $y0 $x1 [expr {$y0 + 0.5}]
+    tie_stripe $kind $x0 [expr {$y1 - 0.5}] $x1 $y1
+    tie_stripe $kind $x0 $y0 [expr {$x0 + 0.5}] $y1
+    tie_stripe $kind [expr {$x1 - 0.5}] $y0 $x1 $y1
+}
+
+load c4_core -silent
+box 0 0 0 0
+
+# Generator cells, one per size. The kit's PCells are drawn one at a time, each into a
+# scratch instance that is deleted at once.
+set generated [dict create]
+proc mos_cell {type w l} {
+    global generated
+    set key "$type $w $l"
+    if {![dict exists $generated $key]} {
+        set model [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+        box 0 0 0 0
+        magic::gencell sg13g2::$model scratch w $w l $l nf 1 guard 0 \
+            viasrc 0 viadrn 0 viagate 0 botc 0
+        select cell scratch
+        set bounds [box values]
+        set def [cellname list self]
+        delete
+        dict set generated $key [list $def [expr {[lindex $bounds 2] - [lindex $bounds 0]}] \
+            [expr {[lindex $bounds 3] - [lindex $bounds 1]}]]
+    }
+    return [dict get $generated $key]
+}
+
+proc cap_cell {side} {
+    global generated
+    set key "cap $side"
+    if {![dict exists $generated $key]} {
+        box 0 0 0 0
+        magic::gencell sg13g2::cap_cmim scratch w $side l $side
+        select cell scratch
+        set def [cellname list self]
+        delete
+        dict set generated $key $def
+    }
+    return [dict get $generated $key]
+}
+
+proc place {def name x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $def child 0 0
+    identify $name
+}
+
+# Offsets of the generator's contacts from the cell's centre. Fingers under 0.3 um get a
+# longer diffusion past the contact.
+proc terminal_offsets {w l} {
+    set side [expr {$l / 2.0 + ($w < 0.3 ? 0.22 : 0.19)}]
+    set gate [expr {$w < 0.3 ? 0.205 + ($w - 0.15) * 0.45 : $w / 2.0 + 0.125}]
+    return [list $side -0.095 $gate]
+}
+
+# net -> list of {channel x y} strap feet, filled while placing
+set feet [dict create]
+proc foot {net channel x y} {
+    global feet
+    dict lappend feet $net [list $channel $x $y]
+}
+
+proc via1_pad {x y} {
+    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.2}]
+    square via1 $x $y 0.145
+}
+
+# terminals per net, to find the chain links
+set terminal_count [dict create]
+dict for {name device} $devices {
+    lassign $device type w l drain gate source fingers
+    foreach net [list $drain $gate $source] {dict incr terminal_count $net $fingers}
+}
+
+# nets that never chain: ports and capacitor plates
+set fixed $ports
+foreach capacitor $capacitors {lappend fixed {*}[lrange $capacitor 1 2]}
+
+# rows and their channels
+set y 0.0
+set channel_base {}
+set right_edge 0.0
+set channel 0
+foreach row $rows {
+    lassign $row kind groups
+    set expanded {}
+    foreach group $groups {
+        set ring [expr {[lindex $group 0] eq "ring"}]
+        lappend expanded [list $ring [expand [lrange $group $ring end]]]
+    }
+
+    set row_nets [list [expr {$kind eq "n" ? "vss" : "vdd"}]]
+    if {$channel == [llength $rows] - 1} {lappend row_nets {*}$fixed}
+    set below 0.0
+    set above 0.0
+    foreach group $expanded {
+        foreach finger [lindex $group 1] {
+            lassign [dict get $devices [lindex $finger 0]] type w l drain gate source
+            lassign [mos_cell [string index $type 0] $w $l] def width height
+            foreach net [list $drain $gate $source] {if {$net ni $row_nets} {lappend row_nets $net}}
+            set below [expr {max($below, $height / 2.0 + ($type eq "pw" ? 1.6 : 0.0))}]
+            set above [expr {max($above, $height / 2.0 + ($type eq "pw" ? 1.6 : 0.9))}]
+        }
+    }
+    if {$kind eq "n"} {
+        set stripe_y $y
+        set row_y [expr {$y + 0.5 + 1.6 + $below}]
+        set top [expr {$row_y + $above + 1.0}]
+    } else {
+        set row_y [expr {$y + 1.0 + $below}]
+        set stripe_y [expr {$row_y + $above + 0.6}]
+        set top [expr {$stripe_y + 0.5 + 1.0}]
+    }
+
+    set x 2.0
+    foreach group $expanded {
+        lassign $group ring fingers
+        if {$ring} {set x [expr {$x + 1.2}]}
+        set group_left $x
+        set previous {}
+        for {set index 0} {$index < [llength $fingers]} {incr index} {
+            lassign [lindex $fingers $index] name number
+            lassign [dict get $devices $name] type w l drain gate source
+            lassign [mos_cell [string index $type 0] $w $l] def width height
+            lassign [terminal_offsets $w $l] side diffusion_y gate_y
+            if {$type eq "pw"} {set x [expr {$x + 1.6}]}
+            set cx [expr {$x + $width / 2.0}]
+            place $def ${name}_$number $cx $row_y
+            set dy [expr {$row_y + $diffusion_y}]
+            set gy [expr {$row_y + $gate_y}]
+            set dx [expr {$cx - $side}]
+            set sx [expr {$cx + $side}]
+
+            # Drain, unless chained to the source before it. The link runs below the contacts
+            # to keep clear of the gate contact, which spans the whole length on narrow fingers.
+            if {[llength $previous] && [lindex $previous 0] eq $drain} {
+                rect metal1 [expr {[lindex $previous 1] - 0.13}] [expr {$dy - 0.4}] \
+                    [expr {$dx + 0.13}] [expr {$dy - 0.05}]
+            } else {
+                set py [expr {$dy - 0.25}]
+                rect metal1 [expr {$dx - 0.13}] $py [expr {$dx + 0.13}] $dy
+                via1_pad $dx $py
+                foot $drain $channel $dx $py
+            }
+
+            # gate, moved clear of the source strap on short devices
+            if {$side >= 0.55} {
+                via1_pad $cx [expr {$gy + 0.12}]
+                foot $gate $channel $cx [expr {$gy + 0.12}]
+                set gate_x $cx
+            } else {
+                set gate_x [expr {$sx + 0.6}]
+                rect metal1 [expr {$cx - 0.15}] [expr {$gy - 0.08}] [expr {$cx + 0.15}] [expr {$gy + 0.65}]
+                rect metal1 [expr {$cx - 0.15}] [expr {$gy + 0.35}] [expr {$gate_x + 0.15}] [expr {$gy + 0.65}]
+                via1_pad $gate_x [expr {$gy + 0.5}]
+                foot $gate $channel $gate_x [expr {$gy + 0.5}]
+            }
+
+            # source, chained to the next drain when the two share a net of their own
+            set next_drain {}
+            if {$index + 1 < [llength $fingers]} {
+                set next_drain [lindex [dict get $devices [lindex $fingers [expr {$index + 1}] 0]] 3]
+            }
+            if {$next_drain eq $source && [dict get $terminal_count $source] == 2 && $source ni $fixed} {
+                set previous [list $source $sx]
+            } else {
+                set previous {}
+                set py [expr {$dy - 0.25}]
+                rect metal1 [expr {$sx - 0.13}] $py [expr {$sx + 0.13}] $dy
+                via1_pad $sx $py
+                foot $source $channel $sx $py
+            }
+
+            # own well with a tie ring on the source
+            if {$type eq "pw"} {
+                set x0 [expr {$cx - $width / 2.0 - 1.0}]
+                set x1 [expr {max($cx + $width / 2.0, $gate_x + 0.3) + 1.0}]
+                set y0 [expr {$row_y - $height / 2.0 - 1.0}]
+                set y1 [expr {$gy + 1.1}]
+                rect nwell [expr {$x0 - 0.4}] [expr {$y0 - 0.4}] [expr {$x1 + 0.4}] [expr {$y1 + 0.4}]
+                tie_ring p $x0 $y0 $x1 $y1
+                rect metal1 $sx [expr {$dy - 0.08}] [expr {$x1 - 0.25}] [expr {$dy + 0.08}]
+                set x [expr {$x + 1.6}]
+            }
+            set x [expr {max($x + $width, $gate_x + 0.3) + $device_gap}]
+        }
+        if {$ring} {
+            set ring_bottom [expr {$kind eq "n" ? $stripe_y : $row_y - $below - 0.7}]
+            set ring_top [expr {$kind eq "n" ? $row_y + $above + 0.1 : $stripe_y + 0.5}]
+            tie_ring $kind [expr {$group_left - 1.0}] $ring_bottom [expr {$x - $device_gap + 1.0}] $ring_top
+            set x [expr {$x + 1.2}]
+        }
+    }
+    set row_right $x
+    set right_edge [expr {max($right_edge, $row_right)}]
+
+    # tie stripe, strapped at its left end
+    tie_stripe $kind 0.5 $stripe_y $row_right [expr {$stripe_y + 0.5}]
+    via1_pad 1.0 [expr {$stripe_y + 0.25}]
+    foot [expr {$kind eq "n" ? "vss" : "vdd"}] $channel 1.0 [expr {$stripe_y + 0.25}]
+    if {$kind eq "p"} {
+        rect nwell -0.5 $y [expr {$row_right + 1.0}] [expr {$stripe_y + 1.0}]
+    }
+
+    lappend channel_base [expr {$top + 0.6}]
+    set y [expr {$top + 0.6 + 0.4 + [llength $row_nets] * $bus_pitch + 1.0}]
+    incr channel
+}
+set last_channel [expr {$channel - 1}]
+
+dict for {name device} $devices {
+    set placed [expr {[dict exists $taken $name] ? [dict get $taken $name] : 0}]
+    if {$placed != [lindex $device 6]} {error "$name: $placed of [lindex $device 6] fingers placed"}
+}
+
+# capacitor array: common centroid in the middle, a ring of dummies around it
+set units {}
+set c2 {}
+foreach capacitor $capacitors {
+    lassign $capacitor name top bottom w count
+    if {abs($w - $cap_unit) < 0.01} {
+        lappend units $name $top $bottom $count
+    } elseif {$count == 1} {
+        set c2 [list $name $top $bottom $w]
+    } else {
+        error "$name: only one capacitor may differ from the unit"
+    }
+}
+set total 0
+foreach {name top bottom count} $units {incr total $count}
+set columns [expr {int(ceil(sqrt($total)))}]
+set lines [expr {int(ceil(double($total) / $columns))}]
+
+# Slots are taken in pairs mirrored through the centre, nearest first. Each pair goes
+# to the group with the largest share still to place.
+set slots {}
+for {set i 0} {$i < $columns} {incr i} {
+    for {set j 0} {$j < $lines} {incr j} {
+        set di [expr {$i - ($columns - 1) / 2.0}]
+        set dj [expr {$j - ($lines - 1) / 2.0}]
+        lappend slots [list $i $j [expr {$di * $di + $dj * $dj + 0.001 * atan2($dj, $di)}]]
+    }
+}
+set slots [lsort -real -index 2 $slots]
+set remaining [dict create]
+set share [dict create]
+foreach {name top bottom count} $units {
+    dict set remaining $name $count
+    dict set share $name $count
+}
+set assigned [dict create]
+proc pick {remaining share need} {
+    set best {}
+    set best_ratio -1.0
+    dict for {name left} $remaining {
+        if {$left < $need} continue
+        set ratio [expr {double($left) / [dict get $share $name]}]
+        if {$ratio > $best_ratio + 1e-9} {set best $name; set best_ratio $ratio}
+    }
+    return $best
+}
+foreach slot $slots {
+    lassign $slot i j
+    if {[dict exists $assigned "$i $j"]} continue
+    set mirror "[expr {$columns - 1 - $i}] [expr {$lines - 1 - $j}]"
+    if {$mirror ne "$i $j" && ![dict exists $assigned $mirror]} {
+        set group [pick $remaining $share 2]
+        if {$group ne {}} {
+            dict set assigned "$i $j" $group
+            dict set assigned $mirror $group
+            dict incr remaining $group -2
+            continue
+        }
+    }
+    set group [pick $remaining $share 1]
+    if {$group eq {}} {set group dummy} else {dict incr remaining $group -1}
+    dict set assigned "$i $j" $group
+}
+dict for {name left} $remaining {
+    if {$left} {error "$name: $left units left over"}
+}
+
+set plate_nets [dict create dummy {vss vss}]
+foreach {name top bottom count} $units {dict set plate_nets $name [list $top $bottom]}
+
+# column contents, ring included
+set unit_def [cap_cell $cap_unit]
+set half [expr {$cap_unit / 2.0 + 0.6}]
+set cap_pitch_y [expr {2 * $half + 2.4}]
+set cap_y0 [expr {$y + 0.6 + 2.0 + $half}]
+set cells {}
+for {set c 0} {$c < $columns + 2} {incr c} {
+    set column {}
+    for {set r 0} {$r < $lines + 2} {incr r} {
+        set key "[expr {$c - 1}] [expr {$r - 1}]"
+        set group [expr {[dict exists $assigned $key] ? [dict get $assigned $key] : "dummy"}]
+        lappend column [list $group $r]
+    }
+    lappend cells $column
+}
+
+# Each unit's plates reach the tracks in the gap to its right: the top plate on TopMetal1
+# down through Metal5, the bottom plate on Metal5. The tracks run down on Metal4.
+set tracks [dict create]
+set track_top [dict create]
+proc cap_unit_wiring {def name cx cy half top_net bottom_net gap_x} {
+    global tracks track_pitch track_top
+    set top_x [expr {$gap_x + 2.0 + [lsearch -exact [dict get $tracks $gap_x] $top_net] * $track_pitch}]
+    set bottom_x [expr {$gap_x + 2.0 + [lsearch -exact [dict get $tracks $gap_x] $bottom_net] * $track_pitch}]
+    place $def $name $cx $cy
+    set stub [expr {$half > 5 ? 4.0 : 1.2}]
+
+    set ty [expr {$cy + $stub}]
+    rect metal6 [expr {$cx + $half - 1.5}] [expr {$ty - 1.0}] [expr {$top_x + 0.65}] [expr {$ty + 1.0}]
+    square via5 $top_x $ty 0.65
+    square metal5 $top_x $ty 0.65
+    square via4 $top_x $ty 0.2
+
+    set by [expr {$cy - $stub}]
+    rect metal5 [expr {$cx + $half - 0.5}] [expr {$by - 0.5}] [expr {$bottom_x + 0.3}] [expr {$by + 0.5}]
+    square via4 $bottom_x $by 0.2
+
+    foreach {net tx ey} [list $top_net $top_x $ty $bottom_net $bottom_x $by] {
+        if {![dict exists $track_top $tx] || [dict get $track_top $tx] < $ey} {dict set track_top $tx $ey}
+        dict set track_top "$tx net" $net
+    }
+}
+
+set cx [expr {2.0 + $half}]
+set number 0
+foreach column $cells {
+    set nets {}
+    foreach entry $column {
+        foreach net [dict get $plate_nets [lindex $entry 0]] {
+            if {$net ni $nets} {lappend nets $net}
+        }
+    }
+    set nets [lsort $nets]
+    set gap_x [expr {$cx + $half}]
+    dict set tracks $gap_x $nets
+    foreach entry $column {
+        lassign $entry group r
+        lassign [dict get $plate_nets $group] top_net bottom_net
+        cap_unit_wiring $unit_def "[expr {$group eq "dummy" ? "CD" : $group}]_[incr number]" \
+            $cx [expr {$cap_y0 + $r * $cap_pitch_y}] $half $top_net $bottom_net $gap_x
+    }
+    set cx [expr {$gap_x + 2.0 + [llength $nets] * $track_pitch + 2.5 + $half}]
+}
+
+# C2 beside the array, on its own
+lassign $c2 c2_name c2_top c2_bottom c2_side
+set c2_half [expr {$c2_side / 2.0 + 0.6}]
+set cx [expr {$cx - $half + $c2_half}]
+set gap_x [expr {$cx + $c2_half}]
+dict set tracks $gap_x [lsort [list $c2_top $c2_bottom]]
+cap_unit_wiring [cap_cell $c2_side] $c2_name $cx $cap_y0 $c2_half $c2_top $c2_bottom $gap_x
+set array_right [expr {$gap_x + 2.0 + 2 * $track_pitch + 2.0}]
+
+# array tracks land on the top channel
+dict for {tx top_y} $track_top {
+    if {[string match "* net" $tx]} continue
+    set net [dict get $track_top "$tx net"]
+    foot $net $last_channel $tx [expr {$top_y + 0.3}]
+}
+
+# channel buses, one track per net and channel
+set right_edge [expr {max($right_edge, $array_right) + 2.0}]
+set net_channels [dict create]
+dict for {net list} $feet {
+    foreach entry $list {
+        set ch [lindex $entry 0]
+        if {![dict exists $net_channels $net] || $ch ni [dict get $net_channels $net]} {
+            dict lappend net_channels $net $ch
+        }
+    }
+}
+set risers {}
+foreach net [lsort [dict keys $net_channels]] {
+    if {[llength [dict get $net_channels $net]] > 1 || $net in $ports} {lappend risers $net}
+}
+
+set bus_y [dict create]
+for {set ch 0} {$ch <= $last_channel} {incr ch} {
+    set index 0
+    foreach net [lsort [dict keys $net_channels]] {
+        if {$ch ni [dict get $net_channels $net]} continue
+        dict set bus_y "$ch $net" [expr {[lindex $channel_base $ch] + 0.4 + $index * $bus_pitch}]
+        incr index
+    }
+}
+
+# straps from each foot up to its bus
+set bus_span [dict create]
+dict for {net list} $feet {
+    foreach entry $list {
+        lassign $entry ch fx fy
+        set by [dict get $bus_y "$ch $net"]
+        set half_strap [expr {$strap_width / 2.0}]
+        if {$fy < $by} {
+            rect metal2 [expr {$fx - $half_strap}] [expr {$fy - $half_strap}] \
+                [expr {$fx + $half_strap}] [expr {$by + $half_strap}]
+            square via2 $fx $by 0.145
+        } else {
+            rect metal4 [expr {$fx - 0.25}] [expr {$by - 0.25}] [expr {$fx + 0.25}] $fy
+            square via3 $fx $by 0.145
+        }
+        set key "$ch $net"
+        if {[dict exists $bus_span $key]} {
+            lassign [dict get $bus_span $key] low high
+            dict set bus_span $key [list [expr {min($low, $fx)}] [expr {max($high, $fx)}]]
+        } else {
+            dict set bus_span $key [list $fx $fx]
+        }
+    }
+}
+
+# risers on Metal4 at the right, with the port labels
+set riser_x [dict create]
+set index 0
+foreach net $risers {
+    dict set riser_x $net [expr {$right_edge + $index * $riser_pitch}]
+    incr index
+}
+dict for {key span} $bus_span {
+    lassign $key ch net
+    lassign $span low high
+    if {[dict exists $riser_x $net]} {set high [dict get $riser_x $net]}
+    set by [dict get $bus_y $key]
+    set half_bus [expr {$bus_width / 2.0}]
+    rect metal3 [expr {$low - 0.2}] [expr {$by - $half_bus}] [expr {$high + 0.2}] [expr {$by + $half_bus}]
+}
+foreach net $risers {
+    set rx [dict get $riser_x $net]
+    set levels {}
+    foreach ch [dict get $net_channels $net] {lappend levels [dict get $bus_y "$ch $net"]}
+    set low [tcl::mathfunc::min {*}$levels]
+    set high [tcl::mathfunc::max {*}$levels]
+    set half_riser [expr {$riser_width / 2.0}]
+    rect metal4 [expr {$rx - $half_riser}] [expr {$low - $half_riser}] \
+        [expr {$rx + $half_riser}] [expr {$high + $half_riser}]
+    foreach level $levels {square via3 $rx $level 0.145}
+    if {$net in $ports} {
+        box [um [expr {$rx - 0.2}]] [um [expr {$high - 0.2}]] [um [expr {$rx + 0.2}]] [um [expr {$high + 0.2}]]
+        label $net c metal4
+        port make [expr {[lsearch -exact $ports $net] + 1}]
+    }
+}
+
+select top cell
+puts "c4_core: [box values]"
+writeall force
+gds write c4_core
+
+extract all
+ext2spice lvs
+ext2spice -o c4_core.spice
+quit -noprompt
