@@ -3,6 +3,7 @@
 set netlist ../netlist/c4_core.spice
 set ports {in out ls bp_t bn_ls bp_r settle vdd vss}
 set cap_unit 18.0
+set quiet {g}
 
 # Rows from the bottom up. An n row sits on the substrate with a tie stripe below it, a p row
 # in one n-well at vdd with its tie stripe above. A group starting with "ring" gets a tie ring.
@@ -12,26 +13,30 @@ set rows {
     {n {
         {ring {abba M1 M1R}}
         {ring {abba M2 M2R}}
-        {M2B MIN MON}
+        {M2B MIN MON MRF MRS}
         {{abba MLSS MLSSR}}
-        {MRB}
     }}
     {n {
-        {MLS MLSR}
-    }}
-    {n {
-        {MR1 MR2 MR3 MR4 MR5 MR6 MR7 MR8 MR9 MR10 MR11 MR12 MRF MRS}
+        {MR12 MR11 MR10 MR9 MR8 MR7 MR6 MR5 MR4 MR3 MR2 MR1}
         {MF MFR}
     }}
+    {n {{MRB}}}
+    {n {{MLS}}}
+    {n {{MLSR}}}
     {p {
         {ring {abba MD MDR}}
-        {MDB MIP MS MOP MRC MRP}
+        {MDB MIP MOP MRC MRP MS}
     }}
-    {p {{{abba M3A M3RA 18}}}}
-    {p {{{abba M3B M3RB 18}}}}
-    {p {{{abba M3A M3RA 18}}}}
-    {p {{{abba M3B M3RB 18}}}}
-    {p {{{abba MLA MLRA}} {{abba MLB MLRB}}}}
+    {p {{{abba M3A M3RA 9}}}}
+    {p {{{abba M3B M3RB 9}}}}
+    {p {{{abba M3A M3RA 9}}}}
+    {p {{{abba M3B M3RB 9}}}}
+    {p {{{abba M3A M3RA 9}}}}
+    {p {{{abba M3B M3RB 9}}}}
+    {p {{{abba M3A M3RA 9}}}}
+    {p {{{abba M3B M3RB 9}}}}
+    {p {{{abba MLA MLRA}}}}
+    {p {{{abba MLB MLRB}}}}
     {p {{{abba M3BA M3BB}}}}
 }
 
@@ -226,13 +231,20 @@ dict for {name device} $devices {
     foreach net [list $drain $gate $source] {dict incr terminal_count $net $fingers}
 }
 
-# nets that never chain: ports and capacitor plates
+# Nets that never chain: ports and capacitor plates. Any other net with exactly two
+# terminals joins neighbouring fingers on Metal1.
 set fixed $ports
 foreach capacitor $capacitors {lappend fixed {*}[lrange $capacitor 1 2]}
+proc chains {net next} {
+    global terminal_count fixed
+    return [expr {$net in [list [lindex $next 0] [lindex $next 2]] \
+        && [dict get $terminal_count $net] == 2 && $net ni $fixed}]
+}
 
 # rows and their channels
 set y 0.0
 set channel_base {}
+set channel_supply {}
 set right_edge 0.0
 set channel 0
 foreach row $rows {
@@ -285,19 +297,34 @@ foreach row $rows {
             set dx [expr {$cx - $side}]
             set sx [expr {$cx + $side}]
 
-            # Drain, unless chained to the source before it. The link runs below the contacts
-            # to keep clear of the gate contact, which spans the whole length on narrow fingers.
-            if {[llength $previous] && [lindex $previous 0] eq $drain} {
+            # A finger is turned round when that lets its right terminal chain to the next one.
+            set next {}
+            if {$index + 1 < [llength $fingers]} {
+                set next [lrange [dict get $devices [lindex $fingers [expr {$index + 1}] 0]] 3 5]
+            }
+            if {[llength $previous]} {
+                set left [lindex $previous 0]
+            } elseif {![chains $source $next] && [chains $drain $next]} {
+                set left $source
+            } else {
+                set left $drain
+            }
+            set right [expr {$left eq $drain ? $source : $drain}]
+            if {$type eq "pw" && $left ne $drain} {error "$name: a finger in its own well can't be turned"}
+
+            # Left terminal, unless chained to the finger before. The link runs below the
+            # contacts to keep clear of the gate contact, which spans narrow fingers end to end.
+            if {[llength $previous]} {
                 rect metal1 [expr {[lindex $previous 1] - 0.13}] [expr {$dy - 0.4}] \
                     [expr {$dx + 0.13}] [expr {$dy - 0.05}]
             } else {
                 set py [expr {$dy - 0.25}]
                 rect metal1 [expr {$dx - 0.13}] $py [expr {$dx + 0.13}] $dy
                 via1_pad $dx $py
-                foot $drain $channel $dx $py
+                foot $left $channel $dx $py
             }
 
-            # gate, moved clear of the source strap on short devices
+            # gate, moved clear of the right strap on short devices
             if {$side >= 0.55} {
                 via1_pad $cx [expr {$gy + 0.12}]
                 foot $gate $channel $cx [expr {$gy + 0.12}]
@@ -310,19 +337,15 @@ foreach row $rows {
                 foot $gate $channel $gate_x [expr {$gy + 0.5}]
             }
 
-            # source, chained to the next drain when the two share a net of their own
-            set next_drain {}
-            if {$index + 1 < [llength $fingers]} {
-                set next_drain [lindex [dict get $devices [lindex $fingers [expr {$index + 1}] 0]] 3]
-            }
-            if {$next_drain eq $source && [dict get $terminal_count $source] == 2 && $source ni $fixed} {
-                set previous [list $source $sx]
+            # right terminal, chained to the next finger when the two share a net of their own
+            if {[chains $right $next]} {
+                set previous [list $right $sx]
             } else {
                 set previous {}
                 set py [expr {$dy - 0.25}]
                 rect metal1 [expr {$sx - 0.13}] $py [expr {$sx + 0.13}] $dy
                 via1_pad $sx $py
-                foot $source $channel $sx $py
+                foot $right $channel $sx $py
             }
 
             # own well with a tie ring on the source
@@ -357,7 +380,8 @@ foreach row $rows {
     }
 
     lappend channel_base [expr {$top + 0.6}]
-    set y [expr {$top + 0.6 + 0.4 + [llength $row_nets] * $bus_pitch + 1.0}]
+    lappend channel_supply [lindex $row_nets 0]
+    set y [expr {$top + 0.6 + 0.4 + (2 * [llength $row_nets] + 1) * $bus_pitch + 1.0}]
     incr channel
 }
 set last_channel [expr {$channel - 1}]
@@ -480,8 +504,28 @@ proc cap_unit_wiring {def name cx cy half top_net bottom_net gap_x} {
     }
 }
 
+# Every plate track has a vss track on each side. Unshielded, x and out ran side by side
+# over the array and added their coupling to C2. The x track comes first, next to the
+# units, so that out only passes over it on TopMetal1, far above. Quiet nets take no
+# shield but the last place, two tracks clear, because every fF from g to ground
+# weakens the Ca/Cb attenuator's feedback (0.9 pF cost 1.3 dB of gain).
+proc shielded {nets shield {first {}}} {
+    global quiet
+    set list [list $shield]
+    set order [lsort $nets]
+    if {$first in $order} {set order [linsert [lsearch -all -inline -not -exact $order $first] 0 $first]}
+    foreach net $order {
+        if {$net ne $shield && $net ni $quiet} {lappend list $net $shield}
+    }
+    foreach net $quiet {
+        if {$net in $nets} {lappend list - - $net}
+    }
+    return $list
+}
+
 set cx [expr {2.0 + $half}]
 set number 0
+set shield_x {}
 foreach column $cells {
     set nets {}
     foreach entry $column {
@@ -489,32 +533,43 @@ foreach column $cells {
             if {$net ni $nets} {lappend nets $net}
         }
     }
-    set nets [lsort $nets]
     set gap_x [expr {$cx + $half}]
-    dict set tracks $gap_x $nets
+    set list [shielded $nets vss x]
+    dict set tracks $gap_x $list
     foreach entry $column {
         lassign $entry group r
         lassign [dict get $plate_nets $group] top_net bottom_net
         cap_unit_wiring $unit_def "[expr {$group eq "dummy" ? "CD" : $group}]_[incr number]" \
             $cx [expr {$cap_y0 + $r * $cap_pitch_y}] $half $top_net $bottom_net $gap_x
     }
-    set cx [expr {$gap_x + 2.0 + [llength $nets] * $track_pitch + 2.5 + $half}]
+    foreach k [lsearch -all -exact $list vss] {
+        lappend shield_x [expr {$gap_x + 2.0 + $k * $track_pitch}]
+    }
+    set cx [expr {$gap_x + 2.0 + [llength $list] * $track_pitch + 2.5 + $half}]
 }
+set array_top [expr {$cap_y0 + ($lines + 1) * $cap_pitch_y + $half}]
 
 # C2 beside the array, on its own
 lassign $c2 c2_name c2_top c2_bottom c2_side
 set c2_half [expr {$c2_side / 2.0 + 0.6}]
 set cx [expr {$cx - $half + $c2_half}]
 set gap_x [expr {$cx + $c2_half}]
-dict set tracks $gap_x [lsort [list $c2_top $c2_bottom]]
+set list [shielded [list $c2_top $c2_bottom] vss x]
+dict set tracks $gap_x $list
 cap_unit_wiring [cap_cell $c2_side] $c2_name $cx $cap_y0 $c2_half $c2_top $c2_bottom $gap_x
-set array_right [expr {$gap_x + 2.0 + 2 * $track_pitch + 2.0}]
+foreach k [lsearch -all -exact $list vss] {
+    lappend shield_x [expr {$gap_x + 2.0 + $k * $track_pitch}]
+}
+set array_right [expr {$gap_x + 2.0 + [llength $list] * $track_pitch + 2.0}]
 
-# array tracks land on the top channel
+# array tracks land on the top channel, shields from the top of the array
 dict for {tx top_y} $track_top {
-    if {[string match "* net" $tx]} continue
+    if {[string match "* net" $tx] || $tx in $shield_x} continue
     set net [dict get $track_top "$tx net"]
     foot $net $last_channel $tx [expr {$top_y + 0.3}]
+}
+foreach tx $shield_x {
+    foot vss $last_channel $tx $array_top
 }
 
 # channel buses, one track per net and channel
@@ -533,14 +588,28 @@ foreach net [lsort [dict keys $net_channels]] {
     if {[llength [dict get $net_channels $net]] > 1 || $net in $ports} {lappend risers $net}
 }
 
+# Buses alternate with tracks of the row's supply, which shield each bus from the next.
 set bus_y [dict create]
+set shields {}
 for {set ch 0} {$ch <= $last_channel} {incr ch} {
-    set index 0
+    set supply [lindex $channel_supply $ch]
+    set base [expr {[lindex $channel_base $ch] + 0.4}]
+    set nets {}
     foreach net [lsort [dict keys $net_channels]] {
-        if {$ch ni [dict get $net_channels $net]} continue
-        dict set bus_y "$ch $net" [expr {[lindex $channel_base $ch] + 0.4 + $index * $bus_pitch}]
+        if {$ch in [dict get $net_channels $net] && $net ne $supply} {lappend nets $net}
+    }
+    set index 0
+    foreach net [shielded $nets $supply] {
+        set level [expr {$base + $index * $bus_pitch}]
+        if {$net eq $supply} {
+            lappend shields $supply $level
+        } elseif {$net ne "-"} {
+            dict set bus_y "$ch $net" $level
+        }
         incr index
     }
+    dict set bus_y "$ch $supply" $base
+    if {$supply ni [dict get $net_channels $supply]} {dict lappend net_channels $supply $ch}
 }
 
 # straps from each foot up to its bus
@@ -568,36 +637,62 @@ dict for {net list} $feet {
     }
 }
 
-# risers on Metal4 at the right, with the port labels
+# Risers on Metal4 at the right, each between two vss shield risers that are joined by a
+# bar below the lowest channel. Every riser is labelled at its top end, and the ports are
+# made there too.
 set riser_x [dict create]
+set shield_risers {}
 set index 0
-foreach net $risers {
-    dict set riser_x $net [expr {$right_edge + $index * $riser_pitch}]
+foreach net [shielded $risers |] {
+    set rx [expr {$right_edge + $index * $riser_pitch}]
+    if {$net eq "|"} {
+        lappend shield_risers $rx
+    } elseif {$net ne "-"} {
+        dict set riser_x $net $rx
+    }
     incr index
 }
+set bar_y [expr {[lindex $channel_base 0] - 0.6}]
+set top_level 0.0
+dict for {key level} $bus_y {set top_level [expr {max($top_level, $level)}]}
+
+set half_bus [expr {$bus_width / 2.0}]
 dict for {key span} $bus_span {
     lassign $key ch net
     lassign $span low high
     if {[dict exists $riser_x $net]} {set high [dict get $riser_x $net]}
     set by [dict get $bus_y $key]
-    set half_bus [expr {$bus_width / 2.0}]
     rect metal3 [expr {$low - 0.2}] [expr {$by - $half_bus}] [expr {$high + 0.2}] [expr {$by + $half_bus}]
+}
+set shield_levels [dict create]
+foreach {supply level} $shields {
+    set rx [dict get $riser_x $supply]
+    rect metal3 0.5 [expr {$level - $half_bus}] [expr {$rx + 0.2}] [expr {$level + $half_bus}]
+    dict lappend shield_levels $supply $level
+}
+dict lappend shield_levels vss $bar_y
+rect metal3 [expr {[lindex $shield_risers 0] - 0.25}] [expr {$bar_y - $half_bus}] \
+    [expr {[lindex $shield_risers end] + 0.25}] [expr {$bar_y + $half_bus}]
+
+set half_riser [expr {$riser_width / 2.0}]
+foreach rx $shield_risers {
+    rect metal4 [expr {$rx - $half_riser}] [expr {$bar_y - $half_riser}] \
+        [expr {$rx + $half_riser}] [expr {$top_level + 1.0}]
+    square via3 $rx $bar_y 0.145
 }
 foreach net $risers {
     set rx [dict get $riser_x $net]
     set levels {}
     foreach ch [dict get $net_channels $net] {lappend levels [dict get $bus_y "$ch $net"]}
+    if {[dict exists $shield_levels $net]} {lappend levels {*}[dict get $shield_levels $net]}
     set low [tcl::mathfunc::min {*}$levels]
     set high [tcl::mathfunc::max {*}$levels]
-    set half_riser [expr {$riser_width / 2.0}]
     rect metal4 [expr {$rx - $half_riser}] [expr {$low - $half_riser}] \
         [expr {$rx + $half_riser}] [expr {$high + $half_riser}]
     foreach level $levels {square via3 $rx $level 0.145}
-    if {$net in $ports} {
-        box [um [expr {$rx - 0.2}]] [um [expr {$high - 0.2}]] [um [expr {$rx + 0.2}]] [um [expr {$high + 0.2}]]
-        label $net c metal4
-        port make [expr {[lsearch -exact $ports $net] + 1}]
-    }
+    box [um [expr {$rx - 0.2}]] [um [expr {$high - 0.2}]] [um [expr {$rx + 0.2}]] [um [expr {$high + 0.2}]]
+    label $net c metal4
+    if {$net in $ports} {port make [expr {[lsearch -exact $ports $net] + 1}]}
 }
 
 select top cell
