@@ -129,9 +129,22 @@ def wide_space_errors(shapes):
     return errors
 
 
-def check(path, pdk_root=None):
+def netlist_cells(path):
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise RuleError(f"cannot read the netlist {path}: {error}")
+    return {line.split()[1] for line in text.splitlines()
+            if line.lower().startswith(".subckt") and len(line.split()) > 1}
+
+
+def check(path, pdk_root=None, netlist=None):
     layers = kit_layers(pdk_root)
     layout, top = read_gds(path)
+    # the netlist extracted from this layout must hold its top cell
+    if netlist is not None and top.name not in netlist_cells(netlist):
+        raise RuleError(f"{netlist} holds no subcircuit {top.name}, so it was not extracted from {path}")
     shapes = Shapes(layout, top, layers)
     return {"lub_far_um2": lub_far_um2(shapes), "wide_space_errors": wide_space_errors(shapes)}
 
@@ -140,9 +153,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds")
     parser.add_argument("--pdk-root", default=None)
+    parser.add_argument("--netlist", default=None, help="netlist extracted from the same layout")
     args = parser.parse_args(argv)
     try:
-        figures = check(args.gds, args.pdk_root)
+        figures = check(args.gds, args.pdk_root, args.netlist)
     except RuleError as error:
         print(f"rules.py: {error}", file=sys.stderr)
         return 2

@@ -163,3 +163,30 @@ def test_missing_kit(tmp_path):
     sketch.tie(-1, -1, 0, 3)
     result = run_script(sketch.save(tmp_path), "--pdk-root", str(tmp_path / "nokit"))
     assert result.returncode != 0
+
+
+def test_netlist_of_the_layout(tmp_path):
+    sketch = Sketch()
+    sketch.tie(-1, -1, 0, 3)
+    netlist = tmp_path / "top.spice"
+    netlist.write_text(".subckt top a b\nR1 a b 1k\n.ends\n")
+    result = run_script(sketch.save(tmp_path), "--netlist", str(netlist))
+    assert result.returncode == 0, result.stderr
+    assert "lub_far_um2 = 0.000" in result.stdout
+
+
+def test_netlist_of_another_cell(tmp_path):
+    sketch = Sketch()
+    sketch.tie(-1, -1, 0, 3)
+    netlist = tmp_path / "other.spice"
+    netlist.write_text(".subckt other a b\nR1 a b 1k\n.ends\n")
+    result = run_script(sketch.save(tmp_path), "--netlist", str(netlist))
+    assert result.returncode != 0
+    assert "lub_far_um2" not in result.stdout
+
+
+def test_missing_netlist(tmp_path):
+    sketch = Sketch()
+    sketch.tie(-1, -1, 0, 3)
+    result = run_script(sketch.save(tmp_path), "--netlist", str(tmp_path / "none.spice"))
+    assert result.returncode != 0
