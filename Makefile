@@ -9,7 +9,7 @@ LEAVES := c4_core tune_dac bias_mirror test_buf
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: all netlist clean
-all: netlist build/ctrl/ctrl.vvp
+all: netlist build/ctrl/ctrl.vvp build/layout/c4_core.gds
 
 netlist: $(NETLISTS) build/netlist/c4_core_drawn.spice
 
