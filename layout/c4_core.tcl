@@ -458,6 +458,13 @@ dict for {name left} $remaining {
     if {$left} {error "$name: $left units left over"}
 }
 
+# array map in the log, top line first
+for {set j [expr {$lines - 1}]} {$j >= 0} {incr j -1} {
+    set line {}
+    for {set i 0} {$i < $columns} {incr i} {lappend line [format %-5s [dict get $assigned "$i $j"]]}
+    puts "array: [join $line]"
+}
+
 set plate_nets [dict create dummy {vss vss}]
 foreach {name top bottom count} $units {dict set plate_nets $name [list $top $bottom]}
 

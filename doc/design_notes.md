@@ -55,3 +55,17 @@ Each entry is a failure met while building the first cut on transistors, with it
 **ngspice control-language traps.** In `let`, a `<` is taken as a redirection, so comparisons use `lt`. Vectors made before another analysis need their plot's name (`tran1.tx`). A name such as `$case.txt` is read as one variable, so file names use `{$case}`. A vector made before `reset` is gone afterwards, so loops keep values in `set` variables.
 
 **The channel record repeats time points.** ngspice writes a breakpoint twice, so the readers keep the later of two equal times instead of rejecting the file.
+
+## Layout
+
+**Metal1 too close on the narrow fingers.** The first DRC run of the core found 52 M1.b errors. Where two fingers of the Mr chain were joined on Metal1 at the height of their contacts, the link ran 0.14 um from the gate contact, which spans a w=0.15u finger end to end. The link now runs below the contacts. The tie rings of MF and MFR came 0.05 um from the gate pads, and the rings were raised by 0.3 um.
+
+**LVS refused the schematic's wire estimates.** The schematic holds four plain capacitors (CPX, CPG, CPO, CPS) that estimate the wiring, and LVS fails on ideal elements. `make netlist` now also writes build/netlist/c4_core_drawn.spice without them, and the layout is compared with that. The drawn netlist carries its own extracted wiring in their place.
+
+**The first layout lost 2 dB of gain.** The unshielded first cut gave 23.8 dB at tt on the core bench, against 25.96 dB for the same bench on the schematic without wire estimates. The extracted netlist showed 213 fF from in to g and 248 fF from g to vss, among others, because the plate tracks of the array and the buses of each channel ran side by side in name order. A scratch run that added 0.9 pF from g to vss to the schematic cost 1.3 dB and dropped Q from 2.39 to 2.02, while 1.1 pF on x or 0.4 pF on ls changed almost nothing. Shielding every bus and track with the supply removed the coupling into g but doubled g's ground capacitance (24.07 dB). The fix keeps the shields for every net but g, puts g last with two empty tracks beside it, and halves the length of the buses by narrower rows with the risers beside them. That gives 24.92 dB at tt, with 380 fF from g to vss, of which about 130 fF are the bottom plates of CB and CA. A further step would put CB's top plate on g in the schematic.
+
+**The command bench of the own checks was refused.** signoff takes a command's figures only if it reads the netlist under test. layout/rules.py now takes the extracted netlist with `--netlist` and refuses one that does not hold the GDS's top cell.
+
+**A missing row stripe was not caught.** The first layout fault left out the tie stripe under the MLS row, and lub_far_um2 stayed at 0, because the stripes of the rows above and below are within 20 um of all of MLS. The fault now leaves out the ring around M2 and M2R, whose 32 um fingers are then 110.8 um2 out of reach.
+
+**The core bench's .op failed on the schematic with wire estimates.** On build/netlist/c4_core.spice the .op of benches/core.sp did not converge (gmin and source stepping failed) and landed near 0 V on every node. With gmin=1e-15, as in signoff/peal4c.toml, it converges and agrees with the transient within 0.01 mV. The configuration now uses the same options. On the extracted core it converges at all three corners.

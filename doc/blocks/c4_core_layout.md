@@ -1,0 +1,87 @@
+# c4_core layout
+
+The core is drawn by one Magic Tcl script, layout/c4_core.tcl, from the kit's own generators (sg13_lv_nmos, sg13_lv_pmos and cap_cmim). The script reads the device list, sizes and nets from the schematic netlist build/netlist/c4_core.spice, so a change of size in the schematic reaches the layout without an edit. What the script holds is the placement: which devices share a row, in which order their fingers are interleaved, and how the capacitor units are spread over the array. `make layout` runs it in build/layout and writes c4_core.mag, c4_core.gds and Magic's own extraction c4_core.spice. It takes about 5 s.
+
+Every MOS finger is its own generator instance with nf=1, so a device with ng=36 is drawn as 36 parallel fingers and LVS merges them. This keeps the terminals of every finger in the same place relative to its centre, which the wiring relies on.
+
+## Floorplan
+
+The block is 533 um wide and 687 um tall. The transistors sit in 17 rows in the lower 374 um, the capacitor array takes the top 256 um, and a bank of Metal4 risers runs up the right edge.
+
+| Rows, bottom up | Kind | Contents |
+|---|---|---|
+| 1 | n | M1/M1R and M2/M2R, each in a tie ring; M2B, MIN, MON, MRF, MRS; MLSS/MLSSR |
+| 2 | n | the Mr chain MR12 to MR1, then MF and MFR in their own wells |
+| 3 | n | MRB |
+| 4, 5 | n | MLS, then MLSR (each 300 um long) |
+| 6 | p | MD/MDR in a tie ring; MDB, MIP, MOP, MRC, MRP, MS |
+| 7 to 14 | p | M3A/M3RA and M3B/M3RB in turn, 18 fingers a row |
+| 15, 16 | p | MLA/MLRA, then MLB/MLRB |
+| 17 | p | M3BA/M3BB |
+
+An n row sits on the substrate with a P+ tie stripe along its bottom edge. A p row lies in one n-well at vdd with an N+ tie stripe along its top edge. Above each row runs a routing channel. Every terminal gets a Via1 pad and a Metal2 strap straight up into the channel, where each net has one Metal3 bus. The buses reach the risers at the right, which join a net's buses across channels, and every riser is labelled at its top end. The nine ports (in out ls bp_t bn_ls bp_r settle vdd vss) are made there, on Metal4. A net with exactly two terminals on neighbouring fingers (the links r1 to r11 of the Mr chain) is joined on Metal1 instead, and a finger is turned round where that lets it chain.
+
+The wiring is shielded, because the first cut without shields lost 2 dB of gain (doc/design_notes.md). Each bus in a channel has a track of the row's supply on either side, each riser has a vss riser on either side, and each plate track in the array has a vss track on either side. The exception is g, the node between Ca and Cb. Every femtofarad from g to ground weakens the attenuator's feedback, so g gets no shield. It takes the last place in each channel, each column gap and the riser bank, two empty tracks away from its neighbour.
+
+## Matching
+
+M1, M2, MD and the two halves of M3 are interdigitated with their replicas in the order A B B A, so each pair shares one centroid. M3A and M3RA share four rows and M3B and M3RB the four rows between them, nine fingers of each per row. Ml and its replica are interleaved the same way. The current sources of the replica path therefore see the same gradients as the main path.
+
+The capacitors C1, CB, CL, CW, CA, CR and CRB are built from one unit, a cap_cmim of 18 um by 18 um, in an array of 11 columns and 10 lines with a ring of dummy units around it. Slots are handed out in pairs mirrored through the centre, nearest first, each pair to the group with the largest share still to place. So every group has its centroid at the centre of the array. The four slots that are left over and the ring hold dummies with both plates on vss. C2 (6.8 um by 6.8 um) differs from the unit and sits on its own at the lower right of the array. The map of the array is printed in build/layout/magic.log.
+
+| Capacitor | Plates (top, bottom) | Units |
+|---|---|---|
+| C1 | in, x | 52 |
+| CB | x, g | 26 |
+| CL | out, vss | 16 |
+| CW | x, vss | 6 |
+| CA | out, g | 2 |
+| CR | out_rep, vss | 2 |
+| CRB | nb, vss | 2 |
+| dummies | vss, vss | 4 inside, 46 in the ring |
+
+Each unit's top plate reaches the tracks in the gap to its right on TopMetal1 and comes down through Metal5, its bottom plate on Metal5. The tracks run down on Metal4 into the top channel. The x track is the first in each gap, next to the units, so the only plates that pass over it are the TopMetal1 stubs of other nets. Note that the schematic puts the bottom plates of C1 on x and of CB on g, and a bottom plate carries about 4.7 fF to the substrate per unit in Magic's extraction.
+
+## Substrate and well ties
+
+The tie stripes of the rows, the rings around M1/M1R, M2/M2R and MD/MDR, and the own wells of MF and MFR are the ties of the block. M2's fingers are 32 um tall, so their ring is what keeps them within reach of a tie. MF and MFR each sit in their own n-well per finger, with an N+ tie ring strapped on Metal1 to the finger's source, so the wells are on x and x_rep as the schematic asks.
+
+## Own checks
+
+The specification asks for two of the kit's rules to be measured by a script of our own as well. layout/rules.py reads the GDS and the kit's layer table and prints two figures:
+
+| Figure | Rule | Limit |
+|---|---|---|
+| lub_far_um2 | area of N+ outside a well that lies more than 20 um from a contacted substrate tie (LU.b) | 0 |
+| wide_space_errors | spaces beside wide metal below 0.22 um on Metal1 (wider than 0.3 um), 0.24 um on Metal2 to 5 (wider than 0.39 um), 0.6 um where width and run pass 10 um, and 5 um on TopMetal2 (wider than 5 um, run above 50 um), each over a parallel run above 1 um unless stated | 0 |
+
+In the sign-off configuration it runs as the command bench `rules`, with `--netlist` pointing at the netlist that signoff extracted, and it refuses a netlist that does not hold the GDS's top cell. tests/test_layout_rules.py checks it on small layouts with known answers. The planted layout fault tests/faults/c4_core_no_tie.patch leaves out the tie ring around M2 and M2R. On that copy lub_far_um2 reads 110.8 um2 and the lub row fails.
+
+Note that leaving out a whole row's tie stripe is not caught, because the rows are close enough that the stripes of the neighbouring rows still reach every N+ area (the MLS row was tried).
+
+## Results
+
+signoff/c4_core.toml is the block's own configuration of kind analog. Its `core` bench (benches/core.sp) drives c4_core alone. The bias lines come from kit diodes of the sizes used in tune_dac and bias_mirror at their code-7 currents (10 nA into bp_t, 1 nA into bn_ls and bp_r), bp_t carries the DAC's 78 pF filter capacitor, and in is fed through the microphone model and 10 kOhm as in the channel benches. settle is released at 5 ms, the transient runs to 3 s, and the .ac runs at the .op after a check that it agrees with the end of the transient.
+
+`signoff run signoff/c4_core.toml` gives SIGNOFF PASS, with zero DRC errors, an LVS match and the figures below, all from the netlist extracted from the layout.
+
+| Figure | tt | slow_cold | fast_hot | Limit |
+|---|---|---|---|---|
+| core.gain_db | 24.92 dB | 25.01 dB | 24.63 dB | 24.5 to 27.5 dB |
+| core.op_held | 1 | 1 | 1 | 1 |
+| core.f0_hz | 780 Hz | 797 Hz | 730 Hz | |
+| core.q | 2.28 | 2.30 | 2.24 | |
+| rules.lub_far_um2 | 0 | | | 0 |
+| rules.wide_space_errors | 0 | | | 0 |
+| c4_core.area_um2 | 366,800 um2 | | | |
+
+The same bench on the schematic netlist without its wire estimates (a scratch run at tt) gives 25.96 dB, 870 Hz and Q 2.39. The layout costs about 1 dB of gain and 10% of f0, mostly through the ground capacitance of g and out. Mismatch was not simulated, and the channel benches of signoff/peal4c.toml still simulate the schematic core.
+
+The layout picture doc/layout_c4_core.png was made with
+
+```
+make layout
+python3 layout/png.py build/layout/c4_core.gds doc/layout_c4_core.png --width 700 --height 900
+```
+
+![c4_core layout](../layout_c4_core.png)
