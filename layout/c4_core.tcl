@@ -7,8 +7,8 @@ set quiet {g}
 
 # Rows from the bottom up. An n row sits on the substrate with a tie stripe below it, a p row
 # in one n-well at vdd with its tie stripe above. A group starting with "ring" gets a tie ring.
-# An entry is a device (all its fingers left), {NAME count}, or {abba A B [count]} for two
-# devices interdigitated A B B A.
+# An entry is a device (all its fingers left) or {abba A B [count]}, two devices whose
+# fingers are interdigitated A B B A.
 set rows {
     {n {
         {ring {abba M1 M1R}}
@@ -78,6 +78,7 @@ foreach line $lines {
     set l [microns [dict get $parameters l]]
     switch -- $model {
         sg13_lv_nmos - sg13_lv_pmos {
+            if {[dict get $parameters m] != 1} {error "$name: m is not drawn, use ng"}
             lassign [lrange $words 1 4] drain gate source bulk
             set type [expr {$model eq "sg13_lv_nmos" ? "n" : "p"}]
             if {$type eq "p" && $bulk ne "vdd"} {
@@ -124,8 +125,6 @@ proc expand {group} {
                     lappend fingers [lindex $b $k] [lindex $a $k]
                 }
             }
-        } elseif {[llength $entry] == 2} {
-            lappend fingers {*}[take {*}$entry]
         } else {
             lappend fingers {*}[take $entry all]
         }
