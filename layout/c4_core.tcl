@@ -3,7 +3,7 @@
 set netlist ../netlist/c4_core.spice
 set ports {in out ls bp_t bn_ls bp_r settle vdd vss}
 set cap_unit 18.0
-set quiet {g}
+set quiet {g out}
 
 # Rows from the bottom up. An n row sits on the substrate with a tie stripe below it, a p row
 # in one n-well at vdd with its tie stripe above. A group starting with "ring" gets a tie ring.
@@ -426,6 +426,30 @@ foreach {name top bottom count} $units {
     dict set share $name $count
 }
 set assigned [dict create]
+
+# Groups with a plate on a quiet net go first, into the centre columns, so that their
+# tracks run in as few gaps as possible. The smallest group takes the middle.
+set central [lsort -real -index 3 [lmap slot $slots {
+    lassign $slot i j distance
+    list $i $j $distance [expr {abs($i - ($columns - 1) / 2.0) * 1000 + $distance}]
+}]]
+set quiet_groups {}
+foreach {name top bottom count} $units {
+    if {$top in $quiet || $bottom in $quiet} {lappend quiet_groups [list $name $count]}
+}
+foreach entry [lsort -integer -index 1 $quiet_groups] {
+    set name [lindex $entry 0]
+    foreach slot $central {
+        if {[dict get $remaining $name] < 2} break
+        lassign $slot i j
+        set mirror "[expr {$columns - 1 - $i}] [expr {$lines - 1 - $j}]"
+        if {$mirror eq "$i $j" || [dict exists $assigned "$i $j"] || [dict exists $assigned $mirror]} continue
+        dict set assigned "$i $j" $name
+        dict set assigned $mirror $name
+        dict incr remaining $name -2
+    }
+}
+
 proc pick {remaining share need} {
     set best {}
     set best_ratio -1.0
@@ -510,11 +534,12 @@ proc cap_unit_wiring {def name cx cy half top_net bottom_net gap_x} {
     }
 }
 
-# Every plate track has a vss track on each side. Unshielded, x and out ran side by side
-# over the array and added their coupling to C2. The x track comes first, next to the
-# units, so that out only passes over it on TopMetal1, far above. Quiet nets take no
-# shield but the last place, two tracks clear, because every fF from g to ground
-# weakens the Ca/Cb attenuator's feedback (0.9 pF cost 1.3 dB of gain).
+# Every track has a track of the shield net on each side. Unshielded, the plate tracks ran
+# side by side and coupled in into g. The x track comes first, next to the units, so that
+# out only passes over it on TopMetal1, far above. Quiet nets take no shield of their own
+# but the last places, two empty tracks clear of anything else, because every fF from g
+# to ground weakens the Ca/Cb feedback (0.9 pF cost 1.3 dB of gain) and ground on out
+# costs gain as well (1.4 pF cost 0.3 dB).
 proc shielded {nets shield {first {}}} {
     global quiet
     set list [list $shield]
@@ -524,7 +549,9 @@ proc shielded {nets shield {first {}}} {
         if {$net ne $shield && $net ni $quiet} {lappend list $net $shield}
     }
     foreach net $quiet {
-        if {$net in $nets} {lappend list - - $net}
+        if {$net ni $nets} continue
+        if {[lindex $list end] ne $shield} {lappend list - - $shield}
+        lappend list - - $net
     }
     return $list
 }

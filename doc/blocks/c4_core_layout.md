@@ -6,7 +6,7 @@ Every MOS finger is its own generator instance with nf=1, so a device with ng=36
 
 ## Floorplan
 
-The block is 533 um wide and 687 um tall. The transistors sit in 17 rows in the lower 374 um, the capacitor array takes the top 256 um, and a bank of Metal4 risers runs up the right edge.
+The block is 506 um wide and 687 um tall. The transistors sit in 17 rows in the lower 374 um, the capacitor array takes the top 256 um, and a bank of Metal4 risers runs up the right edge.
 
 | Rows, bottom up | Kind | Contents |
 |---|---|---|
@@ -21,13 +21,13 @@ The block is 533 um wide and 687 um tall. The transistors sit in 17 rows in the 
 
 An n row sits on the substrate with a P+ tie stripe along its bottom edge. A p row lies in one n-well at vdd with an N+ tie stripe along its top edge. Above each row runs a routing channel. Every terminal gets a Via1 pad and a Metal2 strap straight up into the channel, where each net has one Metal3 bus. The buses reach the risers at the right, which join a net's buses across channels, and every riser is labelled at its top end. The nine ports (in out ls bp_t bn_ls bp_r settle vdd vss) are made there, on Metal4. A net with exactly two terminals on neighbouring fingers (the links r1 to r11 of the Mr chain) is joined on Metal1 instead, and a finger is turned round where that lets it chain.
 
-The wiring is shielded, because the first cut without shields lost 2 dB of gain (doc/design_notes.md). Each bus in a channel has a track of the row's supply on either side, each riser has a vss riser on either side, and each plate track in the array has a vss track on either side. The exception is g, the node between Ca and Cb. Every femtofarad from g to ground weakens the attenuator's feedback, so g gets no shield. It takes the last place in each channel, each column gap and the riser bank, two empty tracks away from its neighbour.
+The wiring is shielded, because the first cut without shields lost 2 dB of gain (doc/design_notes.md). Each bus in a channel has a track of the row's supply on either side, each riser has a vss riser on either side, and each plate track in the array has a vss track on either side. The exceptions are g, the node between Ca and Cb, and out. Every femtofarad from g to ground weakens the attenuator's feedback, and ground on out costs gain as well, so these two get no shield of their own. They take the last places in each channel, each column gap and the riser bank, two empty tracks away from anything else and with one shield between them.
 
 ## Matching
 
 M1, M2, MD and the two halves of M3 are interdigitated with their replicas in the order A B B A, so each pair shares one centroid. M3A and M3RA share four rows and M3B and M3RB the four rows between them, nine fingers of each per row. Ml and its replica are interleaved the same way. The current sources of the replica path therefore see the same gradients as the main path.
 
-The capacitors C1, CB, CL, CW, CA, CR and CRB are built from one unit, a cap_cmim of 18 um by 18 um, in an array of 11 columns and 10 lines with a ring of dummy units around it. Slots are handed out in pairs mirrored through the centre, nearest first, each pair to the group with the largest share still to place. So every group has its centroid at the centre of the array. The four slots that are left over and the ring hold dummies with both plates on vss. C2 (6.8 um by 6.8 um) differs from the unit and sits on its own at the lower right of the array. The map of the array is printed in build/layout/magic.log.
+The capacitors C1, CB, CL, CW, CA, CR and CRB are built from one unit, a cap_cmim of 18 um by 18 um, in an array of 11 columns and 10 lines with a ring of dummy units around it. Slots are handed out in pairs mirrored through the centre, so every group has its centroid at the centre of the array. The groups with a plate on g or out (CA, CL and CB) go first, into the centre columns, which keeps their tracks in the gaps beside the five centre columns. The other groups then take the nearest pairs left, each pair going to the group with the largest share still to place. The four slots that are left over and the ring hold dummies with both plates on vss. C2 (6.8 um by 6.8 um) differs from the unit and sits on its own at the lower right of the array. The map of the array is printed in build/layout/magic.log.
 
 | Capacitor | Plates (top, bottom) | Units |
 |---|---|---|
@@ -67,15 +67,15 @@ signoff/c4_core.toml is the block's own configuration of kind analog. Its `core`
 
 | Figure | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
-| core.gain_db | 24.92 dB | 25.01 dB | 24.63 dB | 24.5 to 27.5 dB |
+| core.gain_db | 25.27 dB | 25.33 dB | 25.00 dB | 24.5 to 27.5 dB |
 | core.op_held | 1 | 1 | 1 | 1 |
-| core.f0_hz | 780 Hz | 797 Hz | 730 Hz | |
-| core.q | 2.28 | 2.30 | 2.24 | |
+| core.f0_hz | 812 Hz | 828 Hz | 764 Hz | |
+| core.q | 2.30 | 2.31 | 2.26 | |
 | rules.lub_far_um2 | 0 | | | 0 |
 | rules.wide_space_errors | 0 | | | 0 |
-| c4_core.area_um2 | 366,800 um2 | | | |
+| c4_core.area_um2 | 347,800 um2 | | | |
 
-The same bench on the schematic netlist without its wire estimates (a scratch run at tt) gives 25.96 dB, 870 Hz and Q 2.39. The layout costs about 1 dB of gain and 10% of f0, mostly through the ground capacitance of g and out. Mismatch was not simulated, and the channel benches of signoff/peal4c.toml still simulate the schematic core.
+The same bench on the schematic netlist without its wire estimates (a scratch run at tt) gives 25.96 dB, 870 Hz and Q 2.39. The layout costs about 0.7 dB of gain and 7% of f0, mostly through the ground capacitance of g (270 fF in the extraction, of which about 130 fF are the bottom plates of CB and CA) and of out (510 fF). Mismatch was not simulated, and the channel benches of signoff/peal4c.toml still simulate the schematic core.
 
 The layout picture doc/layout_c4_core.png was made with
 
