@@ -13,28 +13,28 @@ set rows {
     {n {
         {ring {abba M1 M1R}}
         {ring {abba M2 M2R}}
-        {M2B MIN MON MRF MRS}
+        {M2B MIN MON MRS}
         {{abba MLSS MLSSR}}
     }}
     {n {
         {MR12 MR11 MR10 MR9 MR8 MR7 MR6 MR5 MR4 MR3 MR2 MR1}
         {MF MFR}
     }}
-    {n {{MRB}}}
+    {n {{MRB} {MRF}}}
     {n {{MLS}}}
     {n {{MLSR}}}
     {p {
         {ring {abba MD MDR}}
         {MDB MIP MOP MRC MRP MS}
     }}
-    {p {{{abba M3A M3RA 9}}}}
-    {p {{{abba M3B M3RB 9}}}}
-    {p {{{abba M3A M3RA 9}}}}
-    {p {{{abba M3B M3RB 9}}}}
-    {p {{{abba M3A M3RA 9}}}}
-    {p {{{abba M3B M3RB 9}}}}
-    {p {{{abba M3A M3RA 9}}}}
-    {p {{{abba M3B M3RB 9}}}}
+    {p {{{abba M3A M3RA 10}}}}
+    {p {{{abba M3B M3RB 10}}}}
+    {p {{{abba M3A M3RA 10}}}}
+    {p {{{abba M3B M3RB 10}}}}
+    {p {{{abba M3A M3RA 10}}}}
+    {p {{{abba M3B M3RB 10}}}}
+    {p {{{abba M3A M3RA 10}}}}
+    {p {{{abba M3B M3RB 10}}}}
     {p {{{abba MLA MLRA}}}}
     {p {{{abba MLB MLRB}}}}
     {p {{{abba M3BA M3BB}}}}

@@ -6,16 +6,16 @@ Every MOS finger is its own generator instance with nf=1, so a device with ng=36
 
 ## Floorplan
 
-The block is 506 um wide and 687 um tall. The transistors sit in 17 rows in the lower 374 um, the capacitor array takes the top 256 um, and a bank of Metal4 risers runs up the right edge.
+The block is 520 um wide and 686 um tall. The transistors sit in 17 rows in the lower 373 um, the capacitor array takes the top 256 um, and a bank of Metal4 risers runs up the right edge.
 
 | Rows, bottom up | Kind | Contents |
 |---|---|---|
-| 1 | n | M1/M1R and M2/M2R, each in a tie ring; M2B, MIN, MON, MRF, MRS; MLSS/MLSSR |
+| 1 | n | M1/M1R and M2/M2R, each in a tie ring; M2B, MIN, MON, MRS; MLSS/MLSSR |
 | 2 | n | the Mr chain MR12 to MR1, then MF and MFR in their own wells |
-| 3 | n | MRB |
+| 3 | n | MRB, MRF |
 | 4, 5 | n | MLS, then MLSR (each 300 um long) |
 | 6 | p | MD/MDR in a tie ring; MDB, MIP, MOP, MRC, MRP, MS |
-| 7 to 14 | p | M3A/M3RA and M3B/M3RB in turn, 18 fingers a row |
+| 7 to 14 | p | M3A/M3RA and M3B/M3RB in turn, 20 fingers a row |
 | 15, 16 | p | MLA/MLRA, then MLB/MLRB |
 | 17 | p | M3BA/M3BB |
 
@@ -25,7 +25,7 @@ The wiring is shielded, because the first cut without shields lost 2 dB of gain 
 
 ## Matching
 
-M1, M2, MD and the two halves of M3 are interdigitated with their replicas in the order A B B A, so each pair shares one centroid. M3A and M3RA share four rows and M3B and M3RB the four rows between them, nine fingers of each per row. Ml and its replica are interleaved the same way. The current sources of the replica path therefore see the same gradients as the main path.
+M1, M2, MD and the two halves of M3 are interdigitated with their replicas in the order A B B A, so each pair shares one centroid. M3A and M3RA share four rows and M3B and M3RB the four rows between them, ten fingers of each per row. Ml and its replica are interleaved the same way. The current sources of the replica path therefore see the same gradients as the main path.
 
 The capacitors C1, CB, CL, CW, CA, CR and CRB are built from one unit, a cap_cmim of 18 um by 18 um, in an array of 11 columns and 10 lines with a ring of dummy units around it. Slots are handed out in pairs mirrored through the centre, so every group has its centroid at the centre of the array. The groups with a plate on g or out (CA, CL and CB) go first, into the centre columns, which keeps their tracks in the gaps beside the five centre columns. The other groups then take the nearest pairs left, each pair going to the group with the largest share still to place. The four slots that are left over and the ring hold dummies with both plates on vss. C2 (6.8 um by 6.8 um) differs from the unit and sits on its own at the lower right of the array. The map of the array is printed in build/layout/magic.log.
 
@@ -67,15 +67,15 @@ signoff/c4_core.toml is the block's own configuration of kind analog. Its `core`
 
 | Figure | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
-| core.gain_db | 25.27 dB | 25.33 dB | 25.00 dB | 24.5 to 27.5 dB |
+| core.gain_db | 25.18 dB | 25.25 dB | 24.81 dB | 24.5 to 27.5 dB |
 | core.op_held | 1 | 1 | 1 | 1 |
-| core.f0_hz | 812 Hz | 828 Hz | 764 Hz | |
-| core.q | 2.30 | 2.31 | 2.26 | |
+| core.f0_hz | 903 Hz | 919 Hz | 852 Hz | |
+| core.q | 2.29 | 2.30 | 2.22 | |
 | rules.lub_far_um2 | 0 | | | 0 |
 | rules.wide_space_errors | 0 | | | 0 |
-| c4_core.area_um2 | 347,800 um2 | | | |
+| c4_core.area_um2 | 357,300 um2 | | | |
 
-The same bench on the schematic netlist without its wire estimates (a scratch run at tt) gives 25.96 dB, 870 Hz and Q 2.39. The layout costs about 0.7 dB of gain and 7% of f0, mostly through the ground capacitance of g (270 fF in the extraction, of which about 130 fF are the bottom plates of CB and CA) and of out (510 fF). Mismatch was not simulated, and the channel benches of signoff/peal4c.toml still simulate the schematic core.
+The same bench on the schematic netlist without its wire estimates (a scratch run at tt) gives 25.90 dB, 970 Hz and Q 2.38. The layout costs about 0.7 dB of gain and 7% of f0, mostly through the ground capacitance of g (280 fF in the extraction, of which about 130 fF are the bottom plates of CB and CA) and of out (520 fF). Mismatch was not simulated, and the channel benches of signoff/peal4c.toml still simulate the schematic core.
 
 The layout picture doc/layout_c4_core.png was made with
 
