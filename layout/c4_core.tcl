@@ -16,16 +16,12 @@ set rows {
         {M2B MIN MON MRS}
         {{abba MLSS MLSSR}}
     }}
-    {n {
-        {MR12 MR11 MR10 MR9 MR8 MR7 MR6 MR5 MR4 MR3 MR2 MR1}
-        {MF MFR}
-    }}
     {n {{MRB} {MRF}}}
     {n {{MLS}}}
     {n {{MLSR}}}
     {p {
         {ring {abba MD MDR}}
-        {MDB MIP MOP MRC MRP MS}
+        {MDB MIP MOP MRC MRP}
     }}
     {p {{{abba M3A M3RA 10}}}}
     {p {{{abba M3B M3RB 10}}}}
@@ -37,7 +33,11 @@ set rows {
     {p {{{abba M3B M3RB 10}}}}
     {p {{{abba MLA MLRA}}}}
     {p {{{abba MLB MLRB}}}}
-    {p {{{abba M3BA M3BB}}}}
+    {p {{{abba M3BA M3BB}} {MS}}}
+    {n {
+        {MR12 MR11 MR10 MR9 MR8 MR7 MR6 MR5 MR4 MR3 MR2 MR1}
+        {MF MFR}
+    }}
 }
 
 # wiring pitches (um)
@@ -511,24 +511,39 @@ for {set c 0} {$c < $columns + 2} {incr c} {
 # down through Metal5, the bottom plate on Metal5. The tracks run down on Metal4.
 set tracks [dict create]
 set track_top [dict create]
-proc cap_unit_wiring {def name cx cy half top_net bottom_net gap_x} {
-    global tracks track_pitch track_top
+proc cap_unit_wiring {def name cx cy half top_net bottom_net gap_x {below {}}} {
+    global tracks track_pitch track_top cap_pitch_y
     set top_x [expr {$gap_x + 2.0 + [lsearch -exact [dict get $tracks $gap_x] $top_net] * $track_pitch}]
     set bottom_x [expr {$gap_x + 2.0 + [lsearch -exact [dict get $tracks $gap_x] $bottom_net] * $track_pitch}]
     place $def $name $cx $cy
     set stub [expr {$half > 5 ? 4.0 : 1.2}]
+    set reach {}
 
-    set ty [expr {$cy + $stub}]
-    rect metal6 [expr {$cx + $half - 1.5}] [expr {$ty - 1.0}] [expr {$top_x + 0.65}] [expr {$ty + 1.0}]
-    square via5 $top_x $ty 0.65
-    square metal5 $top_x $ty 0.65
-    square via4 $top_x $ty 0.2
+    # top plate, strapped to the unit below on TopMetal1 when both are on one net
+    if {[lindex $below 0] eq $top_net} {
+        rect metal6 [expr {$cx + 1.0}] [expr {$cy - $cap_pitch_y + $half - 1.3}] \
+            [expr {$cx + 4.0}] [expr {$cy - $half + 1.3}]
+    } else {
+        set ty [expr {$cy + $stub}]
+        rect metal6 [expr {$cx + $half - 1.5}] [expr {$ty - 1.0}] [expr {$top_x + 0.65}] [expr {$ty + 1.0}]
+        square via5 $top_x $ty 0.65
+        square metal5 $top_x $ty 0.65
+        square via4 $top_x $ty 0.2
+        lappend reach $top_net $top_x $ty
+    }
 
-    set by [expr {$cy - $stub}]
-    rect metal5 [expr {$cx + $half - 0.5}] [expr {$by - 0.5}] [expr {$bottom_x + 0.3}] [expr {$by + 0.5}]
-    square via4 $bottom_x $by 0.2
+    # bottom plate, strapped likewise on Metal5
+    if {[lindex $below 1] eq $bottom_net} {
+        rect metal5 [expr {$cx - 6.5}] [expr {$cy - $cap_pitch_y + $half - 0.1}] \
+            [expr {$cx - 3.5}] [expr {$cy - $half + 0.1}]
+    } else {
+        set by [expr {$cy - $stub}]
+        rect metal5 [expr {$cx + $half - 0.5}] [expr {$by - 0.5}] [expr {$bottom_x + 0.3}] [expr {$by + 0.5}]
+        square via4 $bottom_x $by 0.2
+        lappend reach $bottom_net $bottom_x $by
+    }
 
-    foreach {net tx ey} [list $top_net $top_x $ty $bottom_net $bottom_x $by] {
+    foreach {net tx ey} $reach {
         if {![dict exists $track_top $tx] || [dict get $track_top $tx] < $ey} {dict set track_top $tx $ey}
         dict set track_top "$tx net" $net
     }
@@ -569,11 +584,13 @@ foreach column $cells {
     set gap_x [expr {$cx + $half}]
     set list [shielded $nets vss x]
     dict set tracks $gap_x $list
+    set below {}
     foreach entry $column {
         lassign $entry group r
         lassign [dict get $plate_nets $group] top_net bottom_net
         cap_unit_wiring $unit_def "[expr {$group eq "dummy" ? "CD" : $group}]_[incr number]" \
-            $cx [expr {$cap_y0 + $r * $cap_pitch_y}] $half $top_net $bottom_net $gap_x
+            $cx [expr {$cap_y0 + $r * $cap_pitch_y}] $half $top_net $bottom_net $gap_x $below
+        set below [list $top_net $bottom_net]
     }
     foreach k [lsearch -all -exact $list vss] {
         lappend shield_x [expr {$gap_x + 2.0 + $k * $track_pitch}]

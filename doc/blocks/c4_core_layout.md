@@ -6,22 +6,22 @@ Every MOS finger is its own generator instance with nf=1, so a device with ng=36
 
 ## Floorplan
 
-The block is 520 um wide and 686 um tall. The transistors sit in 17 rows in the lower 373 um, the capacitor array takes the top 256 um, and a bank of Metal4 risers runs up the right edge.
+The block is 524 um wide and 684 um tall. The transistors sit in 17 rows in the lower 350 um, the capacitor array takes the top 256 um, and a bank of Metal4 risers runs up the right edge.
 
 | Rows, bottom up | Kind | Contents |
 |---|---|---|
 | 1 | n | M1/M1R and M2/M2R, each in a tie ring; M2B, MIN, MON, MRS; MLSS/MLSSR |
-| 2 | n | the Mr chain MR12 to MR1, then MF and MFR in their own wells |
-| 3 | n | MRB, MRF |
-| 4, 5 | n | MLS, then MLSR (each 300 um long) |
-| 6 | p | MD/MDR in a tie ring; MDB, MIP, MOP, MRC, MRP, MS |
-| 7 to 14 | p | M3A/M3RA and M3B/M3RB in turn, 20 fingers a row |
-| 15, 16 | p | MLA/MLRA, then MLB/MLRB |
-| 17 | p | M3BA/M3BB |
+| 2 | n | MRB, MRF |
+| 3, 4 | n | MLS, then MLSR (each 300 um long) |
+| 5 | p | MD/MDR in a tie ring; MDB, MIP, MOP, MRC, MRP |
+| 6 to 13 | p | M3A/M3RA and M3B/M3RB in turn, 20 fingers a row |
+| 14, 15 | p | MLA/MLRA, then MLB/MLRB |
+| 16 | p | M3BA/M3BB, MS |
+| 17 | n | the Mr chain MR12 to MR1, then MF and MFR in their own wells |
 
 An n row sits on the substrate with a P+ tie stripe along its bottom edge. A p row lies in one n-well at vdd with an N+ tie stripe along its top edge. Above each row runs a routing channel. Every terminal gets a Via1 pad and a Metal2 strap straight up into the channel, where each net has one Metal3 bus. The buses reach the risers at the right, which join a net's buses across channels, and every riser is labelled at its top end. The nine ports (in out ls bp_t bn_ls bp_r settle vdd vss) are made there, on Metal4. A net with exactly two terminals on neighbouring fingers (the links r1 to r11 of the Mr chain) is joined on Metal1 instead, and a finger is turned round where that lets it chain.
 
-The wiring is shielded, because the first cut without shields lost 2 dB of gain (doc/design_notes.md). Each bus in a channel has a track of the row's supply on either side, each riser has a vss riser on either side, and each plate track in the array has a vss track on either side. The exceptions are g, the node between Ca and Cb, and out. Every femtofarad from g to ground weakens the attenuator's feedback, and ground on out costs gain as well, so these two get no shield of their own. They take the last places in each channel, each column gap and the riser bank, two empty tracks away from anything else and with one shield between them.
+The wiring is shielded, because the first cut without shields lost 2 dB of gain (doc/design_notes.md). Each bus in a channel has a track of the row's supply on either side, each riser has a vss riser on either side, and each plate track in the array has a vss track on either side. The exceptions are g, the node between Ca and Cb, and out. Every femtofarad from g to ground weakens the attenuator's feedback, and ground on out costs gain as well, so these two get no shield of their own. They take the last places in each channel, each column gap and the riser bank, two empty tracks away from anything else and with one shield between them. The two rows that hold g (MS, and the Mr chain with MF) sit at the top, next to the array, so g's riser spans only two channels.
 
 ## Matching
 
@@ -40,7 +40,7 @@ The capacitors C1, CB, CL, CW, CA, CR and CRB are built from one unit, a cap_cmi
 | CRB | nb, vss | 2 |
 | dummies | vss, vss | 4 inside, 46 in the ring |
 
-Each unit's top plate reaches the tracks in the gap to its right on TopMetal1 and comes down through Metal5, its bottom plate on Metal5. The tracks run down on Metal4 into the top channel. The x track is the first in each gap, next to the units, so the only plates that pass over it are the TopMetal1 stubs of other nets. Note that the schematic puts the bottom plates of C1 on x and of CB on g, and a bottom plate carries about 4.7 fF to the substrate per unit in Magic's extraction.
+Each unit's top plate reaches the tracks in the gap to its right on TopMetal1 and comes down through Metal5, its bottom plate on Metal5. The tracks run down on Metal4 into the top channel. Where a unit has the unit below it on the same net, the two plates are strapped straight across the gap instead (TopMetal1 for top plates, Metal5 for bottom plates), so only the lowest unit of each run reaches the track and the tracks stay short. The x track is the first in each gap, next to the units, so the only plates that pass over it are the TopMetal1 stubs of other nets. Note that the schematic puts the bottom plates of C1 on x and of CB on g, and a bottom plate carries about 4.7 fF to the substrate per unit in Magic's extraction.
 
 ## Substrate and well ties
 
@@ -67,15 +67,15 @@ signoff/c4_core.toml is the block's own configuration of kind analog. Its `core`
 
 | Figure | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
-| core.gain_db | 25.18 dB | 25.25 dB | 24.81 dB | 24.5 to 27.5 dB |
+| core.gain_db | 25.36 dB | 25.41 dB | 25.00 dB | 24.5 to 27.5 dB |
 | core.op_held | 1 | 1 | 1 | 1 |
-| core.f0_hz | 903 Hz | 919 Hz | 852 Hz | |
-| core.q | 2.29 | 2.30 | 2.22 | |
+| core.f0_hz | 910 Hz | 925 Hz | 858 Hz | |
+| core.q | 2.33 | 2.33 | 2.26 | |
 | rules.lub_far_um2 | 0 | | | 0 |
 | rules.wide_space_errors | 0 | | | 0 |
-| c4_core.area_um2 | 357,300 um2 | | | |
+| c4_core.area_um2 | 358,700 um2 | | | |
 
-The same bench on the schematic netlist without its wire estimates (a scratch run at tt) gives 25.90 dB, 970 Hz and Q 2.38. The layout costs about 0.7 dB of gain and 7% of f0, mostly through the ground capacitance of g (280 fF in the extraction, of which about 130 fF are the bottom plates of CB and CA) and of out (520 fF). Mismatch was not simulated, and the channel benches of signoff/peal4c.toml still simulate the schematic core.
+The same bench on the schematic netlist without its wire estimates (a scratch run at tt) gives 25.90 dB, 970 Hz and Q 2.38. The layout costs about 0.5 dB of gain and 6% of f0, mostly through the capacitance of g (290 fF in the extraction, 220 fF of it to vss and about 130 fF of that in the bottom plates of CB and CA) and of out (560 fF). A scratch run on the extracted netlist without g's capacitors gave 0.56 dB more than with them, and one without out's gave 0.28 dB more (both before the plate straps and the move of the g rows). Mismatch was not simulated, and the channel benches of signoff/peal4c.toml still simulate the schematic core.
 
 The layout picture doc/layout_c4_core.png was made with
 
