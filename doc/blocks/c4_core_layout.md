@@ -2,7 +2,7 @@
 
 The core is drawn by one Magic Tcl script, layout/c4_core.tcl, from the kit's own generators (sg13_lv_nmos, sg13_lv_pmos and cap_cmim). The script reads the device list, sizes and nets from the schematic netlist build/netlist/c4_core.spice, so a change of size in the schematic reaches the layout without an edit. What the script holds is the placement: which devices share a row, in which order their fingers are interleaved, and how the capacitor units are spread over the array. `make layout` runs it in build/layout and writes c4_core.mag, c4_core.gds and Magic's own extraction c4_core.spice. It takes about 5 s.
 
-Every MOS finger is its own generator instance with nf=1, so a device with ng=36 is drawn as 36 parallel fingers and LVS merges them. This keeps the terminals of every finger in the same place relative to its centre, which the wiring relies on.
+Every MOS finger is its own generator instance with nf=1, so a device with ng=40 is drawn as 40 parallel fingers and LVS merges them. This keeps the terminals of every finger in the same place relative to its centre, which the wiring relies on.
 
 ## Floorplan
 
@@ -40,7 +40,7 @@ The capacitors C1, CB, CL, CW, CA, CR and CRB are built from one unit, a cap_cmi
 | CRB | nb, vss | 2 |
 | dummies | vss, vss | 4 inside, 46 in the ring |
 
-Each unit's top plate reaches the tracks in the gap to its right on TopMetal1 and comes down through Metal5, its bottom plate on Metal5. The tracks run down on Metal4 into the top channel. Where a unit has the unit below it on the same net, the two plates are strapped straight across the gap instead (TopMetal1 for top plates, Metal5 for bottom plates), so only the lowest unit of each run reaches the track and the tracks stay short. The x track is the first in each gap, next to the units, so the only plates that pass over it are the TopMetal1 stubs of other nets. Note that the schematic puts the bottom plates of C1 on x and of CB on g, and a bottom plate carries about 4.7 fF to the substrate per unit in Magic's extraction.
+Each unit's top plate reaches the tracks in the gap to its right on TopMetal1 and comes down through Metal5, its bottom plate on Metal5. The tracks run down on Metal4 into the top channel. Where a unit has the unit below it on the same net, the two plates are strapped straight across the gap instead (TopMetal1 for top plates, Metal5 for bottom plates), so only the lowest unit of each run reaches the track and the tracks stay short. The x track is the first in each gap, next to the units. out sits only on top plates, so it passes over the x track on TopMetal1 alone, far above. Note that the schematic puts the bottom plates of C1 on x and of CB on g, and a bottom plate carries about 4.7 fF to the substrate per unit in Magic's extraction.
 
 ## Substrate and well ties
 
