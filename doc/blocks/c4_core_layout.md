@@ -75,7 +75,7 @@ signoff/c4_core.toml is the block's own configuration of kind analog. Its `core`
 | rules.wide_space_errors | 0 | | | 0 |
 | c4_core.area_um2 | 358,700 um2 | | | |
 
-The same bench on the schematic netlist without its wire estimates (a scratch run at tt) gives 25.90 dB, 970 Hz and Q 2.38. The layout costs about 0.5 dB of gain and 6% of f0, mostly through the capacitance of g (290 fF in the extraction, 220 fF of it to vss and about 130 fF of that in the bottom plates of CB and CA) and of out (560 fF). A scratch run on the extracted netlist without g's capacitors gave 0.56 dB more than with them, and one without out's gave 0.28 dB more (both before the plate straps and the move of the g rows). Mismatch was not simulated, and the channel benches of signoff/peal4c.toml still simulate the schematic core.
+The same bench on the schematic netlist without its wire estimates (a scratch run at tt) gives 25.90 dB, 970 Hz and Q 2.38. The layout costs about 0.5 dB of gain and 6% of f0, mostly through the capacitance of g (290 fF in the extraction, 220 fF of it to vss and about 130 fF of that in the bottom plates of CB and CA) and of out (560 fF). A scratch run on the extracted netlist without g's capacitors gave 0.56 dB more than with them, and one without out's gave 0.28 dB more (both before the plate straps and the move of the g rows). Mismatch was not simulated. The channel benches of signoff/peal4c.toml still simulate the schematic core, because c4_core has no layout key there yet. In a scratch run with the key added (layout build/layout/c4_core.gds, schematic build/netlist/c4_core_drawn.spice) and itl2=1000 among the options, the channel's ac bench gave 25.33 dB, Q 2.32 and f0 965 Hz at tt, and 25.01 dB, Q 2.26 and f0 969 Hz at fast_hot, with the .op held at both.
 
 The layout picture doc/layout_c4_core.png was made with
 
