@@ -23,14 +23,14 @@ set rows {
         {ring {abba MD MDR}}
         {MDB MIP MOP MRC MRP}
     }}
-    {p {{{abba M3A M3RA 10}}}}
-    {p {{{abba M3B M3RB 10}}}}
-    {p {{{abba M3A M3RA 10}}}}
-    {p {{{abba M3B M3RB 10}}}}
-    {p {{{abba M3A M3RA 10}}}}
-    {p {{{abba M3B M3RB 10}}}}
-    {p {{{abba M3A M3RA 10}}}}
-    {p {{{abba M3B M3RB 10}}}}
+    {p {{{abba M3A M3RA 9}}}}
+    {p {{{abba M3B M3RB 9}}}}
+    {p {{{abba M3A M3RA 9}}}}
+    {p {{{abba M3B M3RB 9}}}}
+    {p {{{abba M3A M3RA 9}}}}
+    {p {{{abba M3B M3RB 9}}}}
+    {p {{{abba M3A M3RA 9}}}}
+    {p {{{abba M3B M3RB 9}}}}
     {p {{{abba MLA MLRA}}}}
     {p {{{abba MLB MLRB}}}}
     {p {{{abba M3BA M3BB}} {MS}}}

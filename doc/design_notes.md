@@ -80,4 +80,4 @@ Each entry is a failure met while building the first cut on transistors, with it
 
 **The core bench's .op failed on the schematic with wire estimates.** On build/netlist/c4_core.spice the .op of benches/core.sp did not converge (gmin and source stepping failed) and landed near 0 V on every node. With gmin=1e-15, as in signoff/peal4c.toml, it converges and agrees with the transient within 0.01 mV. The configuration now uses the same options. On the extracted core it converges at all three corners.
 
-**The channel's .op failed with the drawn core.** In a scratch run of the ac bench with c4_core's layout key added to signoff/peal4c.toml, gmin and source stepping both failed and the transient op that ngspice falls back on left x at 22 mV and out at 113 mV, so the .op was 608 mV off the released transient and no gain was measured. noopiter and .nodeset on x, g, ls and out did not help. itl2=1000 did: the .op then agrees with the transient within 0.5 mV at tt. signoff/c4_core.toml carries the option, and the layout key of signoff/peal4c.toml will need it as well.
+**The channel's .op failed with the drawn core.** In a scratch run of the ac bench with c4_core's layout key added to signoff/peal4c.toml, gmin and source stepping both failed and the transient op that ngspice falls back on left x at 22 mV and out at 113 mV, so the .op was 608 mV off the released transient and no gain was measured. noopiter and .nodeset on x, g, ls and out did not help. itl2=1000 did: the .op then agrees with the transient within 0.5 mV at tt, and signoff/c4_core.toml carries the option. The 1e14 Ohm shunt that signoff/peal4c.toml now sets on every node works as well, and with it the ac bench on the drawn core holds its .op at all three corners.

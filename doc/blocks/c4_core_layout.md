@@ -2,11 +2,11 @@
 
 The core is drawn by one Magic Tcl script, layout/c4_core.tcl, from the kit's own generators (sg13_lv_nmos, sg13_lv_pmos and cap_cmim). The script reads the device list, sizes and nets from the schematic netlist build/netlist/c4_core.spice, so a change of size in the schematic reaches the layout without an edit. What the script holds is the placement: which devices share a row, in which order their fingers are interleaved, and how the capacitor units are spread over the array. `make layout` runs it in build/layout and writes c4_core.mag, c4_core.gds and Magic's own extraction c4_core.spice. It takes about 5 s.
 
-Every MOS finger is its own generator instance with nf=1, so a device with ng=40 is drawn as 40 parallel fingers and LVS merges them. This keeps the terminals of every finger in the same place relative to its centre, which the wiring relies on.
+Every MOS finger is its own generator instance with nf=1, so a device with ng=36 is drawn as 36 parallel fingers and LVS merges them. This keeps the terminals of every finger in the same place relative to its centre, which the wiring relies on.
 
 ## Floorplan
 
-The block is 524 um wide and 684 um tall. The transistors sit in 17 rows in the lower 350 um, the capacitor array takes the top 256 um, and a bank of Metal4 risers runs up the right edge.
+The block is 506 um wide and 684 um tall. The transistors sit in 17 rows in the lower 350 um, the capacitor array takes the top 256 um, and a bank of Metal4 risers runs up the right edge.
 
 | Rows, bottom up | Kind | Contents |
 |---|---|---|
@@ -14,7 +14,7 @@ The block is 524 um wide and 684 um tall. The transistors sit in 17 rows in the 
 | 2 | n | MRB, MRF |
 | 3, 4 | n | MLS, then MLSR (each 300 um long) |
 | 5 | p | MD/MDR in a tie ring; MDB, MIP, MOP, MRC, MRP |
-| 6 to 13 | p | M3A/M3RA and M3B/M3RB in turn, 20 fingers a row |
+| 6 to 13 | p | M3A/M3RA and M3B/M3RB in turn, 18 fingers a row |
 | 14, 15 | p | MLA/MLRA, then MLB/MLRB |
 | 16 | p | M3BA/M3BB, MS |
 | 17 | n | the Mr chain MR12 to MR1, then MF and MFR in their own wells |
@@ -25,7 +25,7 @@ The wiring is shielded, because the first cut without shields lost 2 dB of gain 
 
 ## Matching
 
-M1, M2, MD and the two halves of M3 are interdigitated with their replicas in the order A B B A, so each pair shares one centroid. M3A and M3RA share four rows and M3B and M3RB the four rows between them, ten fingers of each per row. Ml and its replica are interleaved the same way. The current sources of the replica path therefore see the same gradients as the main path.
+M1, M2, MD and the two halves of M3 are interdigitated with their replicas in the order A B B A, so each pair shares one centroid. M3A and M3RA share four rows and M3B and M3RB the four rows between them, nine fingers of each per row. Ml and its replica are interleaved the same way. The current sources of the replica path therefore see the same gradients as the main path.
 
 The capacitors C1, CB, CL, CW, CA, CR and CRB are built from one unit, a cap_cmim of 18 um by 18 um, in an array of 11 columns and 10 lines with a ring of dummy units around it. Slots are handed out in pairs mirrored through the centre, so every group has its centroid at the centre of the array. The groups with a plate on g or out (CA, CL and CB) go first, into the centre columns, which keeps their tracks in the gaps beside the five centre columns. The other groups then take the nearest pairs left, each pair going to the group with the largest share still to place. The four slots that are left over and the ring hold dummies with both plates on vss. C2 (6.8 um by 6.8 um) differs from the unit and sits on its own at the lower right of the array. The map of the array is printed in build/layout/magic.log.
 
@@ -61,21 +61,28 @@ Note that leaving out a whole row's tie stripe is not caught, because the rows a
 
 ## Results
 
-signoff/c4_core.toml is the block's own configuration of kind analog. Its `core` bench (benches/core.sp) drives c4_core alone. The bias lines come from kit diodes of the sizes used in tune_dac and bias_mirror at their code-7 currents (10 nA into bp_t, 1 nA into bn_ls and bp_r), bp_t carries the DAC's 78 pF filter capacitor, and in is fed through the microphone model and 10 kOhm as in the channel benches. settle is released at 5 ms, the transient runs to 3 s, and the .ac runs at the .op after a check that it agrees with the end of the transient.
+signoff/c4_core.toml is the block's own configuration of kind analog. Its `core` bench (benches/core.sp) drives c4_core alone. The bias lines come from kit diodes of the sizes used in tune_dac and bias_mirror at their code-7 currents (12 nA into bp_t, 1 nA into bn_ls and bp_r), bp_t carries the DAC's 133 pF filter capacitor, and in is fed through the microphone model and 10 kOhm as in the channel benches. settle is released at 5 ms, the transient runs to 3 s, and the .ac runs at the .op after a check that it agrees with the end of the transient.
 
 `signoff run signoff/c4_core.toml` gives SIGNOFF PASS, with zero DRC errors, an LVS match and the figures below, all from the netlist extracted from the layout.
 
 | Figure | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
-| core.gain_db | 25.36 dB | 25.41 dB | 25.00 dB | 24.5 to 27.5 dB |
+| core.gain_db | 25.36 dB | 25.41 dB | 25.03 dB | 24.5 to 27.5 dB |
 | core.op_held | 1 | 1 | 1 | 1 |
-| core.f0_hz | 910 Hz | 925 Hz | 858 Hz | |
-| core.q | 2.33 | 2.33 | 2.26 | |
+| core.f0_hz | 985 Hz | 999 Hz | 929 Hz | |
+| core.q | 2.33 | 2.33 | 2.27 | |
 | rules.lub_far_um2 | 0 | | | 0 |
 | rules.wide_space_errors | 0 | | | 0 |
-| c4_core.area_um2 | 358,700 um2 | | | |
+| c4_core.area_um2 | 346,300 um2 | | | |
 
-The same bench on the schematic netlist without its wire estimates (a scratch run at tt) gives 25.90 dB, 970 Hz and Q 2.38. The layout costs about 0.5 dB of gain and 6% of f0, mostly through the capacitance of g (290 fF in the extraction, 220 fF of it to vss and about 130 fF of that in the bottom plates of CB and CA) and of out (560 fF). A scratch run on the extracted netlist without g's capacitors gave 0.56 dB more than with them, and one without out's gave 0.28 dB more (both before the plate straps and the move of the g rows). Mismatch was not simulated. The channel benches of signoff/peal4c.toml still simulate the schematic core, because c4_core has no layout key there yet. In a scratch run with the key added (layout build/layout/c4_core.gds, schematic build/netlist/c4_core_drawn.spice) and itl2=1000 among the options, the channel's ac bench gave 25.33 dB, Q 2.32 and f0 965 Hz at tt, and 25.01 dB, Q 2.26 and f0 969 Hz at fast_hot, with the .op held at both.
+The same bench on the schematic netlist without its wire estimates (a scratch run at tt) gives 25.90 dB, 1048 Hz and Q 2.38. The layout costs about 0.5 dB of gain and 6% of f0, mostly through the capacitance of g (290 fF in the extraction, 220 fF of it to vss and about 130 fF of that in the bottom plates of CB and CA) and of out (550 fF). A scratch run on the extracted netlist without g's capacitors gave 0.56 dB more than with them, and one without out's gave 0.28 dB more (both on an earlier revision of the layout and the schematic). Mismatch was not simulated. The channel benches of signoff/peal4c.toml still simulate the schematic core, because c4_core has no layout key there yet. In scratch runs with the key added (layout build/layout/c4_core.gds, schematic build/netlist/c4_core_drawn.spice) and the configuration's present options, the channel's ac bench held its .op at every corner and gave these figures.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| ac.gain_db | 25.36 dB | 25.41 dB | 25.05 dB |
+| ac.q | 2.33 | 2.33 | 2.27 |
+| ac.f0_hz | 949 Hz | 971 Hz | 988 Hz |
+| ac.op_error_mv | 0.06 | 0.06 | 1.09 |
 
 The layout picture doc/layout_c4_core.png was made with
 
