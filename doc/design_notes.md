@@ -72,7 +72,7 @@ Each entry is a failure met while building the first cut on transistors, with it
 
 **LVS refused the schematic's wire estimates.** The schematic holds four plain capacitors (CPX, CPG, CPO, CPS) that estimate the wiring, and LVS fails on ideal elements. `make netlist` now also writes build/netlist/c4_core_drawn.spice without them, and the layout is compared with that. The drawn netlist carries its own extracted wiring in their place.
 
-**The first layout lost 2 dB of gain.** The unshielded first cut gave 23.8 dB at tt on the core bench, against 25.96 dB for the same bench on the schematic without wire estimates. The extracted netlist showed 213 fF from in to g and 248 fF from g to vss, among others, because the plate tracks of the array and the buses of each channel ran side by side in name order. A scratch run that added 0.9 pF from g to vss to the schematic cost 1.3 dB and dropped Q from 2.39 to 2.02, while 1.1 pF on x or 0.4 pF on ls changed almost nothing. Shielding every bus and track with the supply removed the coupling into g but doubled g's ground capacitance (24.07 dB). The fix keeps the shields for every net but g and out, which take the last places with two empty tracks beside them. Narrower rows with the risers beside them halve the length of the buses. The capacitor groups on g and out fill the centre columns of the array, so their tracks run in few gaps, and neighbouring units on one net are strapped across the gap so that only the lowest of a run reaches its track. The rows that hold g sit next to the array. With the present schematic that gives 25.36 dB at tt and 25.00 dB at fast_hot, with 220 fF from g to vss, of which about 130 fF are the bottom plates of CB and CA. A scratch copy with CB's plates swapped (top plate on g) in both schematic and layout gave 0.08 dB more at tt and fast_hot, before the straps.
+**The first layout lost 2 dB of gain.** The unshielded first cut gave 23.8 dB at tt on the core bench, against 25.96 dB for the same bench on the schematic without wire estimates. The extracted netlist showed 213 fF from in to g and 248 fF from g to vss, among others, because the plate tracks of the array and the buses of each channel ran side by side in name order. A scratch run that added 0.9 pF from g to vss to the schematic cost 1.3 dB and dropped Q from 2.39 to 2.02, while 1.1 pF on x or 0.4 pF on ls changed almost nothing. Shielding every bus and track with the supply removed the coupling into g but doubled g's ground capacitance (24.07 dB). The fix keeps the shields for every net but g and out, which take the last places with two empty tracks beside them. Narrower rows with the risers beside them halve the length of the buses. The capacitor groups on g and out fill the centre columns of the array, so their tracks run in few gaps, and neighbouring units on one net are strapped across the gap so that only the lowest of a run reaches its track. The rows that hold g sit next to the array. With the present schematic that gives 25.36 dB at tt and 25.03 dB at fast_hot, with 220 fF from g to vss, of which about 130 fF are the bottom plates of CB and CA. A scratch copy with CB's plates swapped (top plate on g) in both schematic and layout gave 0.08 dB more at tt and fast_hot, before the straps.
 
 **The command bench of the own checks was refused.** signoff takes a command's figures only if it reads the netlist under test. layout/rules.py now takes the extracted netlist with `--netlist` and refuses one that does not hold the GDS's top cell.
 
