@@ -65,3 +65,19 @@ Each entry is a failure met while building the first cut on transistors, with it
 **A cold .op of the testmode bench found the bias lines off.** With the rebuilt core at slow_cold, the first .op with test mode off failed gmin and source stepping, and the pseudo-transient stopped with bn_ls at 54 mV and out at 2.5 mV, so no centre frequency was found. The same deck converged at codes 0 and 63, with test_buf taken out, and with test_en driven without its 1 kOhm, so the state depends on the solver's path and not on the buffer's DC. The testmode bench now runs a transient released from settle before each .op, as the ac bench does, and prints its figures only if the .op agrees with the end of the transient within 3 mV.
 
 **The channel record repeats time points.** ngspice writes a breakpoint twice, so the readers keep the later of two equal times instead of rejecting the file.
+
+## Layout
+
+**Metal1 too close on the narrow fingers.** The first DRC run of the core found 52 M1.b errors. Where two fingers of the Mr chain were joined on Metal1 at the height of their contacts, the link ran 0.14 um from the gate contact, which spans a w=0.15u finger end to end. The link now runs below the contacts. The tie rings of MF and MFR came 0.05 um from the gate pads, and the rings were raised by 0.3 um.
+
+**LVS refused the schematic's wire estimates.** The schematic holds four plain capacitors (CPX, CPG, CPO, CPS) that estimate the wiring, and LVS fails on ideal elements. `make netlist` now also writes build/netlist/c4_core_drawn.spice without them, and the layout is compared with that. The drawn netlist carries its own extracted wiring in their place.
+
+**The first layout lost 2 dB of gain.** The unshielded first cut gave 23.8 dB at tt on the core bench, against 25.96 dB for the same bench on the schematic without wire estimates. The extracted netlist showed 213 fF from in to g and 248 fF from g to vss, among others, because the plate tracks of the array and the buses of each channel ran side by side in name order. A scratch run that added 0.9 pF from g to vss to the schematic cost 1.3 dB and dropped Q from 2.39 to 2.02, while 1.1 pF on x or 0.4 pF on ls changed almost nothing. Shielding every bus and track with the supply removed the coupling into g but doubled g's ground capacitance (24.07 dB). The fix keeps the shields for every net but g and out, which take the last places with two empty tracks beside them. Narrower rows with the risers beside them halve the length of the buses. The capacitor groups on g and out fill the centre columns of the array, so their tracks run in few gaps, and neighbouring units on one net are strapped across the gap so that only the lowest of a run reaches its track. The rows that hold g sit next to the array. With the present schematic that gives 25.36 dB at tt and 25.03 dB at fast_hot, with 220 fF from g to vss, of which about 130 fF are the bottom plates of CB and CA. A scratch copy with CB's plates swapped (top plate on g) in both schematic and layout gave 0.08 dB more at tt and fast_hot, before the straps.
+
+**The command bench of the own checks was refused.** signoff takes a command's figures only if it reads the netlist under test. layout/rules.py now takes the extracted netlist with `--netlist` and refuses one that does not hold the GDS's top cell.
+
+**A missing row stripe was not caught.** The first layout fault left out the tie stripe under the MLS row, and lub_far_um2 stayed at 0, because the stripes of the rows above and below are within 20 um of all of MLS. The fault now leaves out the ring around M2 and M2R, whose 32 um fingers are then 110.8 um2 out of reach.
+
+**The core bench's .op failed on the schematic with wire estimates.** On build/netlist/c4_core.spice the .op of benches/core.sp did not converge (gmin and source stepping failed) and landed near 0 V on every node. With gmin=1e-15, as in signoff/peal4c.toml, it converges and agrees with the transient within 0.01 mV. The configuration now uses the same options. On the extracted core it converges at all three corners.
+
+**The channel's .op failed with the drawn core.** In a scratch run of the ac bench with c4_core's layout key added to signoff/peal4c.toml, gmin and source stepping both failed and the transient op that ngspice falls back on left x at 22 mV and out at 113 mV, so the .op was 608 mV off the released transient and no gain was measured. noopiter and .nodeset on x, g, ls and out did not help. itl2=1000 did: the .op then agrees with the transient within 0.5 mV at tt, and signoff/c4_core.toml carries the option. The 1e14 Ohm shunt that signoff/peal4c.toml now sets on every node works as well, and with it the ac bench on the drawn core holds its .op at all three corners.
