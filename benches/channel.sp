@@ -4,7 +4,7 @@
 .include $ROOT/benches/common/analog_io.inc
 .include $ROOT/benches/common/channel_frames.inc
 
-* tone_hz comes from channel_ac at the same corner and sample; ctrl.vvp is linked
+* tone_hz and tone_cycles come from channel_ac at the same corner and sample; ctrl.vvp is linked
 * into the run folder, because ngspice lower-cases the path it is given
 .param ctrl_vvp="ctrl.vvp"
 
@@ -13,17 +13,17 @@ Vdd vdd 0 pwl(0 0 100u {vdd})
 Vrst rst_src 0 pwl(0 0 100u {vdd} 150u {vdd} 150.02u 0 170u 0 170.02u {vdd})
 Rrst rst_src rst_n 1k
 
-* 10 mVpp for 50 whole cycles from 70 ms, after the power-up release has settled and
-* before the next frame that sets settle; releases are judged without it, because the tone
-* itself moves out's DC through Mr (the rectification record)
-Bmic mic_src 0 v = 5m * sin(6.283185307 * tone_hz * (time - 70m)) * (time >= 70m) * (time < 70m + 50 / tone_hz)
+* 10 mVpp in whole cycles from 80 ms to about 132 ms, after the power-up release has
+* settled and before the next frame that sets settle; releases are judged without it,
+* because the tone itself moves out's DC through Mr (the rectification record)
+Bmic mic_src 0 v = 5m * sin(6.283185307 * tone_hz * (time - 80m)) * (time >= 80m) * (time < 80m + tone_cycles / tone_hz)
 
 xctrl sclk sdi cs_n rst_n sdo code5 code4 code3 code2 code1 code0 test_en settle vdd 0 ctrl_cosim
 xdut in out pin iref test_en settle code5 code4 code3 code2 code1 code0 vdd 0 peal4c
 Csdo sdo 0 1p
 
 .control
-tran 5u 336m 0 5u
+tran 5u 346m 0 5u
 wrdata channel_wave.txt v(out) v(pin) v(sdo) v(sclk) v(cs_n)
 .endc
 .end

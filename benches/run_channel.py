@@ -5,6 +5,7 @@ that finds f0 cannot share a deck with the transient. Both decks get the same he
 netlist from signoff, and so the same corner and mismatch sample.
 """
 
+import math
 import os
 import re
 import subprocess
@@ -67,7 +68,8 @@ def main():
     if os.path.lexists(link):
         os.remove(link)
     os.symlink(compiled, link)
-    simulate(folder, "channel", compose("channel.sp", header, netlist, f".param tone_hz={tone_hz:.6g}"))
+    cycles = math.ceil((channel.TONE_STOP - channel.TONE_START) * tone_hz)
+    simulate(folder, "channel", compose("channel.sp", header, netlist, f".param tone_hz={tone_hz:.6g} tone_cycles={cycles}"))
     channel.main(folder, vdd, tone_hz, pin_dc)
 
 

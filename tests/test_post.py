@@ -192,7 +192,7 @@ def channel_wave(gain, pin_gain, shift, tone_hz=1000.0):
     """A channel record at the committed frames: sdo answering each frame, the tone, and a step after each release."""
     frames = channel_frames.FRAMES
     time = np.arange(0, frames[-1][0] + 1e-3, 0.5e-6)
-    on = (time >= channel.TONE_START) & (time < channel.TONE_START + 50 / tone_hz)
+    on = (time >= channel.TONE_START) & (time < channel.TONE_STOP)
     tone = np.where(on, channel.TONE_PEAK * gain * np.sin(2 * math.pi * tone_hz * (time - channel.TONE_START)), 0)
     out = 0.7 + tone
     for index in channel.releases(frames):

@@ -33,7 +33,7 @@ C {lab_pin.sym} 20 370 0 1 {name=dM2 lab=out}
 C {lab_pin.sym} -20 400 0 0 {name=gM2 lab=vc2}
 C {lab_pin.sym} 20 430 0 1 {name=sM2 lab=d1}
 C {lab_pin.sym} 20 400 0 1 {name=bM2 lab=vss}
-T {cascode, W/L 64 so it stays in weak inversion and needs only about 4 U_T; 256 times M2B's density fixes d1 against s at every code} 140 380 0 0 0.15 0.15 {}
+T {cascode, W/L 64 so it stays in weak inversion and needs only about 4 U_T; M2B runs at 40 times its density, which fixes d1 against s at every code} 140 380 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M1 l=8u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=dM1 lab=d1}
 C {lab_pin.sym} -20 600 0 0 {name=gM1 lab=x}
@@ -260,12 +260,12 @@ C {lab_pin.sym} 2680 1700 0 0 {name=gM3BB lab=bp_t}
 C {lab_pin.sym} 2720 1730 0 1 {name=dM3BB lab=vc2}
 C {lab_pin.sym} 2720 1700 0 1 {name=bM3BB lab=vdd}
 T {a quarter of M3B} 2840 1680 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1900 0 0 {name=M2B l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1900 0 0 {name=M2B l=4u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 1870 0 1 {name=dM2B lab=vc2}
 C {lab_pin.sym} 2680 1900 0 0 {name=gM2B lab=vc2}
 C {lab_pin.sym} 2720 1930 0 1 {name=sM2B lab=sb}
 C {lab_pin.sym} 2720 1900 0 1 {name=bM2B lab=vss}
-T {dense diode, W/L 1/4: vc2 sits n U_T ln 256 above what M2 needs, which is d1's margin over s} 2840 1880 0 0 0.15 0.15 {}
+T {dense diode, W/L 0.4: vc2 sits n U_T ln 40 above what M2 needs; this splits the room between M1 (about 45 mV) and M2 (at least 35 mV at fast_hot)} 2840 1880 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 2100 0 0 {name=MDB l=2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 2070 0 1 {name=sMDB lab=sb}
 C {lab_pin.sym} 2680 2100 0 0 {name=gMDB lab=vss}

@@ -6,19 +6,21 @@ PERIOD = 2e-6
 EDGE = 20e-9
 
 # (cs_n falls, word): settle, test_en, code[5:0], MSB first
-# Each release is followed by 60 ms, three of the DC loop's time constants at most, with
-# no tone, and the tone runs from 70 ms for 50 cycles: first with test mode off, then on.
+# The first release comes 20 ms after reset: at slow_cold the bp_t filter and the replica
+# take about 12 ms to settle from power-up. Each release is followed by 60 ms, three of the
+# DC loop's time constants at most, with no tone. The tone runs from 80 ms to 132 ms, with
+# test mode off and then on.
 FRAMES = [
     (0.3e-3, 0b10000111),    # settle, code 7, test mode off
-    (10.3e-3, 0b00000111),   # power-up release
-    (95.3e-3, 0b01000111),   # test mode on, for the pin
-    (125.3e-3, 0b11111111),  # settle, code 63
-    (135.3e-3, 0b01111111),  # release
-    (195.3e-3, 0b11000000),  # settle, code 0
-    (205.3e-3, 0b01000000),  # release
-    (265.3e-3, 0b11000111),  # settle, code 7
-    (275.3e-3, 0b01000111),  # release
-    (335.3e-3, 0b01000111),  # same word, so that the last one is read back
+    (20.3e-3, 0b00000111),   # power-up release
+    (105.3e-3, 0b01000111),  # test mode on, for the pin
+    (135.3e-3, 0b11111111),  # settle, code 63
+    (145.3e-3, 0b01111111),  # release
+    (205.3e-3, 0b11000000),  # settle, code 0
+    (215.3e-3, 0b01000000),  # release
+    (275.3e-3, 0b11000111),  # settle, code 7
+    (285.3e-3, 0b01000111),  # release
+    (345.3e-3, 0b01000111),  # same word, so that the last one is read back
 ]
 
 

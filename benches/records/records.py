@@ -36,7 +36,7 @@ CELLS = ["c4_core", "tune_dac", "bias_mirror", "test_buf"]
 
 
 def header(corner, mismatch=False, seed=1):
-    process, passive, vdd, temp = CORNERS[corner]
+    process, passive, vdd, temp = CORNERS[corner] if corner in CORNERS else CROSSINGS[corner]
     suffix = "_mismatch" if mismatch else ""
     lines = [
         f"* record at {corner}",
@@ -182,8 +182,6 @@ def degenerated_gm(gm, gm_source):
 
 
 def corner_header(corner, mismatch=False, seed=1):
-    if corner in CROSSINGS:
-        CORNERS[corner] = CROSSINGS[corner]
     return header(corner, mismatch, seed)
 
 

@@ -21,13 +21,13 @@ VARIANTS = [
     ("as built", []),
     ("a halved, I_tau_l doubled", [
         (r"^(XCB .*) m=26$", r"\1 m=52"),
-        (r"^(XML[AR]*[AB] .*)w=5u l=20u ng=10", r"\1w=10u l=20u ng=20"),
+        (r"^(XML[AR]*[AB] .*)w=4.5u l=20u ng=9", r"\1w=9u l=20u ng=18"),
     ]),
     ("I_tau_h raised 1.25 times", [
-        (r"^(XM3R?[AB] .*)w=20u l=20u ng=40", r"\1w=25u l=20u ng=50"),
+        (r"^(XM3R?[AB] .*)w=18u l=20u ng=36", r"\1w=22.5u l=20u ng=45"),
     ]),
-    ("I_tau_l lowered to 0.8 times", [
-        (r"^(XML[AR]*[AB] .*)w=5u l=20u ng=10", r"\1w=4u l=20u ng=8"),
+    ("I_tau_l lowered to 0.78 times", [
+        (r"^(XML[AR]*[AB] .*)w=4.5u l=20u ng=9", r"\1w=3.5u l=20u ng=7"),
     ]),
     ("CW doubled", [
         (r"^(XCW .*) m=6$", r"\1 m=12"),

@@ -2,7 +2,7 @@
 
 peal4c is one channel of an auditory filter bank for a hearing-aid or cochlear-implant chip on IHP SG13G2. It is a capacitively coupled current conveyor (C4) bandpass with about 26 dB of passband gain and a Q near 2. A 6-bit current DAC tunes its centre frequency across the speech band, a test path copies the filter output to a tester pin, and a small SystemVerilog controller loads the code and the mode bits over a serial port.
 
-Every analog block is a transistor-level xschem schematic on the kit's sg13_lv MOS and cap_cmim. Nothing is drawn yet, so every figure below comes from the schematic with the kit's junction areas and estimated wire loads.
+Every analog block is a transistor-level xschem schematic on the kit's sg13_lv MOS and cap_cmim. The C4 core is also drawn in Magic (layout/c4_core.tcl, `make layout`), is DRC and LVS clean in `signoff run signoff/c4_core.toml`, and every bench of the channel simulates its extraction. The other blocks are simulated from their schematics with the kit's junction areas.
 
 ## Block diagram
 
@@ -16,10 +16,11 @@ Every analog block is a transistor-level xschem schematic on the kit's sg13_lv M
                |  |  +-------------+    |  | code[5:0], settle       |
                |  |                |    |  |                         v
    mic --10k-- in ---------------->|  c4_core (C1, C2, CW, CL,  |--> out
-               |  |                |  M1..M3, Mf, Ml, Mr, Mls)  |     |
-               |  |                +----------------------------+     |
-               |  | bp_buf (only with test_en)                        |
-               |  +----------------->+-----------+ <------------------+
+               |  |                |  M1..M3, Md, Mf, Ml, Mr,   |
+               |  |                |  Mls, replica)             |--+ ls
+               |  |                +----------------------------+  |
+               |  | bp_buf (only with test_en)                     |
+               |  +----------------->+-----------+ <---------------+
                |                     | test_buf  |-------------------------> pin (20 pF || 1 MOhm)
                |                     +-----------+
    sclk, sdi, cs_n, rst_n --> ctrl (SystemVerilog) --> code[5:0], test_en, settle ; sdo
@@ -29,7 +30,7 @@ peal4c.spice (in spice/) places the four leaves and is the cell that every bench
 
 | Block | Source | What it does |
 |---|---|---|
-| c4_core | xschem/c4_core.sch | C4 bandpass: M1 with cascode M2 and cascoded pMOS source M3, pMOS follower Mf behind the Ca/Cb attenuator, feedback source Ml, level shifter Mls, MOS resistor Mr, and the replica that holds g and out while settle is high |
+| c4_core | xschem/c4_core.sch, layout/c4_core.tcl | C4 bandpass: M1 in weak inversion on the raised source Md with cascode M2, stacked pMOS source M3, pMOS follower Mf behind the Ca/Cb attenuator, feedback source Ml, level shifter Mls (its output ls feeds the test path), MOS resistor Mr with its bias, and the full-current replica that holds g and out while settle is high |
 | tune_dac | xschem/tune_dac.sch | base of 3 units plus binary branches of 1 to 32 units, summing mirror, and the bp_t low-pass filter (pMOS resistor in weak inversion, 133 pF), shorted while settle is high |
 | bias_mirror | xschem/bias_mirror.sch | cascoded mirrors from iref that make bp_ref, bn_ls, bp_r, and bp_buf while test_en is high |
 | test_buf | xschem/test_buf.sch | transmission-gate mux on ls with its off-state clamp and a pMOS source follower (about 1.2 uA in test mode) driving the pin |
@@ -66,15 +67,15 @@ Every value is from the schematic netlists, in one `signoff run signoff/peal4c.t
 
 ## Set-up
 
-The project needs these tools on the PATH: `signoff` (the project's sign-off command), xschem, ngspice with the IHP SG13G2 models under $PDK_ROOT (default /opt/pdk), Icarus Verilog (iverilog, with ngspice's d_cosim support for it), GNU make, patch, rsync, and Python 3 with NumPy and pytest. `.ci/run` installs the apt and pip packages itself.
+The project needs these tools on the PATH: `signoff` (the project's sign-off command, whose last line SIGNOFF PASS is the only signed-off state), xschem, ngspice with the IHP SG13G2 models under $PDK_ROOT (default /opt/pdk), Icarus Verilog (iverilog, with ngspice's d_cosim support for it), Magic and KLayout with the kit's set-up, GNU make, patch, rsync, and Python 3 with NumPy, pytest and the klayout module. `.ci/run` installs the apt and pip packages itself.
 
 Two commands do all the set-up and run the work:
 
 ```
-make channel    # main job: builds the netlists and the controller, runs the channel bench at tt and prints its figures
-make test       # builds the same and passes the unit tests of the controller and of the benches' measurement scripts
+make channel    # main job: builds the netlists, the controller and the core's layout, runs the channel bench at tt and prints its figures
+make test       # builds the same and passes the unit tests of the controller, the benches' measurement scripts and the layout checks
 ```
 
-The whole sign-off runs with `signoff run signoff/peal4c.toml` from the project's root, and `.ci/run` does all of it on a fresh machine. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is the state of this release.
+The whole sign-off runs with `signoff run signoff/peal4c.toml` and `signoff run signoff/c4_core.toml` (the drawn core alone: DRC, LVS, a core bench and the project's own LU.b and wide-metal checks) from the project's root, and `.ci/run` does all of it on a fresh machine. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is the state of this release.
 
-signoff/peal4c.limits.toml is a copy of the locked limits, kept unchanged. signoff/peal4c.toml adds the leaves, the benches, the project's own op_held rows and goals, and the planted DAC fault.
+signoff/peal4c.limits.toml is a copy of the locked limits, kept unchanged. signoff/peal4c.toml adds the leaves, the core's layout, the benches, the project's own rows and goals, and the planted DAC fault; signoff/c4_core.toml carries the planted layout fault.

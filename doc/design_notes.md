@@ -52,6 +52,38 @@ Each entry is a failure met while building the first cut on transistors, with it
 
 **One wide MPF lost the slow_cold operating point at code 10.** MPF drawn as a single w=2u ng=2 device made Newton, gmin and source stepping all fail at slow_cold and code 10 in the dac bench, and the pseudo-transient ended with 1.6 pA in the load. Separate w=1u copies (two, and now three) converge at all 64 codes at the three corners and the four crossings. We did not find out why the single device fails. The copies match MPB's fingers anyway, so they were kept.
 
+## The rebuilt core
+
+These came up while the core moved to M1 on the raised source Md. Figures name the record or bench that made them; all are on the schematic unless a line says otherwise.
+
+**The bias mirror's narrow devices did not copy their units.** MP0, MP2, MN2 and MN2C were single wide fingers against 1 um or 0.3 um units, and the narrow-width threshold shift put the bp_ref branch at 4.64, 7.75 and 3.39 nA at tt, slow_cold and fast_hot instead of 5 nA. Each is now five fingers of the unit width, which gives 5.00 nA at tt and 5.55 nA at fast_hot.
+
+**The default gmin hid the slow_cold operating point.** With ngspice's 1 pS gmin the .op at slow_cold fell back to a pseudo-transient state with the bias lines off. At gmin = 1e-15 Newton converges and agrees with the released transient, so the sign-off options carry it. Later the tune bench still fell back at a few codes, which moved with small deck changes. The log named a singular PSP noise node of a DAC device that carries almost no current, so every node now gets a 1e14 Ohm shunt (10 fS, below 0.02% of Mr's conductance). On the extracted core the .op after the ac bench's transient then failed gmin and source stepping at code 0, and a stepping limit of 1000 iterations (itl2) fixed it. tune still fell back at one to a dozen codes on the extracted core, with KLU or without, as long as every code started from a reset. It now sets each code by alter with no reset, so every .op starts from the previous code's solution, and it solved all 64 codes in a scratch run at tt (KLU with the same loop still failed at code 0).
+
+**One long M3 did not track the DAC.** A single l = 40u M3 ran 0.75 to 1.6 times its intended ratio to the l = 20u DAC diode over the corners, because its threshold and DIBL differ from the unit's. M3 and Ml are now stacks of two l = 20u devices built from the DAC's own unit-T fingers.
+
+**A quarter-current replica missed by Mls's gate current.** Mls (0.15u x 300u) draws about 0.7 nA of gate current from out at fast_hot and code 0 (a scratch .op printing its igs and igd), and the same absolute current in a quarter-size replica moved out_rep by tens of mV. The replica now runs at full current, which costs close to half of the core's own current.
+
+**Mr's bias diode sat in triode at fast_hot.** MRB as a diode needs a negative VGS of 0.1 V at fast_hot, so its drain sat 2 mV above its source and Mr came out near 5 GOhm. A follower MRF now drives the gates from nb. At l = 20u its VGS at fast_hot was only 2 U_T and MRB still had 12 mV; at l = 200u MRF has 4.8 U_T, MRB 35 mV, and Mr is 11 to 16.3 GOhm over the corners and codes, 1.48 times (`python3 benches/records/records.py mr_resistance`).
+
+**Mr's own gate current pulled g off ls.** With twelve segments of 0.15u x 20u, channel-to-gate tunnelling at fast_hot took about 4.7 pA out of the chain, and g sat 24 mV below ls at code 0, the same as 1.7 pA of net leakage against a bound of 1.05 pA. Segments of 0.15u x 5u (and MRB's fingers with them) cut this to 3.6 mV and 0.33 pA (`records.py leakage_fast_hot`).
+
+**The gain fell by the C4's own loss factor.** Equation (1) of "A Five-Transistor Bandpass Filter Element" gives a peak gain of C1 / C2 times 1 / (1 + x^2 (C_O / C2 - 1)), where the attenuator's series capacitance counts in C2, so C1 / C2eff alone overstates the gain. C1 is 52 units (25.4 pF), which gives 25.6 to 25.9 dB at code 7 on the schematic (ac bench).
+
+**Mf's flicker noise was three quarters of the output noise.** With Mf at w = 2u, l = 1u (8 um2 of gate) its flicker noise gave 74% of the output noise power at fast_hot and 36.5 uV at the input. Four times the gate area at the same W/L keeps g's level and gives 27.4 uV (`records.py noise_contributions`). Halving a instead, with I_tau_l doubled to keep f0, lowered THD to 2.74% but raised the noise to 39.8 uV (`python3 benches/records/thd_variants.py tt`, on the schematic).
+
+**f0 at code 7 moved with the DAC filter.** CL had to grow to 16 units for the 7.5 pF floor, which put f0 at 930 Hz, so M3 and Ml went to 40 and 10 fingers. The three-copy filter resistor then raised the DAC's current at every code by about 9%, and f0 reached 1.11 kHz. With 36 and 9 fingers again f0 is 1006 Hz at tt.
+
+**M2 had 21 mV at ff, 1.08 V and 70 C.** M1 kept about 57 mV while M2 had 21 to 26 mV at code 0 at the fast corners. M2B at W/L 0.4 instead of 0.25 lowers vc2 by about 15 mV, which moves that room to M2. The least margin at the twelve points is now 32 mV (`records.py headroom`).
+
+**THD is 2.8 to 3.3%.** M1 on its diode source and Mf through the attenuator are both exponential, and at 10 mVpp in at f0 their currents swing by about 16% and 22%. Their second harmonics add at out. Raising I_tau_h, lowering I_tau_l, doubling CW or narrowing M1 moved THD by at most 0.16% (`thd_variants.py`). Halving a helps most, at the noise cost above. A stronger degeneration of M1 needs another diode's VSG in the level chain, which has no room left. The thd row stays open with these runs.
+
+**Mr rectifies the tone.** Mr's segments near ls see ls swing by about three U_T at 10 mVpp in, and a weak-inversion channel with a fixed gate conducts more in one direction than the other. g stays put and out rises 43 to 51 mV at 10 mVpp and 96 to 198 mV at 30 mVpp (`records.py rectification`). With the tone running through a release, the channel bench saw this as a 45 mV release shift, so releases are now judged in silence, and the rectification record carries the tone's own effect.
+
+**d_cosim's Icarus run serves one analysis.** The channel bench first ran its .ac for f0 in the same deck as the transient, and Icarus reported that the VVP run had been used and could not be reused, so the controller stopped. The .ac now runs in a first deck (benches/channel_ac.sp) of the same command bench with the same header, which keeps the corner and mismatch sample. ngspice lower-cases the VVP path inside the model line, so the command links the compiled file into the run folder and the model names it plainly.
+
+**Power-up takes about 12 ms at slow_cold.** The bp_t filter's 133 pF charges in about 5 ms after the supply comes up, and the replica then rings for a few ms, because MS puts g's 13.7 pF on ls_rep, which only a 6 nA sink can pull down. A release 10 ms after reset moved out by 216 mV. The host waits 20 ms after power-up before the first release; code changes keep the 10 ms dwell.
+
 ## Noise
 
 **A smaller C_O raised the noise.** CL was cut from 7.5 to 3 pF to widen M1's linear range, and with the current changes that followed the input noise went from 29 uV to 42 to 44 uV at tt. Most of it is channel shot noise of MF, ML and M3, which falls only with larger capacitors and more current. Open; the power limit leaves room for about twice the present current.
