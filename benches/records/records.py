@@ -36,7 +36,7 @@ CELLS = ["c4_core", "tune_dac", "bias_mirror", "test_buf"]
 
 
 def header(corner, mismatch=False, seed=1):
-    process, passive, vdd, temp = CORNERS[corner] if corner in CORNERS else CROSSINGS[corner]
+    process, passive, vdd, temp = {**ALL_CROSSINGS, **CORNERS}[corner]
     suffix = "_mismatch" if mismatch else ""
     lines = [
         f"* record at {corner}",
@@ -144,6 +144,15 @@ def operating_point():
 
 # the crossing that squeezes the level chain most: fast devices, hot, at the low supply
 CROSSINGS = {"ff_1v08_70c": ("ff", "bcs", 1.08, 70)}
+
+# every crossing of the specification's ranges that a block is run at once, outside CI:
+# process, passives, supply and temperature
+ALL_CROSSINGS = {
+    "ff_1v08_70c": ("ff", "bcs", 1.08, 70),
+    "ss_1v32_0c": ("ss", "wcs", 1.32, 0),
+    "tt_wcs": ("tt", "wcs", 1.2, 27),
+    "tt_bcs": ("tt", "bcs", 1.2, 27),
+}
 
 UNIT_CAP_PF_PER_UM2 = 1.5e-3
 UNIT_CAP_PF_PER_UM = 40e-6
@@ -381,6 +390,38 @@ meas tran ih_final avg @n.xdut.xcore.xm3a.nsg13_lv_pmos[ids] from=40m to=41m
           "The code changes at 20 ms with settle high, settle falls at 30 ms; out is averaged over 1 ms (one tone period).")
 
 
+CORE_LEVEL_DEVICES = [device for device in LEVEL_DEVICES if device[2] == "xcore"]
+
+
+def crossings_core():
+    rows = []
+    for case in list(CORNERS) + list(ALL_CROSSINGS):
+        for code in (0, 7, 63):
+            deck = header(case) + static(code=code) + ".control\nop\n"
+            deck += "".join(f"print {probe(n, k, 'vds', b)}\nprint {probe(n, k, 'vdss', b)}\n" for n, k, b in CORE_LEVEL_DEVICES)
+            deck += "ac dec 100 50 20k\nlet gdb = db(v(out))\nmeas ac gain_db max gdb\nlet half = gain_db - 3.0103\n"
+            deck += "meas ac f_lo when gdb=half rise=1\nmeas ac f_hi when gdb=half fall=1\n.endc\n.end\n"
+            values = run(deck)
+            margins = {}
+            for name, kind, block in CORE_LEVEL_DEVICES:
+                vds = abs(values[probe(name, kind, "vds", block).lower()])
+                vdsat = abs(values[probe(name, kind, "vdss", block).lower()])
+                margins[name] = vds - vdsat
+            weakest = min(margins, key=margins.get)
+            f0 = (values["f_lo"] * values["f_hi"]) ** 0.5
+            rows.append([case, code, fmt(values["gain_db"], 1, 4), fmt(f0 / (values["f_hi"] - values["f_lo"]), 1, 3),
+                         fmt(f0, 1, 4), weakest, fmt(margins[weakest] * 1e3, 1, 3),
+                         "no" if values["op_failed"] else "yes"])
+    write("crossings_core", "The channel's small-signal filter at the crossings of the specification's ranges, "
+          "codes 0, 7 and 63, settle low, test mode off", rows,
+          ["case", "code", "gain_db", "q", "f0_hz", "weakest", "margin_mv", "op_solved"],
+          "Whole channel on the schematic netlists, code lines static; .op then .ac, gain and Q from the -3 dB points. "
+          "weakest is the core device of the level chain with the least vds - vdsat (M1, M2, M3B, MLSS), margin_mv "
+          "its margin. The three corners are repeated for comparison with the sign-off runs. Cases: "
+          + ", ".join(f"{name} = {p} devices, {c} passives, {v} V, {t} C" for name, (p, c, v, t) in ALL_CROSSINGS.items())
+          + ".")
+
+
 RECORDS = {
     "op_tt": operating_point,
     "headroom": headroom,
@@ -390,6 +431,7 @@ RECORDS = {
     "f0_spread": f0_spread,
     "rectification": rectification,
     "channel_code_step": code_step,
+    "crossings_core": crossings_core,
 }
 
 
