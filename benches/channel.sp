@@ -8,9 +8,11 @@
 * into the run folder, because ngspice lower-cases the path it is given
 .param ctrl_vvp="ctrl.vvp"
 
-* supply ramp, then reset pulsed low once the supply is up
+* supply ramp, then reset pulsed low once the supply is up, with 1 us edges: with 20 ns edges
+* ngspice once cut back a time step after Icarus had already run to its end (d_cosim's 'time
+* reversal' error at slow_cold), while the analog side was still powering up
 Vdd vdd 0 pwl(0 0 100u {vdd})
-Vrst rst_src 0 pwl(0 0 100u {vdd} 150u {vdd} 150.02u 0 170u 0 170.02u {vdd})
+Vrst rst_src 0 pwl(0 0 100u {vdd} 150u {vdd} 151u 0 170u 0 171u {vdd})
 Rrst rst_src rst_n 1k
 
 * 10 mVpp in whole cycles from 80 ms to about 132 ms, after the power-up release has

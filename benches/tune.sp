@@ -29,6 +29,11 @@ xdut in out pin iref test_en settle code5 code4 code3 code2 code1 code0 vdd 0 pe
 * ngspice reports a fallback to a transient operating point only in the log, so
 * every code's part of it starts with a marker that the post script splits on.
 .control
+* In every code of the runs at the three corners, Newton spent its 1000 iterations (itl1 of
+* the sign-off options) without converging and gmin stepping then solved; noopiter starts
+* at gmin stepping, which gave the same responses to 4e-9 in a scratch run at tt, code 0 to 7,
+* in 60% of the time
+option noopiter
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
   echo "tune_code $c"
   let k = $c

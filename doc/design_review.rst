@@ -36,12 +36,12 @@ The plan was reviewed before any transistor work, and each finding was fixed in 
      - Releasing settle samples the signal onto g and shifts out's DC.
      - high
      - During settle g is held at the replica's ls_rep, out at out_rep.
-     - channel bench (every release, judged 59 ms after it) and release bench with 10 mismatch samples. Met without mismatch: at most 15.7 mV (fast_hot, release to code 63).
+     - channel bench (every release, judged 59 ms after it) and release bench with 10 mismatch samples. Met: the release bench gives -9.7 to +3.3 mV over the 10 samples at tt, and the channel bench at most 9.4 mV at the three corners without mismatch (fast_hot, release to code 63). MS2 ties ls to ls_rep while settle is high (doc/design_notes.md).
    * - R6
      - Gate tunnelling from MF's drain into g against MR's resistance.
      - high
      - MF's drain at vss, Mr's segments short.
-     - doc/records/leakage_fast_hot.txt at code 0. Met: 0.33 pA net into g against 1.05 pA.
+     - doc/records/leakage_fast_hot.txt at code 0, with MS's gate overlap and drain junction counted. Met: 0.33 pA net into g against 1.05 pA.
    * - R7
      - THD margin at slow_cold.
      - medium
@@ -56,7 +56,7 @@ The plan was reviewed before any transistor work, and each finding was fixed in 
      - Code 63 reaches only 5.0 kHz hot with high capacitors.
      - medium
      - f0 proportional to the DAC current.
-     - tune bench at every corner with 10 mismatch samples; ac_high bench. Without mismatch code 63 gives 5.79 kHz at slow_cold and 6.11 kHz at fast_hot, and ac_high 5.76 kHz at tt. The crossings of the core are not run.
+     - tune bench at every corner with 10 mismatch samples; ac_high bench. Without mismatch code 63 gives 5.79 kHz at slow_cold and 6.11 kHz at fast_hot, and ac_high 5.76 kHz at tt. doc/records/crossings_core.txt runs the channel's filter at the four crossings of the specification's ranges: code 63 gives 5.58 to 6.79 kHz there, on the schematic.
    * - R10
      - Holding only g during settle leaves out railed after release.
      - high
@@ -71,7 +71,7 @@ The plan was reviewed before any transistor work, and each finding was fixed in 
      - Leakage into g through MF's overlap and through Ms.
      - medium
      - MF small (w = 4u, l = 2u), Ms a pMOS with its gate at vdd when off.
-     - doc/records/leakage_fast_hot.txt. Met: MS conducts 3 pS, MF's gate 0.65 pA, net 0.33 pA.
+     - doc/records/leakage_fast_hot.txt. Met: MS's channel conducts 3 pS; its gate overlap and drain junction pass 0.99 and 0.54 pA and MF's gate 0.65 pA, which net to 0.33 pA into g. The record counts MS's gate and junction since the release runs showed them (doc/design_notes.md).
    * - C1
      - M1 alone gives about 3.5% THD at 10 mVpp, which the plan's budget leaves out.
      - high
@@ -101,7 +101,7 @@ The plan was reviewed before any transistor work, and each finding was fixed in 
      - A tone at f0 latches an oscillation at fast_hot.
      - high
      - Mr's gates from a signal-free level; rectification recorded.
-     - hold bench (30 mVpp at f0 that stops) and doc/records/rectification.txt. HOLD_STATE The rectification record shows out 43 to 51 mV higher at 10 mVpp and 96 to 198 mV higher at 30 mVpp, with g unmoved (open, signoff/pending).
+     - hold bench (30 mVpp at f0 that stops) and doc/records/rectification.txt. The hold bench meets its rows at the three corners: out's peak-to-peak over the last quiet second is at most 0.38 mV and out is at most 13.2 mV from its quiet level 100 ms after the tone (tt, code 0), so no tone latches an oscillation. The rectification record shows out 43 to 51 mV higher at 10 mVpp and 96 to 198 mV higher at 30 mVpp, with g unmoved (open, signoff/pending).
    * - R16
      - The filter itself oscillates at fast_hot at codes 0 and 1.
      - high
@@ -116,7 +116,7 @@ The plan was reviewed before any transistor work, and each finding was fixed in 
      - tune accepts operating points that ngspice never solved.
      - medium
      - A code whose operating point fell back to a transient one fails the run.
-     - tune post script and its tests. TUNE_STATE
+     - tune post script and its tests. Met: tests/cases/tune_part_fallback.log fails the post script; in `signoff sim signoff/peal4c.toml tune` at each corner with 10 samples (this release's netlists before MS was narrowed) every code of every sample was solved by gmin stepping and none fell back.
    * - R19
      - The planted DAC fault can catch nothing.
      - medium
@@ -131,7 +131,7 @@ The plan was reviewed before any transistor work, and each finding was fixed in 
      - The stab bench cannot see a slow loop.
      - medium
      - hold bench, 3 s at each code with no input.
-     - hold bench. HOLD_STATE2
+     - hold bench, 3 s with no input at codes 0, 7 and 63, test mode off and on, at the three corners. Met: out moves by at most 0.38 mV peak to peak over the last second (fast_hot, code 0, test mode on).
    * - R22
      - The bp_t filter capacitor is larger than the core.
      - medium

@@ -13,7 +13,7 @@ set rows {
     {n {
         {ring {abba M1 M1R}}
         {ring {abba M2 M2R}}
-        {M2B MIN MON MRS}
+        {M2B MIN MON MRS MS2}
         {{abba MLSS MLSSR}}
     }}
     {n {{MRB} {MRF}}}

@@ -291,6 +291,12 @@ C {lab_pin.sym} 3580 1900 0 0 {name=gMS lab=settle_n}
 C {lab_pin.sym} 3620 1930 0 1 {name=dMS lab=g}
 C {lab_pin.sym} 3620 1900 0 1 {name=bMS lab=vdd}
 T {Ms: pMOS with its gate at vdd when off, so its off conductance on g is far below Mr's} 3740 1880 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4300 1900 0 0 {name=MS2 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4320 1870 0 1 {name=dMS2 lab=ls}
+C {lab_pin.sym} 4280 1900 0 0 {name=gMS2 lab=settle}
+C {lab_pin.sym} 4320 1930 0 1 {name=sMS2 lab=ls_rep}
+C {lab_pin.sym} 4320 1900 0 1 {name=bMS2 lab=vss}
+T {MS2 ties ls to ls_rep while settle is high, so MLS and MLSR drive one node and out_rep, which sets the held out, carries half of their mismatch, the same half that moves the core's own level at release: the release shift's spread at tt, code 7, fell from 6.2 to 3.2 mV (doc/records/release_variants.txt). An nMOS with its gate at vdd, because it must short two follower outputs of about 24 MOhm each; long, so that while off it passes little of ls's signal into ls_rep, which biases Mr} 4440 1880 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 2100 0 0 {name=MON l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 2070 0 1 {name=dMON lab=out}
 C {lab_pin.sym} 3580 2100 0 0 {name=gMON lab=settle}

@@ -262,7 +262,8 @@ def leakage():
     segments = [f"mr{i}" for i in range(1, 13)]
     deck = header(corner) + static(code=code) + ".control\nop\n"
     deck += "".join(f"print {probe('mf', 'pmos', p)}\n" for p in ("igs", "igd", "igb"))
-    deck += f"print {probe('ms', 'pmos', 'ids')}\nprint {probe('ms', 'pmos', 'gds')}\nprint {probe('mr1', 'nmos', 'ids')}\n"
+    deck += "".join(f"print {probe('ms', 'pmos', p)}\n" for p in ("ids", "gds", "igd", "idb"))
+    deck += f"print {probe('mr1', 'nmos', 'ids')}\n"
     deck += "".join(f"print {probe(s, 'nmos', 'gds')}\n" for s in segments)
     deck += "print v(xdut.xcore.g)-v(xdut.ls)\nprint v(out)\n"
     deck += "ac dec 100 50 20k\nlet gdb = db(v(out))\nmeas ac peak max gdb\nlet half = peak - 3.0103\n"
@@ -276,7 +277,9 @@ def leakage():
     gate = sum(values[probe('mf', 'pmos', p).lower()] for p in ("igs", "igd", "igb"))
     rows = [
         ["MF gate (igs + igd + igb)", fmt(gate, 1e12)],
-        ["MS drain (off switch)", fmt(values[probe('ms', 'pmos', 'ids').lower()], 1e12)],
+        ["MS channel, drain on g (off switch)", fmt(values[probe('ms', 'pmos', 'ids').lower()], 1e12)],
+        ["MS gate to drain (igd), gate at vdd", fmt(values[probe('ms', 'pmos', 'igd').lower()], 1e12)],
+        ["MS drain junction to its n-well (idb)", fmt(values[probe('ms', 'pmos', 'idb').lower()], 1e12)],
         ["MR1 drain (net current Mr returns)", fmt(values[probe('mr1', 'nmos', 'ids').lower()], 1e12)],
     ]
     note = (f"At {corner}, code {code}, settle low: f0 = {f0:.0f} Hz, Ca = {ca * 1e12:.3f} pF, omega0 Ca = {omega_ca * 1e12:.2f} pS. "
@@ -284,7 +287,8 @@ def leakage():
             f"MS off conductance {switch_g * 1e12:.3f} pS; together {(1 / resistance + switch_g) / omega_ca * 100:.1f}% of "
             f"omega0 Ca (bound 5%). v(g) - v(ls) = {values['v(xdut.xcore.g)-v(xdut.ls)'] * 1e3:.3f} mV, "
             f"so the net leakage into g is {values['v(xdut.xcore.g)-v(xdut.ls)'] / resistance * 1e12:.3f} pA against the "
-            f"bound 0.5 mV times omega0 Ca = {0.5e-3 * omega_ca * 1e12:.3f} pA. Currents are positive into the device's first terminal.")
+            f"bound 0.5 mV times omega0 Ca = {0.5e-3 * omega_ca * 1e12:.3f} pA. Currents are as ngspice's PSP operating-point output gives them (ids into the drain; igd and idb "
+            f"between the named terminals); their net effect on g is the v(g) - v(ls) above.")
     write("leakage_fast_hot", "Currents into g at fast_hot and code 0 (pA)", rows, ["path", "current_pa"], note)
 
 

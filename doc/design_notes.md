@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while building the first cut on transistors, with its cause and the fix or the state it was left in. Figures come from `signoff sim` runs or from the records under doc/records, named where they matter.
+Each entry is a failure met on transistors, with its cause and the fix or the state it was left in. Figures come from `signoff sim` runs or from the records under doc/records, named where they matter. The sections "Levels and devices" and "Feedback and bias loops" are the first cut, whose core (M1 in moderate inversion on vss) was replaced; where they say "open", the section "The rebuilt core" and signoff/pending give the present state.
 
 ## Levels and devices
 
@@ -60,6 +60,8 @@ These came up while the core moved to M1 on the raised source Md. Figures name t
 
 **The default gmin hid the slow_cold operating point.** With ngspice's 1 pS gmin the .op at slow_cold fell back to a pseudo-transient state with the bias lines off. At gmin = 1e-15 Newton converges and agrees with the released transient, so the sign-off options carry it. Later the tune bench still fell back at a few codes, which moved with small deck changes. The log named a singular PSP noise node of a DAC device that carries almost no current, so every node now gets a 1e14 Ohm shunt (10 fS, below 0.02% of Mr's conductance). On the extracted core the .op after the ac bench's transient then failed gmin and source stepping at code 0, and a stepping limit of 1000 iterations (itl2) fixed it. tune still fell back at one to a dozen codes on the extracted core, with KLU or without, as long as every code started from a reset. It now sets each code by alter with no reset, so every .op starts from the previous code's solution, and it solved all 64 codes in a scratch run at tt (KLU with the same loop still failed at code 0).
 
+**The tune bench spent most of its time in failed Newton runs.** Every code of every sample in `signoff sim signoff/peal4c.toml tune` at the three corners logged gmin stepping, so Newton used all 1000 iterations of itl1 first and never converged, and one run of the 64 codes took about 3.3 minutes. The bench now sets noopiter, which starts at gmin stepping; a scratch copy of a tt run (codes 0 to 7) gave the same responses to within 4e-9 in 60% of the time.
+
 **One long M3 did not track the DAC.** A single l = 40u M3 ran 0.75 to 1.6 times its intended ratio to the l = 20u DAC diode over the corners, because its threshold and DIBL differ from the unit's. M3 and Ml are now stacks of two l = 20u devices built from the DAC's own unit-T fingers.
 
 **A quarter-current replica missed by Mls's gate current.** Mls (0.15u x 300u) draws about 0.7 nA of gate current from out at fast_hot and code 0 (a scratch .op printing its igs and igd), and the same absolute current in a quarter-size replica moved out_rep by tens of mV. The replica now runs at full current, which costs close to half of the core's own current.
@@ -80,7 +82,11 @@ These came up while the core moved to M1 on the raised source Md. Figures name t
 
 **Mr rectifies the tone.** Mr's segments near ls see ls swing by about three U_T at 10 mVpp in, and a weak-inversion channel with a fixed gate conducts more in one direction than the other. g stays put and out rises 43 to 51 mV at 10 mVpp and 96 to 198 mV at 30 mVpp (`records.py rectification`). With the tone running through a release, the channel bench saw this as a 45 mV release shift, so releases are now judged in silence, and the rectification record carries the tone's own effect.
 
+**The release shift missed 20 mV in one mismatch sample.** The release bench with 10 samples at tt (`signoff sim signoff/peal4c.toml release --corner tt`, extracted core) gave -21.5 mV at code 63 in sample 7. After release out settles where the core's own DC loop puts it, g_req + VGS(MLS) less Mr's drop, while the hold put it at out_rep, the same sum over the replica's devices, so the shift is a static difference, and two operating points (settle high, settle low) give it. Printing the level shifter of each seed showed the cause: the kit's mismatch model gives every device a width error of 4 nm (one sigma) whatever its length, which is 2.7% of MLS's 0.15u, and MLS runs in strong inversion, where VGS moves by about 0.146 V per unit of ln I, so MLS against MLSR alone spreads by about 4 mV. A systematic drop across Mr from leakage into g comes on top, mostly from MS, whose gate overlap and drain junction put about 1.4 pA into g at fast_hot while it is off. Operating points over 24 seeds at tt (`python3 benches/records/release_variants.py`) tried these: MLSS and MLSSR at four times the area (no change in spread, and slow_cold code 63 lost its headroom); MLS and MLSR as two series pairs in parallel (less spread, but four times the gate current on out cost 2.4 dB at fast_hot, code 0); MLS and MLSR as ten series segments (less spread, but a stack's VGS differs from the single device's by -37 to +40 mV over the corners, depending on the segment length); MS at 0.15u (smaller drop, but g then sits 7 mV below ls at fast_hot, code 0, and the gain there fell from 24.75 to 24.54 dB on the extracted core); a copy of Mr from a new g_rep to ls_rep, with MS on g_rep (spread halved). The last one put a 13 GOhm resistor inside the replica's own loop, and the release bench's transients then failed with a too-small time step in 7 of 10 samples, out falling by 0.7 V at code 0 (`signoff sim signoff/peal4c.toml release --corner tt` on a scratch netlist). The fix is MS2, an nMOS that ties ls to ls_rep while settle is high. MLS and MLSR then drive one node, so out_rep, which sets the held out, carries half of their mismatch, the half that the core's own level also moves by at release, and no resistor enters the replica's loop. The release row now gives -9.7 to +3.3 mV over the 10 samples (same command, extracted core).
+
 **d_cosim's Icarus run serves one analysis.** The channel bench first ran its .ac for f0 in the same deck as the transient, and Icarus reported that the VVP run had been used and could not be reused, so the controller stopped. The .ac now runs in a first deck (benches/channel_ac.sp) of the same command bench with the same header, which keeps the corner and mismatch sample. ngspice lower-cases the VVP path inside the model line, so the command links the compiled file into the run folder and the model names it plainly.
+
+**d_cosim cannot step back.** After MS2 was added, the channel bench at slow_cold stopped with the Icarus shim's 'time reversal' error at the reset edge (150 us): Icarus had already run to 150.015 us when ngspice cut its time step back to 150.0142 us, while the analog side was still powering up. Reset edges of 1 us instead of 20 ns ran clean at slow_cold in a scratch copy of that run, and the bench now uses them; the controller's outputs keep their 10 ns edges.
 
 **Power-up takes about 12 ms at slow_cold.** The bp_t filter's 133 pF charges in about 5 ms after the supply comes up, and the replica then rings for a few ms, because MS puts g's 13.7 pF on ls_rep, which only a 6 nA sink can pull down. A release 10 ms after reset moved out by 216 mV. The host waits 20 ms after power-up before the first release; code changes keep the 10 ms dwell.
 

@@ -95,4 +95,4 @@ The drop across the resistor reaches 1.34 to 1.38 mV at fast_hot at codes 7 and 
 
 C1 is 88,100 um2 of MIM, larger than the whole core's plan of about 20,000 um2. The chain noise that sets it comes mostly from bias_mirror (MP1, MN1, MP2 and MP0 at fast_hot), so a quieter mirror would shrink C1 first.
 
-The records hold M3's drain at 0.45 V, while the core's out sits between 0.54 and 0.90 V. The gate-to-drain part of M3's gate current depends on that level, so the drop is to be checked again on the whole channel once the new core lands. The noise ratio was not run at the crossings or with mismatch, and the dac bench's mismatch row (10 samples) was not run with the new filter.
+The records hold M3's drain at 0.45 V, while the core's out sits between 0.54 and 0.90 V. The gate-to-drain part of M3's gate current depends on that level, so the drop is still to be checked on the whole channel with the rebuilt core; that run was not made. The noise ratio was not run at the crossings or with mismatch. The dac bench's mismatch row with the new filter is monotonic in all 10 samples at tt, with the smallest step at 0.56 of the mean step (`signoff sim signoff/peal4c.toml dac --corner tt`).
