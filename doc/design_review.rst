@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any transistor work, and each finding was fixed in the plan. R13 to R27 come from the review of the first transistor cut. The table keeps the failing case in short, its severity, the fix, and the run that covers it in this release. "Open" means the run exists and still misses, or the part is not built yet. Bench figures are at tt, slow_cold and fast_hot, at code 7 unless a row says otherwise, on the extracted core, from `signoff sim signoff/peal4c.toml BENCH --samples 0` of this release; the rows with mismatch samples run in `signoff run`. Records name their command and run on the schematic. Rows C1 to C3 come from a second reading of the revised plan.
+The plan was reviewed before any transistor work, and each finding was fixed in the plan. R13 to R27 come from the review of the first transistor cut. The table keeps the failing case in short, its severity, the fix, and the run that covers it in this release. "Open" means the run exists and still misses, or the part is not built yet. Bench figures are at tt, slow_cold and fast_hot, at code 7 unless a row says otherwise, on the extracted core, from the run of .ci/run on a clean clone of this release (`signoff run signoff/peal4c.toml`). Records name their command and run on the schematic. Rows C1 to C3 come from a second reading of the revised plan.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +56,7 @@ The plan was reviewed before any transistor work, and each finding was fixed in 
      - Code 63 reaches only 5.0 kHz hot with high capacitors.
      - medium
      - f0 proportional to the DAC current.
-     - tune bench at every corner with 10 mismatch samples; ac_high bench. Without mismatch code 63 gives 5.79 kHz at slow_cold and 6.11 kHz at fast_hot, and ac_high 5.76 kHz at tt. doc/records/crossings_core.txt runs the channel's filter at the four crossings of the specification's ranges: code 63 gives 5.58 to 6.79 kHz there, on the schematic.
+     - tune bench at every corner with 10 mismatch samples; ac_high bench. Met: code 63 gives 5.53 to 6.38 kHz over the corners and samples, and ac_high 5.76 kHz at tt. doc/records/crossings_core.txt runs the channel's filter at the four crossings of the specification's ranges: code 63 gives 5.58 to 6.79 kHz there, on the schematic.
    * - R10
      - Holding only g during settle leaves out railed after release.
      - high
@@ -81,7 +81,7 @@ The plan was reviewed before any transistor work, and each finding was fixed in 
      - MR's corner acts at about ten times its own frequency through the attenuator, so Q and gain rise at low codes.
      - high
      - Mr biased from a follower-held copy, 11 to 16.3 GOhm.
-     - ac_low and ac_high benches at codes 0 and 63 (own rows) and the stab bench. Met: gain 24.75 to 25.77 dB, Q at least 2.19, ring_ratio at most 0.0093.
+     - ac_low and ac_high benches at codes 0 and 63 (own rows) and the stab bench. Met: gain 24.62 to 25.76 dB, Q at least 2.19, ring_ratio at most 0.0096.
    * - C3
      - The bp_t filter does not settle in the 10 ms dwell, so release samples wrong levels.
      - high
@@ -116,7 +116,7 @@ The plan was reviewed before any transistor work, and each finding was fixed in 
      - tune accepts operating points that ngspice never solved.
      - medium
      - A code whose operating point fell back to a transient one fails the run.
-     - tune post script and its tests. Met: tests/cases/tune_part_fallback.log fails the post script; in `signoff sim signoff/peal4c.toml tune` at each corner with 10 samples (this release's netlists before MS was narrowed) every code of every sample was solved by gmin stepping and none fell back.
+     - tune post script and its tests. Met: tests/cases/tune_part_fallback.log fails the post script, and in the tune runs of .ci/run (10 samples at each corner) no code fell back, or the rows would have no value.
    * - R19
      - The planted DAC fault can catch nothing.
      - medium

@@ -40,30 +40,35 @@ Block notes are in doc/blocks/, design failures with their causes and fixes in d
 
 ## Results
 
-The table gives the specification's rows at code 7 unless the row says otherwise; a run writes the same figures to build/signoff/peal4c/spec/table.md. Rows not met at every corner, and rows whose benches are not built yet, are listed with their figures and reasons in signoff/pending, which CI prints.
+Every figure below is from one run of `.ci/run` on a clean clone of this release (`signoff run signoff/peal4c.toml`, 8 cores). c4_core is simulated from its extraction (the layout key in signoff/peal4c.toml); tune_dac, bias_mirror and test_buf from their schematics with the kit's junction areas and estimated wire loads. Rows are at code 7 unless they say otherwise; rows with samples give the range over 10 fixed-seed mismatch samples. A run writes the same figures to build/signoff/peal4c/spec/table.md and values.csv. Rows not met, and parts not built yet, are listed with their figures and reasons in signoff/pending, which CI prints.
 
-| Row | Limit | At tt | At slow_cold, fast_hot | State |
-|---|---|---|---|---|
-| gain (ac.gain_db) | 24.5 to 27.5 dB | 25.27 dB | 25.24, 27.74 dB | missed at fast_hot |
-| q (ac.q) | at least 1.5 | 2.16 | 2.41, 2.94 | met |
-| tune_low (tune.f_low_hz, 10 samples) | at most 500 Hz | 356 to 410 Hz | no value, 342 to 507 Hz | missed at fast_hot, not measured at slow_cold |
-| tune_high (tune.f_high_hz, 10 samples) | at least 5 kHz | 4.26 to 4.79 kHz | no value, 2.82 to 2.95 kHz | missed |
-| tune_monotonic (10 samples) | 1 | 1 in 10 of 10 | no value, 1 in 10 of 10 | not measured at slow_cold |
-| noise (noise.in_uv) | at most 35 uV | 43.8 uV | 40.5, 41.5 uV | missed |
-| thd (thd.thd_pct) | at most 2% | 0.98% | 0.99%, 17.2% | missed at fast_hot |
-| testmode_shift | at most 3% | 1.65% | 1.54%, 1.51% | met |
-| testmode_track | at most 0.5 dB | 0.0004 dB | 0.0020, 0.0001 dB | met |
-| power (tt only) | at most 300 nW | 154.9 nW | | met |
-| main_typical (channel.gain_db, tt only) | 24.5 to 27.5 dB | 25.29 dB | | met |
-| main_corners (channel.ok) | 1 | 0 | 0, 0 | missed: out moves 83 to 276 mV after a release to code 63 |
-| stability (stab.ring_ratio) | at most 0.1 | 0.0044 | no value, 1.08 | missed at fast_hot, not measured at slow_cold |
-| ac_op_held, noise_op_held (own rows) | 1 | 1 | 1, 1 | met |
-| gain_low_code, q_low_code (own rows, code 1) | 24.5 to 27.5 dB; at least 1.5 | 26.05 dB, 2.02 | 25.53 dB, 2.06; 37.6 dB, 12 at an .op not held | gain missed at fast_hot |
-| gain_high_code, q_high_code (own rows, code 63) | 24.5 to 27.5 dB; at least 1.5 | 23.31 dB, 2.53 | no value; 27.97 dB, 5.35 | gain missed |
-| ac_low_op_held, ac_high_op_held (own rows) | 1 | 1, 1 | 1, no value; 0, 1 | missed |
-| model_f0, logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | | | not built |
+| Row | Limit | tt | slow_cold | fast_hot | State |
+|---|---|---|---|---|---|
+| gain (ac.gain_db) | 24.5 to 27.5 dB | 25.36 dB | 25.41 dB | 25.04 dB | met |
+| q (ac.q) | at least 1.5 | 2.33 | 2.33 | 2.27 | met |
+| tune_low (tune.f_low_hz, 10 samples) | at most 500 Hz | 272 to 303 Hz | 279 to 316 Hz | 313 to 322 Hz | met |
+| tune_high (tune.f_high_hz, 10 samples) | at least 5 kHz | 5.55 to 6.29 kHz | 5.53 to 6.38 kHz | 5.97 to 6.30 kHz | met |
+| tune_monotonic (10 samples) | 1 | 1 in all | 1 in all | 1 in all | met |
+| noise (noise.in_uv, 100 Hz to 10 kHz, input-referred) | at most 35 uV | 25.7 uV | 23.7 uV | 28.7 uV | met |
+| thd (thd.thd_pct, 10 mVpp at f0) | at most 2% | 3.18% | 3.06% | 2.69% | missed, pending |
+| testmode_shift | at most 3% | 0.002% | 0.003% | 0.80% | met |
+| testmode_track | at most 0.5 dB | 0.031 dB | 0.031 dB | 0.031 dB | met |
+| power (tt only) | at most 300 nW | 173 nW | | | met |
+| main_typical (channel.gain_db, tt only) | 24.5 to 27.5 dB | 25.34 dB | | | met |
+| main_corners (channel.ok) | 1 | 1 | 1 | 1 | met |
+| stability (stab.ring_ratio) | at most 0.1 | 0.0084 | 0.0096 | 0.0056 | met |
+| ac_op_held, noise_op_held (own) | 1 | 1 | 1 | 1 | met |
+| gain_low_code, q_low_code (own, code 0) | 24.5 to 27.5 dB; at least 1.5 | 25.57 dB, 2.40 | 25.76 dB, 2.43 | 24.73 dB, 2.23 | met |
+| gain_high_code, q_high_code (own, code 63) | 24.5 to 27.5 dB; at least 1.5 | 25.11 dB, 2.32 | 24.62 dB, 2.19 | 25.00 dB, 2.30 | met |
+| ac_low_op_held, ac_high_op_held (own) | 1 | 1 | 1 | 1 | met |
+| dac_monotonic (own, 10 samples, tt) | 1 | 1 in all | | | met |
+| hold_quiet (own) | at most 5 mV | 0.27 mV | 0.21 mV | 0.38 mV | met |
+| hold_recovery (own) | at most 20 mV | 13.2 mV | 4.5 mV | 0.38 mV | met |
+| release_mismatch (own, 10 samples, tt) | -20 to 20 mV | -9.7 to 3.3 mV | | | met |
+| q_mismatch, gain_mismatch (own, 10 samples, tt) | at least 1.5; 24.5 to 27.5 dB | 2.32 to 2.34; 25.32 to 25.38 dB | | | met |
+| model_f0, logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | | | | not built, pending |
 
-Every value is from the schematic netlists, in one `signoff run signoff/peal4c.toml` on 8 cores (13 min 44 s); the own rows at codes 1 and 63 come from `signoff sim signoff/peal4c.toml ac_low` and `ac_high` at each corner with --samples 0, on the same netlists. The stretch rows dynamic_range and q_amplitude wait for the model.
+The thin margins are gain_high_code at slow_cold (0.12 dB) and gain_low_code at fast_hot (0.23 dB). A0 at code 7 is 56.4, 57.0 and 49.5 dB (ac.a0_db), under the 60 dB that the architecture plans; it is listed in signoff/pending with the other open items of the design. The stretch rows dynamic_range and q_amplitude wait for the model. The same run of `signoff run signoff/c4_core.toml` gives SIGNOFF PASS for the drawn core alone (doc/blocks/c4_core_layout.md). .ci/run took 25 min 24 s of wall time (doc/records/bench_times.txt).
 
 ## Set-up
 

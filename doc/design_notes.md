@@ -86,7 +86,7 @@ These came up while the core moved to M1 on the raised source Md. Figures name t
 
 **d_cosim's Icarus run serves one analysis.** The channel bench first ran its .ac for f0 in the same deck as the transient, and Icarus reported that the VVP run had been used and could not be reused, so the controller stopped. The .ac now runs in a first deck (benches/channel_ac.sp) of the same command bench with the same header, which keeps the corner and mismatch sample. ngspice lower-cases the VVP path inside the model line, so the command links the compiled file into the run folder and the model names it plainly.
 
-**d_cosim cannot step back.** After MS2 was added, the channel bench at slow_cold stopped with the Icarus shim's 'time reversal' error at the reset edge (150 us): Icarus had already run to 150.015 us when ngspice cut its time step back to 150.0142 us, while the analog side was still powering up. Reset edges of 1 us instead of 20 ns ran clean at slow_cold in a scratch copy of that run, and the bench now uses them; the controller's outputs keep their 10 ns edges.
+**d_cosim cannot step back.** After MS2 was added, the channel bench at slow_cold stopped with the Icarus shim's 'time reversal' error at the reset edge (150 us): Icarus had already run to 150.015 us when ngspice cut its time step back to 150.0142 us, while the analog side was still powering up. Reset edges of 1 us instead of 20 ns ran clean at slow_cold in a scratch copy of that run, and the bench now uses them; the controller's outputs keep their 10 ns edges. The channel bench then ran clean at the three corners in .ci/run. Another change of the netlist may bring the error back at some other step; the bench fails on it, as it must.
 
 **Power-up takes about 12 ms at slow_cold.** The bp_t filter's 133 pF charges in about 5 ms after the supply comes up, and the replica then rings for a few ms, because MS puts g's 13.7 pF on ls_rep, which only a 6 nA sink can pull down. A release 10 ms after reset moved out by 216 mV. The host waits 20 ms after power-up before the first release; code changes keep the 10 ms dwell.
 

@@ -10,7 +10,7 @@ The block is 506 um wide and 684 um tall. The transistors sit in 17 rows in the 
 
 | Rows, bottom up | Kind | Contents |
 |---|---|---|
-| 1 | n | M1/M1R and M2/M2R, each in a tie ring; M2B, MIN, MON, MRS; MLSS/MLSSR |
+| 1 | n | M1/M1R and M2/M2R, each in a tie ring; M2B, MIN, MON, MRS, MS2; MLSS/MLSSR |
 | 2 | n | MRB, MRF |
 | 3, 4 | n | MLS, then MLSR (each 300 um long) |
 | 5 | p | MD/MDR in a tie ring; MDB, MIP, MOP, MRC, MRP |
@@ -63,26 +63,19 @@ Note that leaving out a whole row's tie stripe is not caught, because the rows a
 
 signoff/c4_core.toml is the block's own configuration of kind analog. Its `core` bench (benches/core.sp) drives c4_core alone. The bias lines come from kit diodes of the sizes used in tune_dac and bias_mirror at their code-7 currents (12 nA into bp_t, 1 nA into bn_ls and bp_r), bp_t carries the DAC's 133 pF filter capacitor, and in is fed through the microphone model and 10 kOhm as in the channel benches. settle is released at 5 ms, the transient runs to 3 s, and the .ac runs at the .op after a check that it agrees with the end of the transient.
 
-`signoff run signoff/c4_core.toml` gives SIGNOFF PASS, with zero DRC errors, an LVS match and the figures below, all from the netlist extracted from the layout.
+`signoff run signoff/c4_core.toml` gives SIGNOFF PASS, with zero DRC errors, an LVS match and the figures below, all from the netlist extracted from the layout (the run of .ci/run on a clean clone of this release).
 
 | Figure | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
 | core.gain_db | 25.36 dB | 25.41 dB | 25.03 dB | 24.5 to 27.5 dB |
 | core.op_held | 1 | 1 | 1 | 1 |
-| core.f0_hz | 985 Hz | 999 Hz | 929 Hz | |
-| core.q | 2.33 | 2.33 | 2.27 | |
+| core.f0_hz | 985 Hz | 999 Hz | 928 Hz | |
+| core.q | 2.33 | 2.34 | 2.27 | |
 | rules.lub_far_um2 | 0 | | | 0 |
 | rules.wide_space_errors | 0 | | | 0 |
-| c4_core.area_um2 | 346,300 um2 | | | |
+| c4_core.area_um2 | 346,260 um2 | | | |
 
-The same bench on the schematic netlist without its wire estimates (a scratch run at tt) gives 25.90 dB, 1048 Hz and Q 2.38. The layout costs about 0.5 dB of gain and 6% of f0, mostly through the capacitance of g (290 fF in the extraction, 220 fF of it to vss and about 130 fF of that in the bottom plates of CB and CA) and of out (550 fF). A scratch run on the extracted netlist without g's capacitors gave 0.56 dB more than with them, and one without out's gave 0.28 dB more (both on an earlier revision of the layout and the schematic). Mismatch was not simulated. The channel benches of signoff/peal4c.toml still simulate the schematic core, because c4_core has no layout key there yet. In scratch runs with the key added (layout build/layout/c4_core.gds, schematic build/netlist/c4_core_drawn.spice) and the configuration's present options, the channel's ac bench held its .op at every corner and gave these figures.
-
-| Figure | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| ac.gain_db | 25.36 dB | 25.41 dB | 25.05 dB |
-| ac.q | 2.33 | 2.33 | 2.27 |
-| ac.f0_hz | 949 Hz | 971 Hz | 988 Hz |
-| ac.op_error_mv | 0.06 | 0.06 | 1.09 |
+The same bench on the schematic netlist without its wire estimates (a scratch run at tt, on an earlier revision) gave 25.90 dB, 1048 Hz and Q 2.38. The layout costs about 0.5 dB of gain and 6% of f0, mostly through the capacitance of g (290 fF in the extraction, 220 fF of it to vss and about 130 fF of that in the bottom plates of CB and CA) and of out (550 fF). A scratch run on the extracted netlist without g's capacitors gave 0.56 dB more than with them, and one without out's gave 0.28 dB more (both on an earlier revision of the layout and the schematic). Mismatch was not simulated in this configuration. signoff/peal4c.toml carries c4_core's layout key, so every bench of the channel simulates this extraction; its figures are in the README.
 
 The layout picture doc/layout_c4_core.png was made with
 
