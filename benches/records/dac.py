@@ -11,7 +11,6 @@ import re
 import subprocess
 import sys
 import tempfile
-import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
@@ -26,12 +25,7 @@ _spec.loader.exec_module(dac_post)
 records.COMMAND = "python3 benches/records/dac.py"
 
 # crossings that the specification's ranges allow, beside the three corners
-CROSSINGS = {
-    "ff_1v08_70c": ("ff", "bcs", 1.08, 70),
-    "ss_1v32_0c": ("ss", "wcs", 1.32, 0),
-    "tt_wcs": ("tt", "wcs", 1.2, 27),
-    "tt_bcs": ("tt", "bcs", 1.2, 27),
-}
+CROSSINGS = records.ALL_CROSSINGS
 CASES = {**CORNERS, **CROSSINGS}
 FALLBACK = "Transient op started"
 CAPACITOR = "w=72e-6 l=72e-6 m=17"
@@ -413,12 +407,5 @@ RECORDS = {
 }
 
 
-def main(names):
-    for name in names or RECORDS:
-        began = time.time()
-        RECORDS[name]()
-        print(f"{name}: {time.time() - began:.0f} s")
-
-
 if __name__ == "__main__":
-    main(sys.argv[1:])
+    records.main(sys.argv[1:], RECORDS)

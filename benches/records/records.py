@@ -142,9 +142,6 @@ def operating_point():
           "Nodes: " + ", ".join(f"{n.split('.')[-1]} = {values['v(' + n + ')']:.4f} V" for n in nodes))
 
 
-# the crossing that squeezes the level chain most: fast devices, hot, at the low supply
-CROSSINGS = {"ff_1v08_70c": ("ff", "bcs", 1.08, 70)}
-
 # every crossing of the specification's ranges that a block is run at once, outside CI:
 # process, passives, supply and temperature
 ALL_CROSSINGS = {
@@ -153,6 +150,8 @@ ALL_CROSSINGS = {
     "tt_wcs": ("tt", "wcs", 1.2, 27),
     "tt_bcs": ("tt", "bcs", 1.2, 27),
 }
+# the crossing that squeezes the level chain most: fast devices, hot, at the low supply
+CROSSINGS = {"ff_1v08_70c": ALL_CROSSINGS["ff_1v08_70c"]}
 
 UNIT_CAP_PF_PER_UM2 = 1.5e-3
 UNIT_CAP_PF_PER_UM = 40e-6
@@ -439,11 +438,22 @@ RECORDS = {
 }
 
 
-def main(names):
-    for name in names or RECORDS:
+def main(names, table=None):
+    """Runs the named records of a table (this module's by default), or all of them."""
+    table = RECORDS if table is None else table
+    for name in names or table:
         began = time.time()
-        RECORDS[name]()
+        table[name]()
         print(f"{name}: {time.time() - began:.0f} s")
+
+
+def edit_netlist(netlist, edits):
+    """Applies (pattern, replacement) regular-expression edits to a copy of a netlist's text."""
+    for pattern, replacement in edits:
+        netlist, count = re.subn(pattern, replacement, netlist, flags=re.MULTILINE)
+        if count == 0:
+            raise ValueError(f"edit {pattern!r} matched nothing in the netlist")
+    return netlist
 
 
 if __name__ == "__main__":

@@ -11,7 +11,6 @@ compared. Mismatch uses the kit's mismatch models with seeds 1 to SEEDS at tt.
 
 import concurrent.futures
 import os
-import re
 import statistics
 import sys
 import tempfile
@@ -73,12 +72,6 @@ VARIANTS = [
 ]
 
 
-def edit(netlist, edits):
-    for pattern, replacement in edits:
-        netlist, count = re.subn(pattern, lambda match: match.expand(replacement), netlist, flags=re.MULTILINE)
-        if count == 0:
-            raise ValueError(f"edit {pattern!r} matched nothing in the c4_core netlist")
-    return netlist
 
 
 def shift_mv(path, corner, seed, mismatch, code):
@@ -107,7 +100,7 @@ def main():
         for number, (label, edits) in enumerate(VARIANTS):
             path = os.path.join(folder, f"variant_{number}.spice")
             with open(path, "w") as handle:
-                handle.write(edit(base, edits))
+                handle.write(records.edit_netlist(base, edits))
             row = [label]
             for code in CODES:
                 shifts = list(pool.map(lambda seed: shift_mv(path, "tt", seed, True, code), range(1, SEEDS + 1)))

@@ -5,7 +5,6 @@ Each variant is a list of netlist edits, applied to a copy; the product netlist 
 """
 
 import os
-import re
 import sys
 import tempfile
 
@@ -38,12 +37,6 @@ VARIANTS = [
 ]
 
 
-def edit(netlist, edits):
-    for pattern, replacement in edits:
-        netlist, count = re.subn(pattern, replacement, netlist, flags=re.MULTILINE)
-        if count == 0:
-            raise ValueError(f"edit {pattern!r} matched nothing in the c4_core netlist")
-    return netlist
 
 
 def bench_body(name, folder):
@@ -72,7 +65,7 @@ def main(corners):
             for name, edits in VARIANTS:
                 path = os.path.join(folder, "c4_core.spice")
                 with open(path, "w") as handle:
-                    handle.write(edit(netlist, edits))
+                    handle.write(records.edit_netlist(netlist, edits))
                 f0, gain, thd, noise = measure(corner, path, folder)
                 rows.append([corner, name, records.fmt(f0, 1, 4), records.fmt(gain, 1, 4),
                              records.fmt(thd, 1, 3), records.fmt(noise, 1, 3)])
