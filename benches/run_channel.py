@@ -7,49 +7,22 @@ netlist from signoff, and so the same corner and mismatch sample.
 
 import math
 import os
-import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "post"))
 import channel  # noqa: E402
+import decks  # noqa: E402
+from decks import BenchError, compose, simulate  # noqa: E402
 from spectrum import WaveformError  # noqa: E402
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-FALLBACK = "Transient op started"
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def compose(deck, header, netlist, extra=""):
-    """The deck with signoff's header and cells in place of its title line."""
-    with open(os.path.join(ROOT, "benches", deck)) as handle:
-        title, body = handle.read().split("\n", 1)
-    return "\n".join([title, f".include {header}", f".include {netlist}", extra, body.replace("$ROOT", ROOT)])
-
-
-def simulate(folder, name, text):
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0 or re.search(r"(?m)^\s*Error", log):
-        raise BenchError(f"{name}: ngspice failed, see {name}.log")
-    if FALLBACK in log:
-        raise BenchError(f"{name}: the operating point fell back to a transient one, see {name}.log")
-    return log
+ROOT = decks.ROOT
 
 
 def printed(log, name):
-    match = re.search(rf"(?m)^{name}\s+=\s+(\S+)", log)
-    if not match:
-        raise BenchError(f"channel_ac printed no {name}")
-    return float(match.group(1))
+    try:
+        return decks.printed(log, name)
+    except BenchError as error:
+        raise BenchError(f"channel_ac: {error}") from None
 
 
 def main():

@@ -1,0 +1,240 @@
+"""The C4 bandpass of peal4c: small-signal response, Q_max and the large-signal core.
+
+Small signal is equation (1) of "A Five-Transistor Bandpass Filter Element" with C2 replaced by
+C2eff, M1's degenerated transconductance in tau_f and tau_h, and the follower's kappa_p a in tau_l.
+The follower sees x - g = (1 - b) x - a out, so kappa in the damping term becomes a / (1 - b). That is
+1 only if g has no capacitance of its own; the extracted g has some, and kappa_eff comes out near 0.8. Large signal integrates the two node equations of x and
+out with M1's and Mf's measured transfers in place of their small-signal slopes.
+"""
+
+import math
+import os
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from parameters import Parameters
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "post"))
+from spectrum import harmonics, thd_percent  # noqa: E402
+
+
+@dataclass(frozen=True)
+class Core:
+    """The capacitances and conductances that equation (1) needs, in SI units."""
+
+    c1: float
+    c2eff: float
+    c_t: float
+    c_o: float
+    gm_eff: float      # M1 on its raised source, at I_tau_h
+    g_f: float         # kappa_p a I_tau_l / U_T, the follower through the attenuator
+    kappa_eff: float   # a / (1 - b)
+
+    @property
+    def tau_l(self):
+        return self.c2eff / self.g_f
+
+    @property
+    def tau_f(self):
+        return self.c2eff / self.gm_eff
+
+    @property
+    def tau_h(self):
+        return (self.c_t * self.c_o - self.c2eff ** 2) / (self.c2eff * self.gm_eff)
+
+
+def core(p: Parameters) -> Core:
+    # The attenuator is a star of Ca, Cb and g's own capacitance to ground. As a delta it puts
+    # a Cb (= b Ca) from out to x, beside C2, and the rest from x and out to ground.
+    c_xo = p.a * p.cb
+    c2eff = p.c2 + c_xo
+    c_x_ground = p.cb * (1 - p.a - p.b)
+    c_o_ground = p.ca * (1 - p.a - p.b)
+    c_t = p.c1 + c2eff + p.cw + c_x_ground + p.c_x_other
+    c_o = c2eff + p.cl + c_o_ground + p.c_o_other
+    gm_eff = p.gm_per_i * p.i_tau_h
+    g_f = p.kappa_p * p.a * p.i_tau_l / p.u_t
+    return Core(c1=p.c1, c2eff=c2eff, c_t=c_t, c_o=c_o, gm_eff=gm_eff, g_f=g_f, kappa_eff=p.a / (1 - p.b))
+
+
+def damping(c: Core):
+    return c.tau_l + c.tau_f * (c.c_o / (c.kappa_eff * c.c2eff) - 1)
+
+
+def response(c: Core, frequency):
+    """Equation (1): out over in."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    numerator = s * c.tau_l * (1 - s * c.tau_f)
+    denominator = s ** 2 * c.tau_h * c.tau_l + s * damping(c) + 1
+    return -(c.c1 / c.c2eff) * numerator / denominator
+
+
+def q_small_signal(c: Core):
+    return math.sqrt(c.tau_h * c.tau_l) / damping(c)
+
+
+def q_max(c: Core):
+    """Equation (5), the largest Q over the current ratio."""
+    kappa = c.kappa_eff
+    return 0.5 * math.sqrt(kappa * (c.c_t * c.c_o - c.c2eff ** 2) / (c.c2eff * (c.c_o - kappa * c.c2eff)))
+
+
+class ModelError(ValueError):
+    pass
+
+
+def band_edges(frequency, gain_db):
+    """Peak and the -3 dB points of a sampled response, as the ac bench takes them."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain_db = np.asarray(gain_db, dtype=float)
+    peak = int(np.argmax(gain_db))
+    level = gain_db[peak] - 3
+    below = np.nonzero(gain_db[:peak] < level)[0]
+    above = np.nonzero(gain_db[peak:] < level)[0]
+    if peak == 0 or peak == len(gain_db) - 1 or not len(below) or not len(above):
+        raise ModelError("the response has no -3 dB point on one side of its peak")
+
+    def crossing(i, j):
+        # straight line in dB over log frequency between the samples either side
+        t = (level - gain_db[i]) / (gain_db[j] - gain_db[i])
+        return math.exp(math.log(frequency[i]) + t * (math.log(frequency[j]) - math.log(frequency[i])))
+
+    low = crossing(below[-1], below[-1] + 1)
+    high = crossing(peak + above[0] - 1, peak + above[0])
+    return gain_db[peak], low, high
+
+
+def centre(frequency, gain_db):
+    """Peak gain, f0 = sqrt(f_lo f_hi) and Q = f0 / (f_hi - f_lo)."""
+    peak_db, low, high = band_edges(frequency, gain_db)
+    f0 = math.sqrt(low * high)
+    return peak_db, f0, f0 / (high - low)
+
+
+def small_signal(p: Parameters):
+    """Gain in dB, f0 and Q of equation (1), taken like the ac bench's 100 points a decade."""
+    c = core(p)
+    frequency = np.logspace(math.log10(50), math.log10(20e3), 4000)
+    gain_db = 20 * np.log10(np.abs(response(c, frequency)))
+    return centre(frequency, gain_db)
+
+
+# Large signal
+
+class Transfer:
+    """A measured current against a control voltage, interpolated in log current."""
+
+    def __init__(self, volts, amps, name):
+        volts = np.asarray(volts, dtype=float)
+        amps = np.asarray(amps, dtype=float)
+        if volts.ndim != 1 or volts.shape != amps.shape or len(volts) < 8:
+            raise ModelError(f"{name}: the table needs two equal columns of at least 8 points")
+        if np.any(np.diff(volts) <= 0) or np.any(amps <= 0) or np.any(np.diff(amps) <= 0):
+            raise ModelError(f"{name}: voltage and current must both rise along the table")
+        self.volts, self.log_amps, self.name = volts, np.log(amps), name
+
+    def __call__(self, v):
+        if np.any(v < self.volts[0]) or np.any(v > self.volts[-1]):
+            raise ModelError(f"{self.name}: the swing leaves the simulated table")
+        return np.exp(np.interp(v, self.volts, self.log_amps))
+
+    def slope_per_amp(self, v):
+        """d ln I / dV at v, by the table's central difference."""
+        step = 2e-3
+        return (np.interp(v + step, self.volts, self.log_amps) - np.interp(v - step, self.volts, self.log_amps)) / (2 * step)
+
+
+class LargeSignal:
+    """Node equations of x and out, M1 and Mf taken from their block runs.
+
+        C_T dx/dt - C2eff dout/dt = C1 dvin/dt + I_tau_l - I_f(x - g)
+        C_O dout/dt - C2eff dx/dt = I_tau_h - I_1(x)
+        g = g0 + a (out - out0) + b (x - x0)
+
+    Mr's DC loop and the output's headroom are left out.
+    """
+
+    def __init__(self, p: Parameters):
+        self.p = p
+        self.c = core(p)
+        self.m1 = Transfer(p.m1_vx, p.m1_ids, "M1 on Md")
+        self.mf = Transfer(p.mf_vxg, p.mf_ids, "Mf")
+        matrix = np.array([[self.c.c_t, -self.c.c2eff], [-self.c.c2eff, self.c.c_o]])
+        self.inverse = np.linalg.inv(matrix)
+        self.x0 = p.x0
+        self.xg0 = p.xg0
+
+    def derivative(self, dx, dout, dvin_dt):
+        p = self.p
+        x_minus_g = self.xg0 + (1 - p.b) * dx - p.a * dout
+        into_x = self.c.c1 * dvin_dt + p.i_tau_l - self.mf(x_minus_g)
+        into_out = p.i_tau_h - self.m1(self.x0 + dx)
+        ddx = self.inverse[0, 0] * into_x + self.inverse[0, 1] * into_out
+        ddout = self.inverse[1, 0] * into_x + self.inverse[1, 1] * into_out
+        return ddx, ddout
+
+    def run(self, frequency, amplitude, cycles, steps_per_cycle):
+        """out's deviation for sine inputs (peak amplitude in V), one column for each pair."""
+        frequency = np.asarray(frequency, dtype=float)
+        amplitude = np.asarray(amplitude, dtype=float)
+        dt = 1 / (frequency * steps_per_cycle)
+        omega = 2 * np.pi * frequency
+        dx = np.zeros_like(frequency)
+        dout = np.zeros_like(frequency)
+        record = np.empty((cycles * steps_per_cycle, len(frequency)))
+        for step in range(cycles * steps_per_cycle):
+            t = step * dt
+
+            # classical fourth-order Runge-Kutta
+            k1 = self.derivative(dx, dout, amplitude * omega * np.cos(omega * t))
+            mid = amplitude * omega * np.cos(omega * (t + dt / 2))
+            k2 = self.derivative(dx + dt / 2 * k1[0], dout + dt / 2 * k1[1], mid)
+            k3 = self.derivative(dx + dt / 2 * k2[0], dout + dt / 2 * k2[1], mid)
+            k4 = self.derivative(dx + dt * k3[0], dout + dt * k3[1], amplitude * omega * np.cos(omega * (t + dt)))
+            dx = dx + dt / 6 * (k1[0] + 2 * k2[0] + 2 * k3[0] + k4[0])
+            dout = dout + dt / 6 * (k1[1] + 2 * k2[1] + 2 * k3[1] + k4[1])
+            record[step] = dout
+        return record
+
+
+# 30 cycles settle a Q of 2 to well under 1e-6, and the last 10 are analysed
+CYCLES = 30
+ANALYSED = 10
+STEPS = 400
+
+
+def tones(model: LargeSignal, frequency, amplitude):
+    """Fundamental gain and THD in percent for each frequency and peak input amplitude."""
+    record = model.run(frequency, amplitude, CYCLES, STEPS)
+    tail = record[-ANALYSED * STEPS:]
+    gains, thds = [], []
+    for column in range(tail.shape[1]):
+        gains.append(harmonics(tail[:, column], ANALYSED, count=1)[0] / amplitude[column])
+        thds.append(thd_percent(tail[:, column], ANALYSED))
+    if not np.all(np.isfinite(gains)) or not np.all(np.isfinite(thds)):
+        raise ModelError("the large-signal run did not stay finite")
+    return np.array(gains), np.array(thds)
+
+
+def q_at_amplitude(model: LargeSignal, f0, amplitude_pp, points=61):
+    """Q of the fundamental's response to a tone of amplitude_pp, over 0.25 to 4 times f0."""
+    frequency = f0 * np.logspace(math.log10(0.25), math.log10(4), points)
+    amplitude = np.full(points, amplitude_pp / 2)
+    gains, _ = tones(model, frequency, amplitude)
+    return centre(frequency, 20 * np.log10(gains))[2]
+
+
+def amplitude_at_thd(model: LargeSignal, f0, thd_pct, low_pp=1e-3, high_pp=0.2, points=25):
+    """Input in Vpp at f0 that gives thd_pct, interpolated in log-log between a sweep's points."""
+    amplitude_pp = np.logspace(math.log10(low_pp), math.log10(high_pp), points)
+    _, thds = tones(model, np.full(points, f0), amplitude_pp / 2)
+    over = np.nonzero(thds >= thd_pct)[0]
+    if not len(over) or over[0] == 0:
+        raise ModelError(f"THD does not cross {thd_pct}% between {low_pp} and {high_pp} Vpp")
+    i = over[0]
+    if np.any(thds[:i] >= thd_pct):
+        raise ModelError("THD is not monotonic below its crossing")
+    t = (math.log(thd_pct) - math.log(thds[i - 1])) / (math.log(thds[i]) - math.log(thds[i - 1]))
+    return math.exp(math.log(amplitude_pp[i - 1]) + t * (math.log(amplitude_pp[i]) - math.log(amplitude_pp[i - 1])))
