@@ -33,6 +33,8 @@ meas ac peak_gain_db max gdb
 
 * output noise integrated over the band, referred to the input by the peak gain
 noise v(out) vmic dec 50 100 10k
+setplot noise1
+wrdata noise_density.txt inoise_spectrum
 setplot noise2
 let in_uv = 1e6 * onoise_total / (10 ^ (ac1.peak_gain_db / 20))
 print in_uv

@@ -206,7 +206,9 @@ def attenuator_block(netlist, levels):
     ca = require(netlist, "Ca (out to g)", netlist.mim("out", "g"))
     cb = require(netlist, "Cb (x to g)", netlist.mim("x", "g"))
     devices = netlist.mos("g")
-    held = {"out": "t_out", "x": "t_x", "g": "t_g", "settle": "0", "settle_n": "vdd"}
+    # Mr's gates go to vss, because one segment with its gate at g would conduct tens of nS at
+    # fast_hot, where the whole chain is biased above 22 GOhm and carries nothing at f0
+    held = {"out": "t_out", "x": "t_x", "g": "t_g", "settle": "0", "settle_n": "vdd", "vr": "0"}
     lines = [
         f"Vt_out t_out 0 dc {levels['out']:.6g} ac 1",
         f"Vt_x t_x 0 dc {levels['x']:.6g} ac 0",

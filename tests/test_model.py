@@ -132,9 +132,10 @@ def test_swing_beyond_the_tables_fails(typical):
         c4.tones(large, [f0], [0.5])
 
 
-def test_bench_figures(typical):
+def test_bench_figures(typical, tmp_path):
     p, _, (gain_db, f0, q) = typical
-    above = run_model.figures(p, f0 * 1.04, 25.0)
+    curve_path = tmp_path / "model_curves.txt"
+    above = run_model.figures(p, f0 * 1.04, 25.0, curve_path)
     below = run_model.figures(p, f0 / 1.04, 25.0)
     assert above["f0_error_pct"] == pytest.approx(100 * 0.04 / 1.04, rel=1e-6)
     assert below["f0_error_pct"] == pytest.approx(4.0, rel=1e-6)
@@ -144,6 +145,11 @@ def test_bench_figures(typical):
     assert above["dr_db"] == pytest.approx(expected_dr, abs=1e-6)
     assert above["q_drop_pct"] == pytest.approx(100 * (1 - above["q_30mvpp"] / above["q_1mvpp"]), abs=1e-9)
     assert above["q_1mvpp"] > above["q_30mvpp"]
+    curve = np.loadtxt(curve_path, skiprows=1)
+    assert curve.shape == (len(run_model.CURVE_PP), 3)
+    assert curve[3, 0] == pytest.approx(10)
+    assert curve[3, 1] == pytest.approx(above["thd_10mvpp_pct"], rel=1e-5)
+    assert curve[-1, 2] == pytest.approx(above["q_30mvpp"], rel=1e-5)
 
 
 # Parameter files

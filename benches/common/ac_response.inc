@@ -27,6 +27,7 @@ print op_error_mv op_held
 ac dec 100 50 20k
 let gdb = db(v(out))
 meas ac gain_db max gdb
+wrdata ac_response.txt gdb
 let g3 = gain_db - 3
 meas ac f_lo when gdb=g3 rise=1
 meas ac f_hi when gdb=g3 fall=1
