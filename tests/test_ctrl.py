@@ -1,14 +1,23 @@
-"""Serial controller: RTL testbench and the d_cosim wrapper."""
+"""Serial controller: the logic bench, its runner and the d_cosim wrapper."""
 
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
+
+import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "ctrl.sv"
 BENCH = ROOT / "tb" / "ctrl_tb.sv"
+RUNNER = ROOT / "benches" / "run_logic.py"
 COSIM = ROOT / "spice" / "ctrl_cosim.spice"
+CASES = ROOT / "tests" / "cases"
+LSB_FIRST = ROOT / "tests" / "faults" / "ctrl_lsb_first.patch"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import run_logic  # noqa: E402
 
 # A missing or broken .vvp hangs ngspice, so every run is bounded.
 TIMEOUT_S = 120
@@ -30,18 +39,53 @@ def compile_rtl(folder):
     return folder / "ctrl.vvp"
 
 
+def run_bench(runner, folder):
+    return subprocess.run([sys.executable, str(runner), str(folder)], capture_output=True, text=True,
+                          timeout=TIMEOUT_S, check=False)
+
+
 def test_bench(tmp_path):
-    built = run(["iverilog", "-g2012", "-o", "ctrl_tb.vvp", str(RTL), str(BENCH)], tmp_path)
-    assert built.returncode == 0, built.stdout + built.stderr
-
-    result = run(["vvp", "-n", "ctrl_tb.vvp"], tmp_path)
+    result = run_bench(RUNNER, tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout == "failures = 0\nreset_unknowns = 0\n", result.stdout + result.stderr
 
-    lines = result.stdout.strip().splitlines()
-    assert len(lines) >= 2, result.stdout
-    assert re.fullmatch(r"failures = \d+", lines[-2]), result.stdout
-    assert re.fullmatch(r"reset_unknowns = \d+", lines[-1]), result.stdout
-    assert lines[-2:] == ["failures = 0", "reset_unknowns = 0"], result.stdout
+
+# runner's parser
+
+def test_parse_known():
+    assert run_logic.parse((CASES / "logic_known.log").read_text()) == (12, 5)
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("logic_garbled.log", "garbled"),
+    ("logic_missing.log", "no reset_unknowns"),
+    ("logic_repeated.log", "printed twice"),
+    ("logic_trailing.log", "last two lines"),
+])
+def test_parse_rejects(case, reason):
+    with pytest.raises(run_logic.BenchError, match=reason):
+        run_logic.parse((CASES / case).read_text())
+
+
+def test_parse_rejects_empty():
+    with pytest.raises(run_logic.BenchError):
+        run_logic.parse("")
+
+
+# The fault's own check is signoff's. This only keeps the patch applicable.
+def test_lsb_first_patch_fails_bench(tmp_path):
+    for source in (RTL, BENCH, RUNNER):
+        copy = tmp_path / source.relative_to(ROOT)
+        copy.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(source, copy)
+    patched = subprocess.run(["patch", "-p1", "-i", str(LSB_FIRST)], cwd=tmp_path, capture_output=True,
+                             text=True, timeout=TIMEOUT_S, check=False)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+
+    result = run_bench(tmp_path / "benches" / "run_logic.py", tmp_path / "run")
+    assert result.returncode == 0, result.stdout + result.stderr
+    failures, _ = run_logic.parse(result.stdout)
+    assert failures > 0
 
 
 class Wave:
