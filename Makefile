@@ -55,3 +55,13 @@ test: all
 # main job: the whole channel at the typical corner, controller acting
 channel: all
 	signoff sim signoff/peal4c.toml channel --corner tt
+
+# controller through the stock OpenROAD flow on ihp-sg13g2, routed, timed at slow and fast
+.PHONY: flow
+flow:
+	python3 flow/run_flow.py build/flow
+
+# datasheet plots from the run folders of a sign-off run (needs matplotlib)
+.PHONY: plots
+plots:
+	python3 doc/plots/plots.py build/signoff/peal4c
