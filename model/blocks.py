@@ -20,10 +20,6 @@ from decks import BenchError, printed, simulate  # noqa: E402
 CODE = 7
 IREF = 5e-9
 
-# M1's drain sits this far above s. The replica bias holds it at VDSsat plus a margin at every
-# code and corner (0.15 V in the operating-point record at tt); gm/I barely moves with it.
-D1_ABOVE_S = 0.15
-
 # x and out levels for the first pass of the DAC, before the blocks below have found them
 FIRST_X, FIRST_OUT = 0.45, 0.65
 
@@ -168,17 +164,30 @@ def dac_block(netlist, vdd, x_level, out_level):
     return lines
 
 
-def m1_block(netlist):
-    """M1 on its raised source: every device on s, with x from a swept source."""
-    devices = require(netlist, "M1 and Md on s", netlist.mos("s"))
-    net_map = mapper("c", {"x": "c_x", "d1": "c_d1m", "s": "c_s"})
-    return [
-        "Vc_x c_x 0 0.5",
-        "Ec_d1 c_d1 c_above c_s 0 1",
-        f"Vc_above c_above 0 {D1_ABOVE_S}",
-        "Vc_m1 c_d1 c_d1m 0",
-        *[device.line("c", net_map) for device in devices],
-    ]
+CASCODE_NETS = {"x", "out", "d1", "s", "vc2", "sb", "p_m3b", "bp_t", "vdd", "vss"}
+
+
+def cascode_block(netlist, bp_t, out_level=0.7):
+    """M1 on its raised source under the cascode M2, whose gate comes from its own bias branch.
+
+    x and out come from sources, and bp_t, the bias branch's gate, is the net named.
+    """
+    devices = {}
+    for net in ("d1", "s", "vc2", "sb", "p_m3b"):
+        for device in netlist.mos(net):
+            if set(device.nets) <= CASCODE_NETS:
+                devices[device.name] = device
+    require(netlist, "M1, Md, M2 and M2's bias branch", list(devices))
+    net_map = mapper("c", {"x": "c_x", "out": "c_out", "bp_t": bp_t})
+    return ["Vc_x c_x 0 0.5", f"Vc_out c_out 0 {out_level:.6g}", *[device.line("c", net_map) for device in devices.values()]]
+
+
+def m3_block(netlist, bp_t):
+    """M3's two stacked halves on bp_t, out from a swept source."""
+    devices = require(netlist, "M3 (bp_t to out)", [d for d in netlist.mos("bp_t", role="gate")
+                                                   if set(d.nets) <= {"vdd", "bp_t", "p_m3", "out"}])
+    net_map = mapper("m", {"out": "m_out", "bp_t": bp_t})
+    return ["Vm_out m_out 0 0.7", *[device.line("m", net_map) for device in devices]]
 
 
 def follower_block(netlist, x_level):
@@ -268,6 +277,12 @@ def node_block(netlist, node, levels):
     return lines
 
 
+# The tables feed a large-signal run whose tones move currents by a few pA, so the sweeps are
+# solved tighter than the benches' reltol of 1e-4, whose noise alone read as 0.5% THD. The
+# operating points before them keep the benches' options, with which they converge.
+TIGHT = "option reltol=1e-6"
+
+
 def deck(title, header, netlist_path, body, control):
     return "\n".join([f"* {title}", f".include {header}", f".include {netlist_path}", "Vdd vdd 0 {vdd}", *body,
                       ".control", *control, ".endc", ".end", ""])
@@ -315,28 +330,36 @@ def measure(folder, header, netlist_path, corner, vdd, temp_c):
         netlist = Netlist(handle.read())
     u_t = thermal_voltage(temp_c)
 
-    # pass 1: tuning currents with guessed drain levels, and M1's transfer
+    # pass 1: tuning currents with guessed drain levels, and M1's transfer at a guessed out
     control = ["op", "let ih = i(va_out)", "let il = i(va_x)", "print ih il",
-               f"dc vc_x 0 {vdd:.4g} 0.001", "wrdata m1.txt i(vc_m1) v(c_s)"]
-    log = simulate(folder, "blocks_1", deck("model blocks, first pass", header, netlist_path,
-                                            dac_block(netlist, vdd, FIRST_X, FIRST_OUT) + m1_block(netlist), control))
-    m1_vx, (m1_ids, m1_s) = table(folder, "m1.txt", 2)
-    x0 = crossing(m1_vx, m1_ids, printed(log, "ih"), "M1's current")
+               f"dc vc_x 0 {vdd:.4g} 0.001", "let m1 = -i(vc_out)", "wrdata m1.txt m1 v(c_s) v(c_d1) v(c_vc2)"]
+    body = dac_block(netlist, vdd, FIRST_X, FIRST_OUT) + cascode_block(netlist, "a_bp_t", FIRST_OUT)
+    log = simulate(folder, "blocks_1", deck("model blocks, first pass", header, netlist_path, body, control))
+    first_vx, (first_ids, first_s, first_d1, first_vc2) = table(folder, "m1.txt", 4)
+    x0 = crossing(first_vx, first_ids, printed(log, "ih"), "M1's current")
 
-    # pass 2: tuning currents at those levels, the follower and the level shifter
-    control = ["op", "let ih = i(va_out)", "let il = i(va_x)", "let bp_t = v(a_bp_t)", "print ih il bp_t",
-               f"dc vb_g {x0 - 0.6:.4g} {x0:.4g} 0.001", "let mf = -i(vb_x)", "wrdata mf.txt mf",
+    # pass 2: tuning at those levels, and the level shifter
+    control = ["op", "let il = i(va_x)", "let bp_t = v(a_bp_t)", "print il bp_t",
                f"dc vl_out 0.2 {vdd:.4g} 0.002", "wrdata ls.txt v(l_ls)"]
-    body = dac_block(netlist, vdd, x0, x0 + 0.2) + follower_block(netlist, x0) + shifter_block(netlist)
+    body = dac_block(netlist, vdd, x0, x0 + 0.2) + shifter_block(netlist)
     log = simulate(folder, "blocks_2", deck("model blocks, second pass", header, netlist_path, body, control))
-    i_tau_h, i_tau_l, bp_t = printed(log, "ih"), printed(log, "il"), printed(log, "bp_t")
-    if not (i_tau_h > 0 and i_tau_l > 0):
-        raise BlockError(f"tuning currents have the wrong sign: {i_tau_h}, {i_tau_l}")
+    i_tau_l, bp_t = printed(log, "il"), printed(log, "bp_t")
+    if not i_tau_l > 0:
+        raise BlockError(f"I_tau_l has the wrong sign: {i_tau_l}")
 
-    x0 = crossing(m1_vx, m1_ids, i_tau_h, "M1's current")
-    s0 = float(np.interp(x0, m1_vx, m1_s))
-    m1_vx, m1_ids = window(m1_vx, m1_ids, x0, 0.2, "M1")
-    gm_per_i = log_slope(m1_vx, m1_ids, x0)
+    # pass 3: the large-signal tables, bp_t held at the DAC's level: M1 under M2 over x and out
+    # (from just above s to the supply), M3 over out, and Mf over its gate
+    s_guess = float(np.interp(x0, first_vx, first_s))
+    vx_grid = np.round(x0 + np.arange(-0.3, 0.3 + 1e-9, 0.004), 4)
+    out_grid = np.round(np.arange(math.ceil((s_guess + 0.02) * 100) / 100, vdd + 1e-9, 0.01), 4)
+    control = [TIGHT,
+               f"dc vc_x {vx_grid[0]:.4f} {vx_grid[-1]:.4f} 0.004 vc_out {out_grid[0]:.4f} {out_grid[-1]:.4f} 0.01",
+               "let m1 = -i(vc_out)", "wrdata m1_2d.txt m1",
+               f"dc vm_out 0.2 {vdd:.4g} 0.002", "wrdata m3.txt i(vm_out)",
+               f"dc vb_g {x0 - 0.6:.4g} {x0:.4g} 0.001", "let mf = -i(vb_x)", "wrdata mf.txt mf"]
+    body = ([f"Vc_bp_t c_bp_t 0 {bp_t:.6g}"] + cascode_block(netlist, "c_bp_t")
+            + m3_block(netlist, "c_bp_t") + follower_block(netlist, x0))
+    simulate(folder, "blocks_3", deck("model blocks, large-signal tables", header, netlist_path, body, control))
 
     mf_g, (mf_ids,) = table(folder, "mf.txt", 1)
     mf_vxg, mf_ids = x0 - mf_g[::-1], mf_ids[::-1]
@@ -347,9 +370,30 @@ def measure(folder, header, netlist_path, corner, vdd, temp_c):
     g0 = x0 - xg0
     out_sweep, (ls,) = table(folder, "ls.txt", 1)
     out0 = crossing(out_sweep, ls, g0, "ls")
+    m3_vout, (m3_ids,) = table(folder, "m3.txt", 1)
+    keep = m3_ids > 0.05 * np.max(m3_ids)
+    if not np.all(np.diff(np.nonzero(keep)[0]) == 1):
+        raise BlockError("M3's current dips inside its range")
+    m3_vout, m3_ids = m3_vout[keep], m3_ids[keep]
+    i_tau_h = float(np.interp(out0, m3_vout, m3_ids))
+    if not i_tau_h > 0:
+        raise BlockError(f"I_tau_h has the wrong sign: {i_tau_h}")
 
-    # pass 3: capacitances at the operating point
-    levels = {"x": x0, "g": g0, "out": out0, "s": s0, "d1": s0 + D1_ABOVE_S, "vc2": s0 + D1_ABOVE_S,
+    swept, (flat,) = table(folder, "m1_2d.txt", 1)
+    if len(flat) != len(vx_grid) * len(out_grid) or not np.allclose(swept[:len(vx_grid)], vx_grid, atol=1e-6):
+        raise BlockError(f"m1_2d.txt: {len(flat)} points, expected {len(vx_grid)} by {len(out_grid)}")
+    m1_ids = flat.reshape(len(out_grid), len(vx_grid)).T
+    if np.any(m1_ids <= 0):
+        raise BlockError("M1's current is not positive over the whole grid")
+    at_out0 = np.exp([np.interp(out0, out_grid, np.log(row)) for row in m1_ids])
+    x0 = crossing(vx_grid, at_out0, i_tau_h, "M1's current at out0")
+    gm_per_i = log_slope(vx_grid, at_out0, x0)
+    s0 = float(np.interp(x0, first_vx, first_s))
+    d1_0 = float(np.interp(x0, first_vx, first_d1))
+    vc2_0 = float(np.interp(x0, first_vx, first_vc2))
+
+    # pass 4: capacitances at the operating point
+    levels = {"x": x0, "g": g0, "out": out0, "s": s0, "d1": d1_0, "vc2": vc2_0,
               "bp_t": bp_t, "p_ml": vdd, "p_m3": vdd, "out_rep": out0, "ls_rep": g0, "vr": g0, "r1": g0}
     omega = 2 * math.pi * 1e3
     body = (attenuator_block(netlist, levels) + mim_block(netlist) + node_block(netlist, "x", levels)
@@ -362,7 +406,7 @@ def measure(folder, header, netlist_path, corner, vdd, temp_c):
                "print a_re ca_im " + " ".join(f"{name}_im" for name in MIM_GROUPS) + " nx_im nout_im",
                "alter vt_out ac = 0", "alter vt_x ac = 1", "ac lin 1 1k 1k",
                "let b_re = real(v(t_g))", "print b_re"]
-    log = simulate(folder, "blocks_3", deck("model blocks, capacitances", header, netlist_path, body, control))
+    log = simulate(folder, "blocks_4", deck("model blocks, capacitances", header, netlist_path, body, control))
 
     a, b = printed(log, "a_re"), printed(log, "b_re")
     ca = abs(printed(log, "ca_im")) / omega / (1 - a)
@@ -383,8 +427,9 @@ def measure(folder, header, netlist_path, corner, vdd, temp_c):
         "gm_per_i": gm_per_i, "kappa_p": kappa_p, "a": a, "b": b, "ca": ca, "cb": cb,
         "c1": mim["c1"] + wiring("in", "x"), "c2": mim["c2"] + wiring("out", "x"),
         "cw": mim["cw"], "cl": mim["cl"], "c_x_other": c_x_other, "c_o_other": c_o_other,
-        "x0": x0, "xg0": xg0, "m1_vx": list(m1_vx), "m1_ids": list(m1_ids),
-        "mf_vxg": list(mf_vxg), "mf_ids": list(mf_ids),
+        "x0": x0, "xg0": xg0, "out0": out0, "m1_vx": list(vx_grid), "m1_vout": list(out_grid),
+        "m1_ids": list(m1_ids.ravel()), "mf_vxg": list(mf_vxg), "mf_ids": list(mf_ids),
+        "m3_vout": list(m3_vout), "m3_ids": list(m3_ids),
     })
 
 

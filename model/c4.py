@@ -123,54 +123,106 @@ def small_signal(p: Parameters):
 
 # Large signal
 
+def catmull_rom(t):
+    """Weights of the four neighbours at t in [0, 1) between the middle two, C1 across points."""
+    t2, t3 = t * t, t * t * t
+    return ((-t3 + 2 * t2 - t) / 2, (3 * t3 - 5 * t2 + 2) / 2, (-3 * t3 + 4 * t2 + t) / 2, (t3 - t2) / 2)
+
+
+def locate(axis, v, name):
+    """Cell index and fraction on a uniform axis, one cell in from either end."""
+    step = axis[1] - axis[0]
+    position = (v - axis[0]) / step
+    if np.any(position < 1) or np.any(position > len(axis) - 2):
+        raise ModelError(f"{name}: the swing leaves the simulated table")
+    index = np.minimum(np.floor(position).astype(int), len(axis) - 3)
+    return index, position - index
+
+
+def uniform(axis, name):
+    axis = np.asarray(axis, dtype=float)
+    steps = np.diff(axis)
+    if len(axis) < 8 or np.any(steps <= 0) or np.ptp(steps) > 1e-3 * steps[0]:
+        raise ModelError(f"{name}: the table needs at least 8 points, evenly spaced and rising")
+    return axis
+
+
 class Transfer:
-    """A measured current against a control voltage, interpolated in log current."""
+    """A measured current against a control voltage, interpolated smoothly in log current.
+
+    Straight lines between points would put a kink at every point, and a tone of a few mV
+    crosses several, which shows as distortion of its own.
+    """
 
     def __init__(self, volts, amps, name):
-        volts = np.asarray(volts, dtype=float)
+        self.volts = uniform(volts, name)
         amps = np.asarray(amps, dtype=float)
-        if volts.ndim != 1 or volts.shape != amps.shape or len(volts) < 8:
-            raise ModelError(f"{name}: the table needs two equal columns of at least 8 points")
-        if np.any(np.diff(volts) <= 0) or np.any(amps <= 0) or np.any(np.diff(amps) <= 0):
-            raise ModelError(f"{name}: voltage and current must both rise along the table")
-        self.volts, self.log_amps, self.name = volts, np.log(amps), name
+        if amps.shape != self.volts.shape or np.any(amps <= 0) or np.any(np.diff(amps) <= 0):
+            raise ModelError(f"{name}: the current must be positive and rise along the table")
+        self.log_amps, self.name = np.log(amps), name
 
     def __call__(self, v):
-        if np.any(v < self.volts[0]) or np.any(v > self.volts[-1]):
-            raise ModelError(f"{self.name}: the swing leaves the simulated table")
-        return np.exp(np.interp(v, self.volts, self.log_amps))
+        index, t = locate(self.volts, v, self.name)
+        weights = catmull_rom(t)
+        return np.exp(sum(w * self.log_amps[index - 1 + k] for k, w in enumerate(weights)))
 
-    def slope_per_amp(self, v):
-        """d ln I / dV at v, by the table's central difference."""
-        step = 2e-3
-        return (np.interp(v + step, self.volts, self.log_amps) - np.interp(v - step, self.volts, self.log_amps)) / (2 * step)
+
+class Grid:
+    """M1's current over x and out, interpolated smoothly in log current."""
+
+    def __init__(self, vx, vout, amps, name):
+        self.vx, self.vout = uniform(vx, name), uniform(vout, name)
+        amps = np.asarray(amps, dtype=float)
+        if amps.size != self.vx.size * self.vout.size or np.any(amps <= 0):
+            raise ModelError(f"{name}: the current must be positive and fill the grid")
+        self.log_amps, self.name = np.log(amps.reshape(self.vx.size, self.vout.size)), name
+
+    def __call__(self, x, out):
+        i, u = locate(self.vx, x, self.name)
+        j, v = locate(self.vout, out, self.name)
+        span = np.arange(-1, 3)
+        block = self.log_amps[(i[..., None] + span)[..., :, None], (j[..., None] + span)[..., None, :]]
+        wu, wv = np.stack(catmull_rom(u), axis=-1), np.stack(catmull_rom(v), axis=-1)
+        return np.exp(np.einsum("...a,...ab,...b->...", wu, block, wv))
 
 
 class LargeSignal:
-    """Node equations of x and out, M1 and Mf taken from their block runs.
+    """Node equations of x and out, with M1 under its cascode, Mf and M3 from their block runs.
 
         C_T dx/dt - C2eff dout/dt = C1 dvin/dt + I_tau_l - I_f(x - g)
-        C_O dout/dt - C2eff dx/dt = I_tau_h - I_1(x)
+        C_O dout/dt - C2eff dx/dt = I_3(out) - I_1(x, out)
         g = g0 + a (out - out0) + b (x - x0)
 
-    Mr's DC loop and the output's headroom are left out.
+    I_1 falls as out leaves M2's saturation and I_3 as it nears the supply, so out's headroom is
+    in. Mr's DC loop is left out, because its time constant is tens of milliseconds.
     """
 
     def __init__(self, p: Parameters):
         self.p = p
         self.c = core(p)
-        self.m1 = Transfer(p.m1_vx, p.m1_ids, "M1 on Md")
+        self.m1 = Grid(p.m1_vx, p.m1_vout, p.m1_ids, "M1 under M2")
         self.mf = Transfer(p.mf_vxg, p.mf_ids, "Mf")
+        self.m3_vout, self.m3_ids = uniform(p.m3_vout, "M3"), np.asarray(p.m3_ids, dtype=float)
+        if self.m3_ids.shape != self.m3_vout.shape or np.any(self.m3_ids <= 0):
+            raise ModelError("M3: the current must be positive along the table")
         matrix = np.array([[self.c.c_t, -self.c.c2eff], [-self.c.c2eff, self.c.c_o]])
         self.inverse = np.linalg.inv(matrix)
-        self.x0 = p.x0
-        self.xg0 = p.xg0
+
+        # the rest state of these tables, so that a table's own error does not start a drift
+        self.i_f0 = float(self.mf(p.xg0))
+        self.i_30 = self.m3(p.out0)
+        self.i_10 = float(self.m1(p.x0, p.out0))
+
+    def m3(self, out):
+        index, t = locate(self.m3_vout, out, "M3")
+        return sum(w * self.m3_ids[index - 1 + k] for k, w in enumerate(catmull_rom(t)))
 
     def derivative(self, dx, dout, dvin_dt):
         p = self.p
-        x_minus_g = self.xg0 + (1 - p.b) * dx - p.a * dout
-        into_x = self.c.c1 * dvin_dt + p.i_tau_l - self.mf(x_minus_g)
-        into_out = p.i_tau_h - self.m1(self.x0 + dx)
+        x_minus_g = p.xg0 + (1 - p.b) * dx - p.a * dout
+        into_x = self.c.c1 * dvin_dt + self.i_f0 - self.mf(x_minus_g)
+        out = p.out0 + dout
+        into_out = (self.m3(out) - self.i_30) - (self.m1(p.x0 + dx, out) - self.i_10)
         ddx = self.inverse[0, 0] * into_x + self.inverse[0, 1] * into_out
         ddout = self.inverse[1, 0] * into_x + self.inverse[1, 1] * into_out
         return ddx, ddout
@@ -199,10 +251,10 @@ class LargeSignal:
         return record
 
 
-# 30 cycles settle a Q of 2 to well under 1e-6, and the last 10 are analysed
-CYCLES = 30
-ANALYSED = 10
-STEPS = 400
+# 20 cycles settle a Q of 2 to well under 1e-6, and the last 5 are analysed
+CYCLES = 20
+ANALYSED = 5
+STEPS = 200
 
 
 def tones(model: LargeSignal, frequency, amplitude):
@@ -218,15 +270,15 @@ def tones(model: LargeSignal, frequency, amplitude):
     return np.array(gains), np.array(thds)
 
 
-def q_at_amplitude(model: LargeSignal, f0, amplitude_pp, points=61):
-    """Q of the fundamental's response to a tone of amplitude_pp, over 0.25 to 4 times f0."""
-    frequency = f0 * np.logspace(math.log10(0.25), math.log10(4), points)
+def q_at_amplitude(model: LargeSignal, f0, amplitude_pp, points=41):
+    """Q of the fundamental's response to a tone of amplitude_pp, over 0.4 to 2.5 times f0."""
+    frequency = f0 * np.logspace(math.log10(0.4), math.log10(2.5), points)
     amplitude = np.full(points, amplitude_pp / 2)
     gains, _ = tones(model, frequency, amplitude)
     return centre(frequency, 20 * np.log10(gains))[2]
 
 
-def amplitude_at_thd(model: LargeSignal, f0, thd_pct, low_pp=1e-3, high_pp=0.2, points=25):
+def amplitude_at_thd(model: LargeSignal, f0, thd_pct, low_pp=1e-3, high_pp=0.03, points=25):
     """Input in Vpp at f0 that gives thd_pct, interpolated in log-log between a sweep's points."""
     amplitude_pp = np.logspace(math.log10(low_pp), math.log10(high_pp), points)
     _, thds = tones(model, np.full(points, f0), amplitude_pp / 2)

@@ -33,13 +33,17 @@ class Parameters:
     c_o_other: float     # F, out to every other net, devices and wiring
     x0: float            # V, x where M1 carries I_tau_h
     xg0: float           # V, x - g where Mf carries I_tau_l
+    out0: float          # V, out where ls sits at g
     m1_vx: tuple         # V, M1's gate
-    m1_ids: tuple        # A
+    m1_vout: tuple       # V, M2's drain
+    m1_ids: tuple        # A, over m1_vx then m1_vout (out runs fastest)
     mf_vxg: tuple        # V, Mf's source over gate
     mf_ids: tuple        # A
+    m3_vout: tuple       # V, M3's drain
+    m3_ids: tuple        # A
 
 
-TABLES = {"m1_vx", "m1_ids", "mf_vxg", "mf_ids"}
+TABLES = {"m1_vx", "m1_vout", "m1_ids", "mf_vxg", "mf_ids", "m3_vout", "m3_ids"}
 
 # bounds that catch a unit slip or a failed run, far wider than any corner
 BOUNDS = {
@@ -47,7 +51,7 @@ BOUNDS = {
     "gm_per_i": (1, 45), "kappa_p": (0.3, 1.2), "a": (0.005, 0.6), "b": (0.3, 1.0),
     "ca": (1e-14, 1e-10), "cb": (1e-13, 1e-9), "c1": (1e-13, 1e-9), "c2": (1e-15, 1e-10),
     "cw": (0, 1e-9), "cl": (1e-13, 1e-9), "c_x_other": (0, 1e-10), "c_o_other": (0, 1e-10),
-    "x0": (0, 2), "xg0": (-0.5, 1),
+    "x0": (0, 2), "xg0": (-0.5, 1), "out0": (0, 2),
 }
 
 
@@ -76,9 +80,11 @@ def check(values: dict) -> Parameters:
         if not isinstance(table, (list, tuple)) or not all(
                 isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) for v in table):
             raise ParameterError(f"{name} must be a list of numbers")
-    for volts, amps in (("m1_vx", "m1_ids"), ("mf_vxg", "mf_ids")):
+    for volts, amps in (("mf_vxg", "mf_ids"), ("m3_vout", "m3_ids")):
         if len(values[volts]) != len(values[amps]):
             raise ParameterError(f"{volts} and {amps} differ in length")
+    if len(values["m1_ids"]) != len(values["m1_vx"]) * len(values["m1_vout"]):
+        raise ParameterError("m1_ids does not fill the grid of m1_vx by m1_vout")
 
     return Parameters(**{name: tuple(values[name]) if name in TABLES else values[name] for name in names})
 

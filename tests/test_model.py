@@ -76,11 +76,18 @@ def synthetic(**changes):
         "c_o_other": 0.72e-12, "x0": 0.531, "xg0": 0.236,
     }
     values.update(changes)
+    # M1 and M3 without output conductance, so that the large-signal core reduces to equation (1)
+    vx = values["x0"] + np.arange(-75, 76) * 0.004
+    vout = 0.42 + np.arange(79) * 0.01
+    values["out0"] = 0.74
+    values["m1_vx"], values["m1_vout"] = list(vx), list(vout)
+    column = values["i_tau_h"] * np.exp(values["gm_per_i"] * (vx - values["x0"]))
+    values["m1_ids"] = list(np.repeat(column, len(vout)))
     offset = np.linspace(-0.2, 0.2, 401)
-    values["m1_vx"] = list(values["x0"] + offset)
-    values["m1_ids"] = list(values["i_tau_h"] * np.exp(values["gm_per_i"] * offset))
     values["mf_vxg"] = list(values["xg0"] + offset)
     values["mf_ids"] = list(values["i_tau_l"] * np.exp(values["kappa_p"] / values["u_t"] * offset))
+    values["m3_vout"] = list(0.2 + np.arange(491) * 0.002)
+    values["m3_ids"] = [values["i_tau_h"]] * 491
     return parameters.check(values)
 
 
