@@ -321,6 +321,12 @@ def window(volts, amps, centre, half_width, what):
     return volts, amps
 
 
+def agreement(table_value, run_value, what, within=0.02):
+    """A table swept by itself against the same current in a run whose .op converged."""
+    if not (run_value > 0 and abs(table_value - run_value) <= within * run_value):
+        raise BlockError(f"{what} disagree: {table_value:.5g} against {run_value:.5g}")
+
+
 def log_slope(volts, amps, at):
     return float(np.interp(at, volts[1:-1], np.gradient(np.log(amps), volts)[1:-1]))
 
@@ -339,11 +345,11 @@ def measure(folder, header, netlist_path, corner, vdd, temp_c):
     x0 = crossing(first_vx, first_ids, printed(log, "ih"), "M1's current")
 
     # pass 2: tuning at those levels, and the level shifter
-    control = ["op", "let il = i(va_x)", "let bp_t = v(a_bp_t)", "print il bp_t",
+    control = ["op", "let ih = i(va_out)", "let il = i(va_x)", "let bp_t = v(a_bp_t)", "print ih il bp_t",
                f"dc vl_out 0.2 {vdd:.4g} 0.002", "wrdata ls.txt v(l_ls)"]
     body = dac_block(netlist, vdd, x0, x0 + 0.2) + shifter_block(netlist)
     log = simulate(folder, "blocks_2", deck("model blocks, second pass", header, netlist_path, body, control))
-    i_tau_l, bp_t = printed(log, "il"), printed(log, "bp_t")
+    i_tau_l, bp_t, dac_i_tau_h = printed(log, "il"), printed(log, "bp_t"), printed(log, "ih")
     if not i_tau_l > 0:
         raise BlockError(f"I_tau_l has the wrong sign: {i_tau_l}")
 
@@ -352,14 +358,21 @@ def measure(folder, header, netlist_path, corner, vdd, temp_c):
     s_guess = float(np.interp(x0, first_vx, first_s))
     vx_grid = np.round(x0 + np.arange(-0.3, 0.3 + 1e-9, 0.004), 4)
     out_grid = np.round(np.arange(math.ceil((s_guess + 0.02) * 100) / 100, vdd + 1e-9, 0.01), 4)
-    control = [TIGHT,
-               f"dc vc_x {vx_grid[0]:.4f} {vx_grid[-1]:.4f} 0.004 vc_out {out_grid[0]:.4f} {out_grid[-1]:.4f} 0.01",
-               "let m1 = -i(vc_out)", "wrdata m1_2d.txt m1",
-               f"dc vm_out 0.2 {vdd:.4g} 0.002", "wrdata m3.txt i(vm_out)",
-               f"dc vb_g {x0 - 0.6:.4g} {x0:.4g} 0.001", "let mf = -i(vb_x)", "wrdata mf.txt mf"]
-    body = ([f"Vc_bp_t c_bp_t 0 {bp_t:.6g}"] + cascode_block(netlist, "c_bp_t")
-            + m3_block(netlist, "c_bp_t") + follower_block(netlist, x0))
-    simulate(folder, "blocks_3", deck("model blocks, large-signal tables", header, netlist_path, body, control))
+    # One deck each, because together they failed the .op at fast_hot. At fast_hot the M3 deck's
+    # .op still falls back to a transient one, so each table is checked against the DAC run.
+    held_bp_t = f"Vc_bp_t c_bp_t 0 {bp_t:.6g}"
+    runs = {
+        "m1": ([held_bp_t] + cascode_block(netlist, "c_bp_t"),
+               [f"dc vc_x {vx_grid[0]:.4f} {vx_grid[-1]:.4f} 0.004 vc_out {out_grid[0]:.4f} {out_grid[-1]:.4f} 0.01",
+                "let m1 = -i(vc_out)", "wrdata m1_2d.txt m1"]),
+        "m3": ([held_bp_t] + m3_block(netlist, "c_bp_t"),
+               [f"dc vm_out 0.2 {vdd:.4g} 0.002", "wrdata m3.txt i(vm_out)"]),
+        "mf": (follower_block(netlist, x0),
+               [f"dc vb_g {x0 - 0.6:.4g} {x0:.4g} 0.001", "let mf = -i(vb_x)", "wrdata mf.txt mf"]),
+    }
+    for name, (body, control) in runs.items():
+        simulate(folder, f"blocks_3_{name}", deck(f"model blocks, {name} table", header, netlist_path, body,
+                                                  [TIGHT] + control), fallback_ok=True)
 
     mf_g, (mf_ids,) = table(folder, "mf.txt", 1)
     mf_vxg, mf_ids = x0 - mf_g[::-1], mf_ids[::-1]
@@ -376,8 +389,7 @@ def measure(folder, header, netlist_path, corner, vdd, temp_c):
         raise BlockError("M3's current dips inside its range")
     m3_vout, m3_ids = m3_vout[keep], m3_ids[keep]
     i_tau_h = float(np.interp(out0, m3_vout, m3_ids))
-    if not i_tau_h > 0:
-        raise BlockError(f"I_tau_h has the wrong sign: {i_tau_h}")
+    agreement(float(np.interp(x0 + 0.2, m3_vout, m3_ids)), dac_i_tau_h, "M3's table and the DAC run")
 
     swept, (flat,) = table(folder, "m1_2d.txt", 1)
     if len(flat) != len(vx_grid) * len(out_grid) or not np.allclose(swept[:len(vx_grid)], vx_grid, atol=1e-6):
@@ -387,6 +399,7 @@ def measure(folder, header, netlist_path, corner, vdd, temp_c):
         raise BlockError("M1's current is not positive over the whole grid")
     at_out0 = np.exp([np.interp(out0, out_grid, np.log(row)) for row in m1_ids])
     x0 = crossing(vx_grid, at_out0, i_tau_h, "M1's current at out0")
+    agreement(float(np.interp(x0, first_vx, first_ids)), i_tau_h, "M1's table and the first pass")
     gm_per_i = log_slope(vx_grid, at_out0, x0)
     s0 = float(np.interp(x0, first_vx, first_s))
     d1_0 = float(np.interp(x0, first_vx, first_d1))

@@ -283,3 +283,10 @@ def test_garbled_case_is_really_garbled():
     with open(os.path.join(CASES, "model_parameters_garbled.json")) as handle:
         with pytest.raises(json.JSONDecodeError):
             json.load(handle)
+
+
+def test_agreement_of_a_table_with_a_run():
+    blocks.agreement(34.9e-9, 34.5e-9, "close")
+    for table_value, run_value in ((36e-9, 34.5e-9), (34.5e-9, 36e-9), (34.5e-9, -34.5e-9)):
+        with pytest.raises(blocks.BlockError):
+            blocks.agreement(table_value, run_value, "apart")

@@ -23,8 +23,9 @@ def compose(deck, header, netlist, extra=""):
     return "\n".join([title, f".include {header}", f".include {netlist}", extra, body.replace("$ROOT", ROOT)])
 
 
-def simulate(folder, name, text):
-    """Runs the deck in folder as name.sp and returns its log; any error or op fallback fails."""
+def simulate(folder, name, text, fallback_ok=False):
+    """Runs the deck in folder as name.sp and returns its log; any error fails, and so does an
+    op that fell back to a transient one, unless the caller checks the result another way."""
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(text)
@@ -38,7 +39,7 @@ def simulate(folder, name, text):
         handle.write(log)
     if result.returncode != 0 or re.search(r"(?m)^\s*Error", log):
         raise BenchError(f"{name}: ngspice failed, see {name}.log")
-    if FALLBACK in log:
+    if FALLBACK in log and not fallback_ok:
         raise BenchError(f"{name}: the operating point fell back to a transient one, see {name}.log")
     return log
 

@@ -72,15 +72,23 @@ The thin margins are gain_high_code at slow_cold (0.12 dB) and gain_low_code at 
 
 ## Set-up
 
-The project needs these tools on the PATH: `signoff` (the project's sign-off command, whose last line SIGNOFF PASS is the only signed-off state), xschem, ngspice with the IHP SG13G2 models under $PDK_ROOT (default /opt/pdk), Icarus Verilog (iverilog, with ngspice's d_cosim support for it), Magic and KLayout with the kit's set-up, GNU make, patch, rsync, and Python 3 with NumPy, pytest and the klayout module. `.ci/run` installs the apt and pip packages itself.
+The project needs these tools on the PATH: `signoff` (the project's sign-off command, whose last line SIGNOFF PASS is the only signed-off state), xschem, ngspice with the IHP SG13G2 models under $PDK_ROOT (default /opt/pdk), Icarus Verilog (iverilog, with ngspice's d_cosim support for it), Magic and KLayout with the kit's set-up, OpenROAD and Yosys with OpenROAD-flow-scripts under $FLOW_HOME (default /opt/orfs/flow) for the controller's flow, GNU make, patch, rsync, and Python 3 with NumPy, pytest and the klayout module. `.ci/run` installs the apt and pip packages itself. `make plots` redraws the datasheet's plots from a sign-off run and also needs matplotlib, which CI does not use.
 
 Two commands do all the set-up and run the work:
 
 ```
 make channel    # main job: builds the netlists, the controller and the core's layout, runs the channel bench at tt and prints its figures
-make test       # builds the same and passes the unit tests of the controller, the benches' measurement scripts and the layout checks
+make test       # builds the same and passes the unit tests of the controller, the model, the flow script, the benches' measurement scripts and the layout checks
 ```
 
 The whole sign-off runs with `signoff run signoff/peal4c.toml` and `signoff run signoff/c4_core.toml` (the drawn core alone: DRC, LVS, a core bench and the project's own LU.b and wide-metal checks) from the project's root, and `.ci/run` does all of it on a fresh machine. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which is the state of this release.
 
-signoff/peal4c.limits.toml is a copy of the locked limits, kept unchanged. signoff/peal4c.toml adds the leaves, the core's layout, the benches, the project's own rows and goals, and the planted DAC fault; signoff/c4_core.toml carries the planted layout fault.
+signoff/peal4c.limits.toml is a copy of the locked limits, kept unchanged. signoff/peal4c.toml adds the leaves, the core's layout, the benches, the project's own rows and goals, and three planted faults (a wrong unit count in the DAC's top branch, Ca drawn at twice its size, and a controller that shifts LSB first); signoff/c4_core.toml carries the planted layout fault, a missing tie ring.
+
+## Model, controller and datasheet
+
+The model (model/) is equation (1) of "A Five-Transistor Bandpass Filter Element" with C2eff in place of C2 and its large-signal form, two node equations integrated in Python with M1, Mf and M3 taken from tables. Every parameter comes from block runs on the netlist that signoff simulates at the same corner: the DAC at code 7 for I_tau_h and I_tau_l, M1 under its cascode over x and out, the follower and the attenuator for kappa_p, a and b, and the capacitor arrays and the devices on x and out for the capacitances. The model bench (benches/run_model.py) then runs the ac and noise decks on the transistors and prints the model's f0 against theirs, its own gain and Q, THD and Q against amplitude, and the dynamic range.
+
+The controller (rtl/ctrl.sv) is signed off by a self-checking testbench in Icarus (tb/ctrl_tb.sv, benches/run_logic.py) and by the kit's stock OpenROAD flow (flow/run_flow.py), which routes it and times it at the slow and fast corners with a 5% derate. doc/blocks/ctrl.md gives the host's timing and the flow's settings.
+
+The datasheet is doc/datasheet.rst, with its plots in doc/plots/ and their generator doc/plots/plots.py.
