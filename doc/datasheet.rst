@@ -1,6 +1,6 @@
-=========================
+==========================
 peal4c filter bank channel
-=========================
+==========================
 
 peal4c is one channel of an auditory filter bank for a hearing-aid or cochlear-implant chip on IHP SG13G2. It is a capacitively coupled current conveyor (C4) bandpass with about 25.5 dB of passband gain and a Q of 2.3, whose centre frequency a 6-bit current DAC tunes from about 300 Hz to 6 kHz. A test path copies the filter output to a tester pin, and a small serial controller loads the code and the mode bits. The channel draws under 200 nW from one 1.2 V supply with test mode off.
 
@@ -92,14 +92,75 @@ Tester pin load            20 pF parallel 1 MOhm
 Corners signed off         tt (1.2 V, 27 C); slow_cold (ss, 1.08 V, 0 C, passives wcs); fast_hot (ff, 1.32 V, 70 C, passives bcs)
 =========================  ===================================================
 
-RESULTS_TABLE
+Results
+=======
+
+Every figure below comes from one run of ``.ci/run`` on a clean clone of commit fe20e81 (``signoff run signoff/peal4c.toml``, 8 cores). The Run column names the bench within it. "Extracted" means the transistor benches, with c4_core simulated from its extraction and tune_dac, bias_mirror and test_buf from their schematics with the kit's junction areas and estimated wire loads. "Model" means the Python model with parameters from block runs on the same netlists at the same corner. Rows are at code 7 unless they say otherwise, and a range gives the least and greatest of 10 fixed-seed mismatch samples.
+
+=================================  ===================  ================  ================  ================  =========  ============================  ==========
+Row                                Limit                tt                slow_cold         fast_hot          Source     Run                           State
+=================================  ===================  ================  ================  ================  =========  ============================  ==========
+Passband gain                      24.5 to 27.5 dB      25.36 dB          25.41 dB          25.04 dB          extracted  ac                            met
+Small-signal Q                     at least 1.5         2.33              2.33              2.27              extracted  ac                            met
+f0 at code 0, 10 samples           at most 500 Hz       272 to 303 Hz     279 to 316 Hz     313 to 322 Hz     extracted  tune                          met
+f0 at code 63, 10 samples          at least 5 kHz       5.55 to 6.29 kHz  5.53 to 6.38 kHz  5.97 to 6.30 kHz  extracted  tune                          met
+f0 monotonic in code, 10 samples   1                    1                 1                 1                 extracted  tune                          met
+Input noise, 100 Hz to 10 kHz      at most 35 uV rms    25.7 uV           23.7 uV           28.7 uV           extracted  noise                         met
+THD, 10 mVpp at f0                 at most 2%           3.18%             3.06%             2.69%             extracted  thd                           missed
+Test mode f0 shift                 at most 3%           0.002%            0.003%            0.80%             extracted  testmode                      met
+Pin tracking, passband             at most 0.5 dB       0.031 dB          0.031 dB          0.031 dB          extracted  testmode                      met
+Supply power, test mode off        at most 300 nW       173 nW                                                extracted  power                         met
+Channel tone gain, controller on   24.5 to 27.5 dB      25.34 dB                                              extracted  channel                       met
+Channel works                      1                    1                 1                 1                 extracted  channel                       met
+Ringing after 10 periods           at most 0.1          0.0084            0.0096            0.0056            extracted  stab                          met
+Gain at code 0                     24.5 to 27.5 dB      25.57 dB          25.76 dB          24.73 dB          extracted  ac_low                        met
+Gain at code 63                    24.5 to 27.5 dB      25.11 dB          24.62 dB          25.00 dB          extracted  ac_high                       met
+Q at code 0 and 63                 at least 1.5         2.40, 2.32        2.43, 2.19        2.23, 2.30        extracted  ac_low, ac_high               met
+Release shift of out, 10 samples   -20 to 20 mV         -9.7 to 3.3 mV                                        extracted  release                       met
+Model f0 against transistors       at most 5%           0.48%             0.26%             1.86%             model      model                         met
+Model gain                         24.5 to 27.5 dB      25.54 dB          25.58 dB          25.49 dB          model      model                         met
+Model Q                            at least 1.5         2.37              2.38              2.36              model      model                         met
+Dynamic range (stretch)            at least 48 dB       42.1 dB           42.1 dB           42.4 dB           model      model                         missed
+Fall of Q, 1 to 30 mVpp (stretch)  none                 5.9%              40.1%             8.5%              model      model                         printed
+Controller testbench failures      0                    0                                                     RTL        logic (Icarus)                met
+Unknown outputs after reset        0                    0                                                     RTL        logic (Icarus)                met
+Worst setup slack                  at least 0 ns        48.56 ns                                              routed     flow (slow and fast corners)  met
+Worst hold slack                   at least 0 ns        0.186 ns                                              routed     flow (slow and fast corners)  met
+Route violations                   0                    0                                                     routed     flow                          met
+=================================  ===================  ================  ================  ================  =========  ============================  ==========
+
+The controller's rows and the power row are taken once, in the tt column. The flow times the routed controller at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners of the kit's standard cells with a 5% derate, and prints the worst of both.
+
+The model's THD at 10 mVpp is 3.24%, 3.48% and 2.80% against the transistors' 3.18%, 3.06% and 2.69%, and its gain at 1 mVpp, which includes the amplifier's finite gain through M1's and M3's tables, is within 0.05 dB of the ac bench at tt. Equation (1) itself leaves that finite gain out and reads about 0.2 dB high. The input that gives 3% THD is 9.2, 8.5 and 10.7 mVpp.
 
 Plots
 =====
 
-PLOTS
+The plots are drawn by ``python3 doc/plots/plots.py`` (``make plots``) from the run folders of the same run. The layout picture is drawn by ``layout/png.py``.
+
+.. figure:: plots/ac_response.png
+
+   AC response from the mic source to out at codes 0, 7 and 63, tt, extracted core (ac_low, ac and ac_high benches).
+
+.. figure:: plots/f0_code.png
+
+   Centre frequency against code at the three corners, 10 mismatch samples each, extracted core (tune bench). The dashed lines mark 500 Hz and 5 kHz.
+
+.. figure:: plots/noise_density.png
+
+   Input-referred noise density at code 7, extracted core (noise bench). Here each frequency is referred by the gain at that frequency; the noise row refers the integrated output noise by the peak gain.
+
+.. figure:: plots/model_amplitude.png
+
+   THD at f0 and Q against input amplitude, from the model at the three corners (model bench). At slow_cold out sits at 0.84 V on a 1.08 V supply. At 30 mVpp its positive peaks reach 1.04 V, where M3's current has fallen by a fifth (the model's M3 table), so Q falls to 1.39. At 10 mVpp the peaks stay below 0.94 V.
+
+.. figure:: layout_c4_core.png
+
+   The drawn C4 core (layout/c4_core.tcl), DRC and LVS clean in ``signoff run signoff/c4_core.toml``.
 
 Open items
 ==========
 
-OPEN_ITEMS
+THD at 10 mVpp misses the 2% limit at every corner. M1 on its raised source and Mf behind the attenuator are both exponential, and their second harmonics add at out. Five variants were tried (doc/records/thd_variants.txt), the best 2.74% at tt at a noise cost of 39.8 uV. The model agrees with the transistors here, and it puts the input for 3% THD near 9 mVpp, so the dynamic range stretch row reads 42 dB against its 48 dB goal.
+
+A0 at code 7 is 56.4, 57.0 and 49.5 dB (ac bench), below the 60 dB that the architecture plans, and the gain rows are met with it. Mr rectifies a large tone, so out's DC rises by up to 51 mV at 10 mVpp and 198 mV at 30 mVpp, and returns within the hold row after the tone stops. The drop across the bp_t filter resistor is 1.38 mV at fast_hot against a 1 mV budget, while I_tau at release stays within 3.5% of its final value. signoff/pending lists every open item with its figures.

@@ -51,7 +51,7 @@ The plan was reviewed before any transistor work, and each finding was fixed in 
      - Malformed serial frames load test mode or a wrong code.
      - medium
      - Latch only after exactly 8 sclk edges; read back the word in force.
-     - Open in sign-off: the controller's logic bench row is pending. The pytest bench (tests/test_ctrl.py) covers 7-edge, 9-edge and glitched frames.
+     - logic bench (tb/ctrl_tb.sv through benches/run_logic.py), rows logic_bench and logic_reset: frames of 0, 1, 7, 9, 16 and 24 edges, a glitch on cs_n after each of edges 1 to 7, sclk at the limits of the host's timing and reset at every point of a frame, checked against a model of the frame rules. Met: failures = 0, reset_unknowns = 0. The LSB-first fault fails logic_bench.
    * - R9
      - Code 63 reaches only 5.0 kHz hot with high capacitors.
      - medium
