@@ -106,7 +106,7 @@ These came up while the core moved to M1 on the raised source Md. Figures name t
 
 ## Model
 
-**kappa_eff = 1 overstated gain and Q.** With kappa_eff = 1 in the damping term, as the plan had it, equation (1) gave 26.10 dB and Q 2.50 at tt, on parameters from the model's block runs made by hand on the extracted core, against 25.36 dB and 2.33 from the ac bench. The follower sees x - g = (1 - b) x - a out, and 1 - b equals a only if g has no capacitance of its own. The extraction gives g 0.22 pF to ground, mostly the bottom plates of CA and CB, and the attenuator run reads a = 0.070 and b = 0.913. Equation (1) keeps its form with kappa_eff = a / (1 - b), which is 0.81, and then gives 25.54 dB and Q 2.37 (model bench in .ci/run on fe20e81).
+**kappa_eff = 1 overstated gain and Q.** With kappa_eff = 1 in the damping term, as the plan had it, equation (1) gave 26.10 dB and Q 2.50 at tt, on parameters from the model's block runs made by hand on the extracted core, against 25.36 dB and 2.33 from the ac bench. The follower sees x - g = (1 - b) x - a out, and 1 - b equals a only if g has no capacitance of its own. The extraction gives g 0.22 pF to ground, mostly the bottom plates of CA and CB, and the attenuator run reads a = 0.070 and b = 0.913. Equation (1) keeps its form with kappa_eff = a / (1 - b), which is 0.81, and then gives 25.54 dB and Q 2.37 (model bench in .ci/run on 72c0c1f).
 
 **One Mr segment at VGS = 0 loaded g at fast_hot.** The first attenuator run held Mr's gate at g's level. At fast_hot the one segment in that run conducted tens of nS, b read 0.866 instead of 0.912, and kappa_eff fell to 0.49, so the model's gain came out at 24.50 dB, on the limit. The whole chain is biased above 22 GOhm and carries nothing at f0, so the run now puts Mr's gates at vss.
 
