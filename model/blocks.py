@@ -136,6 +136,11 @@ def mapper(prefix, held):
     return map_net
 
 
+def bias_block():
+    """bias_mirror on the bench's 5 nA reference, test mode off; its bn_ls biases the ls sinks."""
+    return [f"Iref a_iref 0 {IREF:g}", "xbias a_iref 0 a_bp_ref a_bn_ls a_bp_r a_bp_buf vdd 0 bias_mirror"]
+
+
 def dac_block(netlist, vdd, x_level, out_level):
     """bias_mirror and tune_dac at the code, bp_t loaded by every core gate on it.
 
@@ -146,8 +151,7 @@ def dac_block(netlist, vdd, x_level, out_level):
     drains = {"out": "a_out", "x": "a_x"}
     held = {"bp_t": "a_bp_t", **drains}
     lines = [
-        "Iref a_iref 0 5n",
-        "xbias a_iref 0 a_bp_ref a_bn_ls a_bp_r a_bp_buf vdd 0 bias_mirror",
+        *bias_block(),
         "xdac a_bp_ref " + " ".join(f"a_code{bit}" for bit in range(5, -1, -1)) + " 0 a_bp_t vdd 0 tune_dac",
         *[f"Va_code{bit} a_code{bit} 0 {vdd if (CODE >> bit) & 1 else 0}" for bit in range(6)],
         f"Va_out a_out 0 {out_level:.6g}",
@@ -359,7 +363,8 @@ def measure(folder, header, netlist_path, corner, vdd, temp_c):
     vx_grid = np.round(x0 + np.arange(-0.3, 0.3 + 1e-9, 0.004), 4)
     out_grid = np.round(np.arange(math.ceil((s_guess + 0.02) * 100) / 100, vdd + 1e-9, 0.01), 4)
     # One deck each, because together they failed the .op at fast_hot. At fast_hot the M3 deck's
-    # .op still falls back to a transient one, so each table is checked against the DAC run.
+    # .op still falls back to a transient one, so that deck alone may, and its table is checked
+    # against the DAC run, whose .op converged.
     held_bp_t = f"Vc_bp_t c_bp_t 0 {bp_t:.6g}"
     runs = {
         "m1": ([held_bp_t] + cascode_block(netlist, "c_bp_t"),
@@ -372,7 +377,7 @@ def measure(folder, header, netlist_path, corner, vdd, temp_c):
     }
     for name, (body, control) in runs.items():
         simulate(folder, f"blocks_3_{name}", deck(f"model blocks, {name} table", header, netlist_path, body,
-                                                  [TIGHT] + control), fallback_ok=True)
+                                                  [TIGHT] + control), fallback_ok=name == "m3")
 
     mf_g, (mf_ids,) = table(folder, "mf.txt", 1)
     mf_vxg, mf_ids = x0 - mf_g[::-1], mf_ids[::-1]
@@ -410,8 +415,7 @@ def measure(folder, header, netlist_path, corner, vdd, temp_c):
               "bp_t": bp_t, "p_ml": vdd, "p_m3": vdd, "out_rep": out0, "ls_rep": g0, "vr": g0, "r1": g0}
     omega = 2 * math.pi * 1e3
     body = (attenuator_block(netlist, levels) + mim_block(netlist) + node_block(netlist, "x", levels)
-            + node_block(netlist, "out", levels) + ["Iref a_iref 0 5n",
-                                                     "xbias a_iref 0 a_bp_ref a_bn_ls a_bp_r a_bp_buf vdd 0 bias_mirror"])
+            + node_block(netlist, "out", levels) + bias_block())
     control = ["ac lin 1 1k 1k",
                "let a_re = real(v(t_g))", "let ca_im = imag(i(vt_out))",
                *[f"let {name}_im = imag(i(vk_{name}))" for name in MIM_GROUPS],
