@@ -98,7 +98,7 @@ Corners signed off         tt (1.2 V, 27 C); slow_cold (ss, 1.08 V, 0 C, passive
 Results
 =======
 
-Every figure below comes from one run of ``.ci/run`` on a clean clone of commit 72c0c1f (``signoff run signoff/peal4c.toml``, 8 cores). The Run column names the bench within it. "Extracted" means the transistor benches, with c4_core simulated from its extraction and tune_dac, bias_mirror and test_buf from their schematics with the kit's junction areas and estimated wire loads. "Model" means the Python model with parameters from block runs on the same netlists at the same corner. Rows are at code 7 unless they say otherwise, and a range gives the least and greatest of 10 fixed-seed mismatch samples.
+Every figure below comes from one run of ``.ci/run`` on a clean clone of commit f1eb9a5 (``signoff run signoff/peal4c.toml``, 8 cores). The Run column names the bench within it. "Extracted" means the transistor benches, with c4_core simulated from its extraction and tune_dac, bias_mirror and test_buf from their schematics with the kit's junction areas and estimated wire loads. "Model" means the Python model with parameters from block runs on the same netlists at the same corner. Rows are at code 7 unless they say otherwise, and a range gives the least and greatest of 10 fixed-seed mismatch samples.
 
 =================================  ===================  ================  ================  ================  =========  ============================  ==========
 Row                                Limit                tt                slow_cold         fast_hot          Source     Run                           State

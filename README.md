@@ -40,7 +40,7 @@ Block notes are in doc/blocks/, design failures with their causes and fixes in d
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of 72c0c1f (`signoff run signoff/peal4c.toml`, 8 cores); later commits change only documents, plots and signoff/pending. c4_core is simulated from its extraction (the layout key in signoff/peal4c.toml); tune_dac, bias_mirror and test_buf from their schematics with the kit's junction areas and estimated wire loads. Rows are at code 7 unless they say otherwise; rows with samples give the range over 10 fixed-seed mismatch samples. A run writes the same figures to build/signoff/peal4c/spec/table.md and values.csv. Rows not met, and parts not built yet, are listed with their figures and reasons in signoff/pending, which CI prints.
+Every figure below is from one run of `.ci/run` on a clean clone of f1eb9a5 (`signoff run signoff/peal4c.toml`, 8 cores); later commits change only documents, plots and signoff/pending. c4_core is simulated from its extraction (the layout key in signoff/peal4c.toml); tune_dac, bias_mirror and test_buf from their schematics with the kit's junction areas and estimated wire loads. Rows are at code 7 unless they say otherwise; rows with samples give the range over 10 fixed-seed mismatch samples. A run writes the same figures to build/signoff/peal4c/spec/table.md and values.csv. Rows not met, and parts not built yet, are listed with their figures and reasons in signoff/pending, which CI prints.
 
 | Row | Limit | tt | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
@@ -74,7 +74,7 @@ Every figure below is from one run of `.ci/run` on a clean clone of 72c0c1f (`si
 | flow_setup, flow_hold (routed, slow and fast corners, 5% derate) | at least 0 ns | 48.56 ns; 0.186 ns | | | met |
 | flow_route (routed) | 0 | 0 | | | met |
 
-The thin margins are gain_high_code at slow_cold (0.12 dB) and gain_low_code at fast_hot (0.23 dB). A0 at code 7 is 56.4, 57.0 and 49.5 dB (ac.a0_db), under the 60 dB that the architecture plans; it is listed in signoff/pending with the other open items of the design. The model's THD at 10 mVpp (3.24, 3.48 and 2.80%) follows the thd bench, and it puts 3% THD at 9.2, 8.5 and 10.7 mVpp in, which is why the dynamic range stretch row reads 42 dB. At slow_cold its Q falls by 40% at 30 mVpp, because out's positive peaks then leave M3's saturation (doc/design_notes.md). The planted faults are each caught in the same run: the DAC fault by dac_monotonic, the Ca fault by model_gain (20.5 dB), the LSB-first controller by logic_bench (18118 failures), and the missing tie ring by the layout's own LU.b row. The same run of `signoff run signoff/c4_core.toml` gives SIGNOFF PASS for the drawn core alone (doc/blocks/c4_core_layout.md). .ci/run took 39 min 12 s of wall time, over the 30 minutes that CI aims at (doc/records/bench_times.txt, and signoff/pending).
+The thin margins are gain_high_code at slow_cold (0.12 dB) and gain_low_code at fast_hot (0.23 dB). A0 at code 7 is 56.4, 57.0 and 49.5 dB (ac.a0_db), under the 60 dB that the architecture plans; it is listed in signoff/pending with the other open items of the design. The model's THD at 10 mVpp (3.24, 3.48 and 2.80%) follows the thd bench, and it puts 3% THD at 9.2, 8.5 and 10.7 mVpp in, which is why the dynamic range stretch row reads 42 dB. At slow_cold its Q falls by 40% at 30 mVpp, because out's positive peaks then leave M3's saturation (doc/design_notes.md). The planted faults are each caught in the same run: the DAC fault by dac_monotonic, the Ca fault by model_gain (20.5 dB), the LSB-first controller by logic_bench (18118 failures), and the missing tie ring by the layout's own LU.b row. The same run of `signoff run signoff/c4_core.toml` gives SIGNOFF PASS for the drawn core alone (doc/blocks/c4_core_layout.md). .ci/run took 36 min 16 s of wall time, over the 30 minutes that CI aims at (doc/records/bench_times.txt, and signoff/pending).
 
 ## Set-up
 

@@ -106,11 +106,13 @@ These came up while the core moved to M1 on the raised source Md. Figures name t
 
 ## Model
 
-**kappa_eff = 1 overstated gain and Q.** With kappa_eff = 1 in the damping term, as the plan had it, equation (1) gave 26.10 dB and Q 2.50 at tt, on parameters from the model's block runs made by hand on the extracted core, against 25.36 dB and 2.33 from the ac bench. The follower sees x - g = (1 - b) x - a out, and 1 - b equals a only if g has no capacitance of its own. The extraction gives g 0.22 pF to ground, mostly the bottom plates of CA and CB, and the attenuator run reads a = 0.070 and b = 0.913. Equation (1) keeps its form with kappa_eff = a / (1 - b), which is 0.81, and then gives 25.54 dB and Q 2.37 (model bench in .ci/run on 72c0c1f).
+**kappa_eff = 1 overstated gain and Q.** With kappa_eff = 1 in the damping term, as the plan had it, equation (1) gave 26.10 dB and Q 2.50 at tt, on parameters from the model's block runs made by hand on the extracted core, against 25.36 dB and 2.33 from the ac bench. The follower sees x - g = (1 - b) x - a out, and 1 - b equals a only if g has no capacitance of its own. The extraction gives g 0.22 pF to ground, mostly the bottom plates of CA and CB, and the attenuator run reads a = 0.070 and b = 0.913. Equation (1) keeps its form with kappa_eff = a / (1 - b), which is 0.81, and then gives 25.54 dB and Q 2.37 (model bench in .ci/run on f1eb9a5).
 
 **One Mr segment at VGS = 0 loaded g at fast_hot.** The first attenuator run held Mr's gate at g's level. At fast_hot the one segment in that run conducted tens of nS, b read 0.866 instead of 0.912, and kappa_eff fell to 0.49, so the model's gain came out at 24.50 dB, on the limit. The whole chain is biased above 22 GOhm and carries nothing at f0, so the run now puts Mr's gates at vss.
 
 **Solver noise read as distortion.** The first large-signal tables came from sweeps at the benches' reltol of 1e-4, which leaves about 3 pA of noise on currents of 34 nA. M3's output conductance moves its current by less than that over a 2 mV step, and the tables' ripple gave 0.5% THD at 1 mVpp, where the distortion should scale with the amplitude. The table sweeps now run at reltol = 1e-6 (tighter settings stopped the .op of the M3 sweep), and with smooth (Catmull-Rom) interpolation the THD at 0.5, 1 and 2 mVpp is 0.16, 0.33 and 0.65% (tt, on the block runs made by hand).
+
+**The table decks did not converge together at fast_hot.** With M1's 2D sweep, M3's sweep and Mf's sweep in one deck, the .op at fast_hot failed gmin and source stepping and fell back to a transient one, while each of them alone converged. They now run as three decks. M3's deck alone still falls back at fast_hot (a stack of two pMOS between held sources, so the pseudo-transient's end is its only DC state). That deck alone is allowed to, and its table must agree within 2% with M3's current in the DAC run, whose .op converges. M1's table is held to the first pass the same way.
 
 **Headroom decides Q at 30 mVpp.** A first large-signal core with M1's transfer at a fixed drain and M3 as a fixed current kept out's whole 0.57 Vpp swing at 30 mVpp in and gave a Q drop of 3%. M1 is now a table over x and out with M2 and its bias branch in place, and M3 a table over out, so M2 leaving saturation and M3 nearing the supply both limit the swing. At slow_cold out sits at 0.84 V on 1.08 V, and at 30 mVpp its positive peaks reach 1.04 V, where M3's table has fallen from 34.9 to 27.8 nA, so the model's Q falls from 2.31 to 1.39 (a 40% fall, against 6% at tt and 8% at fast_hot). The negative peaks (0.65 V) leave M1's current within 0.3% of its value at out0. This is a record of the stretch row, not a limit.
 
