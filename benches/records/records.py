@@ -425,11 +425,49 @@ def crossings_core():
           + ".")
 
 
+def push_pull_leakage():
+    corner, code = "fast_hot", 0
+    stack = ("mpa", "mpb")
+    segments = [f"mh{i}" for i in range(1, 5)]
+    deck = header(corner) + static(code=code) + ".control\nop\n"
+    deck += "".join(f"print {probe(m, 'pmos', p)}\n" for m in stack for p in ("ids", "igs", "igd", "igb"))
+    deck += "".join(f"print {probe('mhs', 'pmos', p)}\n" for p in ("ids", "igd", "idb"))
+    deck += "".join(f"print {probe(s, 'pmos', 'gds')}\n" for s in segments)
+    deck += "print v(xdut.xcore.h)-v(xdut.bp_t)\n"
+    deck += "ac dec 100 50 20k\nlet gdb = db(v(out))\nmeas ac peak max gdb\nlet half = peak - 3.0103\n"
+    deck += "meas ac f_lo when gdb=half rise=1\nmeas ac f_hi when gdb=half fall=1\n.endc\n.end\n"
+    values = run(deck)
+    get = lambda name, p: values[probe(name, "pmos", p).lower()]
+    resistance = series_resistance([get(s, "gds") for s in segments])
+    f0 = (values["f_lo"] * values["f_hi"]) ** 0.5
+    caps = core_caps()
+    c_h = (caps["CC"] + caps["CH"]) * 1e-12
+    corner_hz = 1 / (2 * 3.141592653589793 * resistance * c_h)
+    gate = sum(get(m, p) for m in stack for p in ("igs", "igd", "igb"))
+    shift = values["v(xdut.xcore.h)-v(xdut.bp_t)"]
+    ut = 8.617e-5 * (70 + 273.15)
+    kappa_p = 0.68
+    rows = [[f"{m.upper()} gate ({p})", fmt(get(m, p), 1e12)] for m in stack for p in ("igs", "igd", "igb")]
+    rows += [
+        ["MPA and MPB gates together", fmt(gate, 1e12)],
+        ["MHS channel, drain on h (off switch)", fmt(get("mhs", "ids"), 1e12)],
+        ["MHS gate to drain (igd), gate at vdd", fmt(get("mhs", "igd"), 1e12)],
+        ["MHS drain junction to its n-well (idb)", fmt(get("mhs", "idb"), 1e12)],
+    ]
+    note = (f"At {corner}, code {code}, settle low: I_p = {abs(get('mpb', 'ids')) * 1e9:.3f} nA, f0 = {f0:.0f} Hz. "
+            f"Rh = {resistance / 1e6:.0f} MOhm (sum of the four segments' channel resistances), Cc + Ch = {c_h * 1e12:.1f} pF "
+            f"(MIM only), corner {corner_hz:.1f} Hz (f0 / {f0 / corner_hz:.1f}). v(h) - v(bp_t) = {shift * 1e3:.3f} mV, "
+            f"which moves I_p by {abs(shift) * kappa_p / ut * 100:.1f}% at kappa_p = {kappa_p} (bound 5%). "
+            "Currents are ngspice's PSP operating-point output (igd, igb and idb between the named terminals).")
+    write("leakage_h_fast_hot", "Currents into h at fast_hot and code 0 (pA)", rows, ["path", "current_pa"], note)
+
+
 RECORDS = {
     "op_tt": operating_point,
     "headroom": headroom,
     "noise_contributions": noise_contributions,
     "leakage_fast_hot": leakage,
+    "leakage_h_fast_hot": push_pull_leakage,
     "mr_resistance": mr_resistance,
     "f0_spread": f0_spread,
     "rectification": rectification,
