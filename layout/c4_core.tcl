@@ -6,14 +6,15 @@ set cap_unit 18.0
 set quiet {g out}
 
 # Rows from the bottom up. An n row sits on the substrate with a tie stripe below it, a p row
-# in one n-well at vdd with its tie stripe above. A group starting with "ring" gets a tie ring.
+# in one n-well at vdd with its tie stripe above, or at the well net that the row names after its
+# groups. A group starting with "ring" gets a tie ring.
 # An entry is a device (all its fingers left) or {abba A B [count]}, two devices whose
 # fingers are interdigitated A B B A.
 set rows {
     {n {
         {ring {abba M1 M1R}}
         {ring {abba M2 M2R}}
-        {M2B MIN MON MRS MS2}
+        {M2B MIN MON MRS MS2 MWS}
         {{abba MLSS MLSSR}}
     }}
     {n {{MRB} {MRF}}}
@@ -21,8 +22,9 @@ set rows {
     {n {{MLSR}}}
     {p {
         {ring {abba MD MDR}}
-        {MDB MIP MOP MRC MRP}
-    }}
+        {MDB}
+    } wd}
+    {p {{MIP MOP MRC MRP MWB MWR MWT}}}
     {p {{{abba M3A M3RA 9}}}}
     {p {{{abba M3B M3RB 9}}}}
     {p {{{abba M3A M3RA 9}}}}
@@ -57,6 +59,7 @@ proc microns {text} {
 }
 
 set devices [dict create]
+set wells [dict create]
 set capacitors {}
 set handle [open $netlist]
 set lines [split [string map [list "\n+" " "] [read $handle]] "\n"]
@@ -81,10 +84,8 @@ foreach line $lines {
             if {[dict get $parameters m] != 1} {error "$name: m is not drawn, use ng"}
             lassign [lrange $words 1 4] drain gate source bulk
             set type [expr {$model eq "sg13_lv_nmos" ? "n" : "p"}]
-            if {$type eq "p" && $bulk ne "vdd"} {
-                if {$bulk ne $source} {error "$name: own well must be tied to its source"}
-                set type pw
-            }
+            if {$type eq "p" && $bulk ne "vdd" && $bulk eq $source} {set type pw}
+            dict set wells $name $bulk
             set fingers [dict get $parameters ng]
             dict set devices $name [list $type [expr {$w / $fingers}] $l $drain $gate $source $fingers]
         }
@@ -247,20 +248,24 @@ set channel_supply {}
 set right_edge 0.0
 set channel 0
 foreach row $rows {
-    lassign $row kind groups
+    lassign $row kind groups well
+    if {$well eq ""} {set well [expr {$kind eq "n" ? "vss" : "vdd"}]}
     set expanded {}
     foreach group $groups {
         set ring [expr {[lindex $group 0] eq "ring"}]
         lappend expanded [list $ring [expand [lrange $group $ring end]]]
     }
 
-    set row_nets [list [expr {$kind eq "n" ? "vss" : "vdd"}]]
+    set row_nets [list $well]
     if {$channel == [llength $rows] - 1} {lappend row_nets {*}$fixed}
     set below 0.0
     set above 0.0
     foreach group $expanded {
         foreach finger [lindex $group 1] {
             lassign [dict get $devices [lindex $finger 0]] type w l drain gate source
+            if {$type ne "pw" && [dict get $wells [lindex $finger 0]] ne $well} {
+                error "[lindex $finger 0]: bulk [dict get $wells [lindex $finger 0]] in a row on $well"
+            }
             lassign [mos_cell [string index $type 0] $w $l] def width height
             foreach net [list $drain $gate $source] {if {$net ni $row_nets} {lappend row_nets $net}}
             set below [expr {max($below, $height / 2.0 + ($type eq "pw" ? 1.6 : 0.0))}]
@@ -373,7 +378,7 @@ foreach row $rows {
     # tie stripe, strapped at its left end
     tie_stripe $kind 0.5 $stripe_y $row_right [expr {$stripe_y + 0.5}]
     via1_pad 1.0 [expr {$stripe_y + 0.25}]
-    foot [expr {$kind eq "n" ? "vss" : "vdd"}] $channel 1.0 [expr {$stripe_y + 0.25}]
+    foot $well $channel 1.0 [expr {$stripe_y + 0.25}]
     if {$kind eq "p"} {
         rect nwell -0.5 $y [expr {$row_right + 1.0}] [expr {$stripe_y + 1.0}]
     }

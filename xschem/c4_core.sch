@@ -44,7 +44,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MD l=2u w=20u ng=4 m=1 model=sg13
 C {lab_pin.sym} 20 770 0 1 {name=sMD lab=s}
 C {lab_pin.sym} -20 800 0 0 {name=gMD lab=vss}
 C {lab_pin.sym} 20 830 0 1 {name=dMD lab=vss}
-C {lab_pin.sym} 20 800 0 1 {name=bMD lab=vdd}
+C {lab_pin.sym} 20 800 0 1 {name=bMD lab=wd}
 T {raised source Md: its VSG lifts s by 0.3 to 0.45 V, so x and g clear vss; degenerates M1 to about 0.55 gm1} 140 780 0 0 0.15 0.15 {}
 
 T {follower and its source} 900 -300 0 0 0.25 0.25 {}
@@ -210,7 +210,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 2300 0 0 {name=MDR l=2u w=20u ng=4 m=1 model=sg
 C {lab_pin.sym} 20 2270 0 1 {name=sMDR lab=s_rep}
 C {lab_pin.sym} -20 2300 0 0 {name=gMDR lab=vss}
 C {lab_pin.sym} 20 2330 0 1 {name=dMDR lab=vss}
-C {lab_pin.sym} 20 2300 0 1 {name=bMDR lab=vdd}
+C {lab_pin.sym} 20 2300 0 1 {name=bMDR lab=wd}
 T {copy of MD} 140 2280 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1500 0 0 {name=MLRA l=20u w=4.5u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1470 0 1 {name=sMLRA lab=vdd}
@@ -270,7 +270,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2700 2100 0 0 {name=MDB l=2u w=5u ng=1 m=1 model=
 C {lab_pin.sym} 2720 2070 0 1 {name=sMDB lab=sb}
 C {lab_pin.sym} 2680 2100 0 0 {name=gMDB lab=vss}
 C {lab_pin.sym} 2720 2130 0 1 {name=dMDB lab=vss}
-C {lab_pin.sym} 2720 2100 0 1 {name=bMDB lab=vdd}
+C {lab_pin.sym} 2720 2100 0 1 {name=bMDB lab=wd}
 T {one MD finger at a quarter current: sb tracks s} 2840 2080 0 0 0.15 0.15 {}
 
 T {settle switches} 3600 1200 0 0 0.25 0.25 {}
@@ -352,3 +352,33 @@ C {capa.sym} 2100 3300 0 0 {name=CPS value=20f m=1}
 C {lab_pin.sym} 2100 3270 0 0 {name=tCPS lab=s}
 C {lab_pin.sym} 2100 3330 0 0 {name=bCPS lab=vss}
 T {s wiring} 2140 3300 0 0 0.15 0.15 {}
+
+T {well filter: the n-well of MD, MDR and MDB on wd} 0 3600 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3900 0 0 {name=MWS l=20u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3870 0 1 {name=dMWS lab=wg}
+C {lab_pin.sym} -20 3900 0 0 {name=gMWS lab=bn_ls}
+C {lab_pin.sym} 20 3930 0 1 {name=sMWS lab=vss}
+C {lab_pin.sym} 20 3900 0 1 {name=bMWS lab=vss}
+T {one bn_ls unit, 1 nA} 140 3880 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 3900 0 0 {name=MWB l=10u w=6u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 3870 0 1 {name=sMWB lab=vdd}
+C {lab_pin.sym} 680 3900 0 0 {name=gMWB lab=wg}
+C {lab_pin.sym} 720 3930 0 1 {name=dMWB lab=wg}
+C {lab_pin.sym} 720 3900 0 1 {name=bMWB lab=vdd}
+T {six MWR fingers as a diode: MWR saturates at a sixth of the bn_ls unit, 0.21 nA at tt and 0.28 nA at fast_hot} 840 3880 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 3900 0 0 {name=MWR l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 3870 0 1 {name=sMWR lab=vdd}
+C {lab_pin.sym} 1380 3900 0 0 {name=gMWR lab=wg}
+C {lab_pin.sym} 1420 3930 0 1 {name=dMWR lab=wd}
+C {lab_pin.sym} 1420 3900 0 1 {name=bMWR lab=vdd}
+T {R = U_T over its saturated current, 0.13 GOhm at tt. It carries the junction leakage of the three wells, 0.17 nA at fast_hot, which puts wd 25 mV under vdd there. A smaller current leaves too little over that leakage, and wd falls away} 1540 3880 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 3900 0 0 {name=MWT l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 3870 0 1 {name=sMWT lab=vdd}
+C {lab_pin.sym} 2080 3900 0 0 {name=gMWT lab=settle_n}
+C {lab_pin.sym} 2120 3930 0 1 {name=dMWT lab=wd}
+C {lab_pin.sym} 2120 3900 0 1 {name=bMWT lab=vdd}
+T {ties wd to vdd while settle is high, because MWR alone would charge CWD for about half a second at power-up; long, since its off current adds to MWR's} 2240 3880 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 3900 0 0 {name=CWD model=cap_cmim w=18e-6 l=18e-6 m=210 spiceprefix=X}
+C {lab_pin.sym} 2800 3870 0 0 {name=tCWD lab=wd}
+C {lab_pin.sym} 2800 3930 0 0 {name=bCWD lab=vss}
+T {210 units, 103 pF: the corner is 12.2 Hz at tt and 11.7 Hz at slow_cold. The leakage fixes MWR's least current, and with it the capacitor} 2840 3900 0 0 0.15 0.15 {}
