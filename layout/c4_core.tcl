@@ -5,6 +5,11 @@ set ports {in out ls bp_t bn_ls bp_r settle vdd vss}
 set cap_unit 18.0
 set quiet {g out}
 
+# Capacitors that match nothing are drawn in columns of their own left of the array, behind
+# its dummy ring. Interleaved with C1, the well filter's plates took 58 fF from in, and at
+# 0.02 Hz that moved s through Md's body as much as x did.
+set apart {CWD}
+
 # Rows from the bottom up. An n row sits on the substrate with a tie stripe below it, a p row
 # in one n-well at vdd with its tie stripe above, or at the well net that the row names after its
 # groups. A group starting with "ring" gets a tie ring.
@@ -397,10 +402,13 @@ dict for {name device} $devices {
 
 # capacitor array: common centroid in the middle, a ring of dummies around it
 set units {}
+set apart_units {}
 set c2 {}
 foreach capacitor $capacitors {
     lassign $capacitor name top bottom w count
-    if {abs($w - $cap_unit) < 0.01} {
+    if {$name in $apart} {
+        lappend apart_units $name $top $bottom $count
+    } elseif {abs($w - $cap_unit) < 0.01} {
         lappend units $name $top $bottom $count
     } elseif {$count == 1} {
         set c2 [list $name $top $bottom $w]
@@ -511,6 +519,23 @@ for {set c 0} {$c < $columns + 2} {incr c} {
     }
     lappend cells $column
 }
+
+# apart columns, filled with dummies at the end
+set spare {}
+foreach {name top bottom count} $apart_units {
+    dict set plate_nets $name [list $top $bottom]
+    for {set k 0} {$k < $count} {incr k} {lappend spare $name}
+}
+set apart_cells {}
+while {[llength $spare]} {
+    set column {}
+    for {set r 0} {$r < $lines + 2} {incr r} {
+        lappend column [list [expr {[llength $spare] ? [lindex $spare 0] : "dummy"}] $r]
+        set spare [lrange $spare 1 end]
+    }
+    lappend apart_cells $column
+}
+set cells [concat $apart_cells $cells]
 
 # Each unit's plates reach the tracks in the gap to its right: the top plate on TopMetal1
 # down through Metal5, the bottom plate on Metal5. The tracks run down on Metal4.
