@@ -29,7 +29,8 @@ set rows {
         {ring {abba MD MDR}}
         {MDB}
     } wd}
-    {p {{MIP MOP MRC MRP MWB MWR MWT}}}
+    {p {{MIP MOP MRC MRP MWB MWR1 MWR2 MWR3 MWR4 MWR5 MWT}}}
+    {p {{MWL}} wg}
     {p {{{abba M3A M3RA 9}}}}
     {p {{{abba M3B M3RB 9}}}}
     {p {{{abba M3A M3RA 9}}}}

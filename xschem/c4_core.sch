@@ -40,7 +40,7 @@ C {lab_pin.sym} -20 600 0 0 {name=gM1 lab=x}
 C {lab_pin.sym} 20 630 0 1 {name=sM1 lab=s}
 C {lab_pin.sym} 20 600 0 1 {name=bM1 lab=vss}
 T {weak inversion at every code and corner; 80 um2 for flicker} 140 580 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MD l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MD l=2u w=11.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=sMD lab=s}
 C {lab_pin.sym} -20 800 0 0 {name=gMD lab=vss}
 C {lab_pin.sym} 20 830 0 1 {name=dMD lab=vss}
@@ -206,7 +206,7 @@ C {lab_pin.sym} -20 2100 0 0 {name=gM1R lab=x_rep}
 C {lab_pin.sym} 20 2130 0 1 {name=sM1R lab=s_rep}
 C {lab_pin.sym} 20 2100 0 1 {name=bM1R lab=vss}
 T {copy of M1} 140 2080 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2300 0 0 {name=MDR l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2300 0 0 {name=MDR l=2u w=11.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2270 0 1 {name=sMDR lab=s_rep}
 C {lab_pin.sym} -20 2300 0 0 {name=gMDR lab=vss}
 C {lab_pin.sym} 20 2330 0 1 {name=dMDR lab=vss}
@@ -266,7 +266,7 @@ C {lab_pin.sym} 2680 1900 0 0 {name=gM2B lab=vc2}
 C {lab_pin.sym} 2720 1930 0 1 {name=sM2B lab=sb}
 C {lab_pin.sym} 2720 1900 0 1 {name=bM2B lab=vss}
 T {dense diode, W/L 0.4: vc2 sits n U_T ln 40 above what M2 needs; this splits the room between M1 (about 45 mV) and M2 (at least 35 mV at fast_hot)} 2840 1880 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 2100 0 0 {name=MDB l=2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 2100 0 0 {name=MDB l=2u w=2.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 2070 0 1 {name=sMDB lab=sb}
 C {lab_pin.sym} 2680 2100 0 0 {name=gMDB lab=vss}
 C {lab_pin.sym} 2720 2130 0 1 {name=dMDB lab=vss}
@@ -365,20 +365,47 @@ C {lab_pin.sym} 720 3870 0 1 {name=sMWB lab=vdd}
 C {lab_pin.sym} 680 3900 0 0 {name=gMWB lab=wg}
 C {lab_pin.sym} 720 3930 0 1 {name=dMWB lab=wg}
 C {lab_pin.sym} 720 3900 0 1 {name=bMWB lab=vdd}
-T {six MWR fingers as a diode: MWR saturates at a sixth of the bn_ls unit, 0.21 nA at tt and 0.28 nA at fast_hot} 840 3880 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 3900 0 0 {name=MWR l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 3870 0 1 {name=sMWR lab=vdd}
-C {lab_pin.sym} 1380 3900 0 0 {name=gMWR lab=wg}
-C {lab_pin.sym} 1420 3930 0 1 {name=dMWR lab=wd}
-C {lab_pin.sym} 1420 3900 0 1 {name=bMWR lab=vdd}
-T {R = U_T over its saturated current, 0.13 GOhm at tt. It carries the junction leakage of the three wells, 0.17 nA at fast_hot, which puts wd 25 mV under vdd there. A smaller current leaves too little over that leakage, and wd falls away} 1540 3880 0 0 0.15 0.15 {}
+T {six MWR fingers as a diode, fed by MWS and MWL: each segment saturates at a sixth of their sum} 840 3880 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 3900 0 0 {name=MWR1 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 3870 0 1 {name=sMWR1 lab=vdd}
+C {lab_pin.sym} 1380 3900 0 0 {name=gMWR1 lab=wg}
+C {lab_pin.sym} 1420 3930 0 1 {name=dMWR1 lab=wr1}
+C {lab_pin.sym} 1420 3900 0 1 {name=bMWR1 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 4200 0 0 {name=MWR2 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 4170 0 1 {name=sMWR2 lab=wr1}
+C {lab_pin.sym} 1380 4200 0 0 {name=gMWR2 lab=wg}
+C {lab_pin.sym} 1420 4230 0 1 {name=dMWR2 lab=wr2}
+C {lab_pin.sym} 1420 4200 0 1 {name=bMWR2 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 4500 0 0 {name=MWR3 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 4470 0 1 {name=sMWR3 lab=wr2}
+C {lab_pin.sym} 1380 4500 0 0 {name=gMWR3 lab=wg}
+C {lab_pin.sym} 1420 4530 0 1 {name=dMWR3 lab=wr3}
+C {lab_pin.sym} 1420 4500 0 1 {name=bMWR3 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 4800 0 0 {name=MWR4 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 4770 0 1 {name=sMWR4 lab=wr3}
+C {lab_pin.sym} 1380 4800 0 0 {name=gMWR4 lab=wg}
+C {lab_pin.sym} 1420 4830 0 1 {name=dMWR4 lab=wr4}
+C {lab_pin.sym} 1420 4800 0 1 {name=bMWR4 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 5100 0 0 {name=MWR5 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 5070 0 1 {name=sMWR5 lab=wr4}
+C {lab_pin.sym} 1380 5100 0 0 {name=gMWR5 lab=wg}
+C {lab_pin.sym} 1420 5130 0 1 {name=dMWR5 lab=wd}
+C {lab_pin.sym} 1420 5100 0 1 {name=bMWR5 lab=vdd}
+T {five segments in series, each U_T over its saturated current (0.12 GOhm at tt). They cut the conductance, and with it CWD, by five; one alone needed 103 pF} 1540 3880 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 3900 0 0 {name=MWT l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 3870 0 1 {name=sMWT lab=vdd}
 C {lab_pin.sym} 2080 3900 0 0 {name=gMWT lab=settle_n}
 C {lab_pin.sym} 2120 3930 0 1 {name=dMWT lab=wd}
 C {lab_pin.sym} 2120 3900 0 1 {name=bMWT lab=vdd}
 T {ties wd to vdd while settle is high, because MWR alone would charge CWD for about half a second at power-up; long, since its off current adds to MWR's} 2240 3880 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2800 3900 0 0 {name=CWD model=cap_cmim w=18e-6 l=18e-6 m=210 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2800 3900 0 0 {name=CWD model=cap_cmim w=18e-6 l=18e-6 m=40 spiceprefix=X}
 C {lab_pin.sym} 2800 3870 0 0 {name=tCWD lab=wd}
 C {lab_pin.sym} 2800 3930 0 0 {name=bCWD lab=vss}
-T {210 units, 103 pF: the corner is 12.2 Hz at tt and 11.7 Hz at slow_cold. The leakage fixes MWR's least current, and with it the capacitor} 2840 3900 0 0 0.15 0.15 {}
+T {40 units, 19.6 pF: corner 12.5 Hz at tt and 12.2 Hz at slow_cold, from five MWR segments} 2840 3900 0 0 0.15 0.15 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4300 0 0 {name=MWL l=2u w=348u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4270 0 1 {name=sMWL lab=vss}
+C {lab_pin.sym} -20 4300 0 0 {name=gMWL lab=vss}
+C {lab_pin.sym} 20 4330 0 1 {name=dMWL lab=vss}
+C {lab_pin.sym} 20 4300 0 1 {name=bMWL lab=wg}
+T {dummy junction in its own well on wg: MD, MDR and MDB's leakage into wd times 13, added to the diode's current, so the segments' current above that leakage holds at fast_hot (1.3 nA there, 14 pA at tt)} 140 4280 0 0 0.15 0.15 {}
