@@ -30,7 +30,7 @@ set rows {
         {ring {abba MD MDR}}
         {MDB}
     } wd}
-    {p {{MIP MOP MRC MRP MWB MWR1 MWR2 MWR3 MWR4 MWR5 MWT}}}
+    {p {{MIP MOP MRC MRP MWB MWR MWT}}}
     {p {{MWL}} wg}
     {p {{{abba M3A MPA 5}}}}
     {p {{{abba M3B MPB 5}}}}

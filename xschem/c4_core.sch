@@ -438,52 +438,32 @@ C {lab_pin.sym} -20 3900 0 0 {name=gMWS lab=bn_ls}
 C {lab_pin.sym} 20 3930 0 1 {name=sMWS lab=vss}
 C {lab_pin.sym} 20 3900 0 1 {name=bMWS lab=vss}
 T {one bn_ls unit, 1 nA} 140 3880 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 3900 0 0 {name=MWB l=10u w=6u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 3900 0 0 {name=MWB l=10u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 3870 0 1 {name=sMWB lab=vdd}
 C {lab_pin.sym} 680 3900 0 0 {name=gMWB lab=wg}
 C {lab_pin.sym} 720 3930 0 1 {name=dMWB lab=wg}
 C {lab_pin.sym} 720 3900 0 1 {name=bMWB lab=vdd}
-T {six MWR fingers as a diode, fed by MWS and MWL: each segment saturates at a sixth of their sum} 840 3880 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 3900 0 0 {name=MWR1 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 3870 0 1 {name=sMWR1 lab=vdd}
-C {lab_pin.sym} 1380 3900 0 0 {name=gMWR1 lab=wg}
-C {lab_pin.sym} 1420 3930 0 1 {name=dMWR1 lab=wr1}
-C {lab_pin.sym} 1420 3900 0 1 {name=bMWR1 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 4200 0 0 {name=MWR2 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 4170 0 1 {name=sMWR2 lab=wr1}
-C {lab_pin.sym} 1380 4200 0 0 {name=gMWR2 lab=wg}
-C {lab_pin.sym} 1420 4230 0 1 {name=dMWR2 lab=wr2}
-C {lab_pin.sym} 1420 4200 0 1 {name=bMWR2 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 4500 0 0 {name=MWR3 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 4470 0 1 {name=sMWR3 lab=wr2}
-C {lab_pin.sym} 1380 4500 0 0 {name=gMWR3 lab=wg}
-C {lab_pin.sym} 1420 4530 0 1 {name=dMWR3 lab=wr3}
-C {lab_pin.sym} 1420 4500 0 1 {name=bMWR3 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 4800 0 0 {name=MWR4 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 4770 0 1 {name=sMWR4 lab=wr3}
-C {lab_pin.sym} 1380 4800 0 0 {name=gMWR4 lab=wg}
-C {lab_pin.sym} 1420 4830 0 1 {name=dMWR4 lab=wr4}
-C {lab_pin.sym} 1420 4800 0 1 {name=bMWR4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 5100 0 0 {name=MWR5 l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 5070 0 1 {name=sMWR5 lab=wr4}
-C {lab_pin.sym} 1380 5100 0 0 {name=gMWR5 lab=wg}
-C {lab_pin.sym} 1420 5130 0 1 {name=dMWR5 lab=wd}
-C {lab_pin.sym} 1420 5100 0 1 {name=bMWR5 lab=vdd}
-T {five segments in series, each U_T over its saturated current (0.12 GOhm at tt). They cut the conductance, and with it CWD, by five; one alone needed 103 pF} 1540 3880 0 0 0.15 0.15 {}
+T {diode for MWR, fed by MWS and MWL} 840 3880 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 3900 0 0 {name=MWR l=56u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 3870 0 1 {name=sMWR lab=vdd}
+C {lab_pin.sym} 1380 3900 0 0 {name=gMWR lab=wg}
+C {lab_pin.sym} 1420 3930 0 1 {name=dMWR lab=wd}
+C {lab_pin.sym} 1420 3900 0 1 {name=bMWR lab=vdd}
+T {one long device rather than segments in series. It conducts exactly like them but leaves no internal node for the .op to find. W/L is a 22nd of MWB's, so its resistance U_T / I_sat is about 0.47 GOhm at tt} 1540 3880 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 3900 0 0 {name=MWT l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 3870 0 1 {name=sMWT lab=vdd}
 C {lab_pin.sym} 2080 3900 0 0 {name=gMWT lab=settle_n}
 C {lab_pin.sym} 2120 3930 0 1 {name=dMWT lab=wd}
 C {lab_pin.sym} 2120 3900 0 1 {name=bMWT lab=vdd}
-T {ties wd to vdd while settle is high, because MWR alone would charge CWD for about half a second at power-up; long, since its off current adds to MWR's} 2240 3880 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2800 3900 0 0 {name=CWD model=cap_cmim w=18e-6 l=18e-6 m=40 spiceprefix=X}
+T {ties wd to vdd while settle is high, because MWR alone would charge CWD for about 0.6 s at power-up; long, since its off current adds to MWR's} 2240 3880 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 3900 0 0 {name=CWD model=cap_cmim w=18e-6 l=18e-6 m=60 spiceprefix=X}
 C {lab_pin.sym} 2800 3870 0 0 {name=tCWD lab=wd}
 C {lab_pin.sym} 2800 3930 0 0 {name=bCWD lab=vss}
-T {40 units, 19.6 pF: corner 12.5 Hz at tt and 12.2 Hz at slow_cold, from five MWR segments} 2840 3900 0 0 0.15 0.15 {}
+T {60 units, 29.3 pF: corner 10 to 12 Hz over the corners} 2840 3900 0 0 0.15 0.15 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 4300 0 0 {name=MWL l=2u w=348u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4270 0 1 {name=sMWL lab=vss}
 C {lab_pin.sym} -20 4300 0 0 {name=gMWL lab=vss}
 C {lab_pin.sym} 20 4330 0 1 {name=dMWL lab=vss}
 C {lab_pin.sym} 20 4300 0 1 {name=bMWL lab=wg}
-T {dummy junction in its own well on wg: MD, MDR and MDB's leakage into wd times 13, added to the diode's current, so the segments' current above that leakage holds at fast_hot (1.3 nA there, 14 pA at tt)} 140 4280 0 0 0.15 0.15 {}
+T {dummy junction in its own well on wg. Its leakage tracks that of MD, MDR and MDB into wd and feeds MWB, so MWR's current stays above the leakage it carries at fast_hot (1.3 nA there, 14 pA at tt). Without it MWR saturates there and wd falls by over 100 mV} 140 4280 0 0 0.15 0.15 {}
