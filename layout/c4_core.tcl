@@ -14,27 +14,27 @@ set rows {
         {ring {abba M1 M1R}}
         {ring {abba M2 M2R}}
         {M2B MIN MON MRS MS2}
-        {MHN MHM}
         {{abba MLSS MLSSR}}
     }}
     {n {{MRB} {MRF}}}
     {n {{MLS}}}
+    {n {{MHN MHM} {MHNK MHK}}}
     {n {{MLSR}}}
     {p {
         {ring {abba MD MDR}}
         {MDB MIP MOP MRC MRP}
     }}
-    {p {{{abba M3A MPA 5}}}}
-    {p {{{abba M3B MPB 5}}}}
-    {p {{{abba M3A MPA 5}}}}
-    {p {{{abba M3B MPB 5}}}}
-    {p {{MPA MPB {abba M3RA M3RB 7}}}}
-    {p {{{abba M3RA M3RB 7}}}}
-    {p {{{abba M3RA M3RB 7}}}}
+    {p {{{abba M3A MPA 6}}}}
+    {p {{{abba M3B MPB 6}}}}
+    {p {{{abba M3A MPA 6}}}}
+    {p {{{abba M3B MPB 6}}}}
+    {p {{MPA MPB {abba M3RA M3RB 8}}}}
+    {p {{{abba M3RA M3RB 8}}}}
+    {p {{{abba M3RA M3RB 9}}}}
     {p {{{abba MLA MLRA}}}}
     {p {{{abba MLB MLRB}}}}
     {p {{{abba M3BA M3BB}} {MS MHS}}}
-    {p {{MHC MHD1 MHD2} {MH1 MH2 MH3 MH4}}}
+    {p {{MHC MHD1 MHD2} {MH1 MH2}}}
     {n {
         {MR12 MR11 MR10 MR9 MR8 MR7 MR6 MR5 MR4 MR3 MR2 MR1}
         {MF MFR}

@@ -16,13 +16,13 @@ C {iopin.sym} -400 -190 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -400 -160 0 0 {name=p9 lab=vss}
 
 T {amplifier} 0 -300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M3A l=20u w=5u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M3A l=20u w=6u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=sM3A lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=gM3A lab=bp_t}
 C {lab_pin.sym} 20 30 0 1 {name=dM3A lab=p_m3}
 C {lab_pin.sym} 20 0 0 1 {name=bM3A lab=vdd}
-T {ten fingers of the DAC's unit-T (0.5u x 20u); with Mp's eleven M1 carries 21 nA at code 7 and tt, and M1 with Mp gives the transconductance of 36 nA on M1 alone, so f0 stays near 1 kHz. One l = 40u device tracked the l = 20u DAC diode only within 0.75 to 1.6 times over the corners} 140 -40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M3B l=20u w=5u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {twelve fingers of the DAC's unit-T (0.5u x 20u); with Mp's thirteen M1 carries 25 nA at code 7 and tt, and M1 with Mp gives the transconductance of 43 nA on M1 alone, so f0 is near 1 kHz with C1 at 78 units. One l = 40u device tracked the l = 20u DAC diode only within 0.75 to 1.6 times over the corners} 140 -40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M3B l=20u w=6u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=sM3B lab=p_m3}
 C {lab_pin.sym} -20 200 0 0 {name=gM3B lab=bp_t}
 C {lab_pin.sym} 20 230 0 1 {name=dM3B lab=out}
@@ -34,13 +34,13 @@ C {lab_pin.sym} -20 400 0 0 {name=gM2 lab=vc2}
 C {lab_pin.sym} 20 430 0 1 {name=sM2 lab=d1}
 C {lab_pin.sym} 20 400 0 1 {name=bM2 lab=vss}
 T {cascode, W/L 64 so it stays in weak inversion and needs only about 4 U_T; M2B runs at 40 times its density, which fixes d1 against s at every code} 140 380 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M1 l=8u w=5.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M1 l=8u w=6.9u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=dM1 lab=d1}
 C {lab_pin.sym} -20 600 0 0 {name=gM1 lab=x}
 C {lab_pin.sym} 20 630 0 1 {name=sM1 lab=s}
 C {lab_pin.sym} 20 600 0 1 {name=bM1 lab=vss}
-T {weak inversion at every code and corner; narrowed with its current (21 of 36 nA), so x keeps its level} 140 580 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MD l=2u w=11.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak inversion at every code and corner; narrowed with its current (25 of 43 nA), so x keeps its level} 140 580 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MD l=2u w=13.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=sMD lab=s}
 C {lab_pin.sym} -20 800 0 0 {name=gMD lab=vss}
 C {lab_pin.sym} 20 830 0 1 {name=dMD lab=vss}
@@ -48,24 +48,24 @@ C {lab_pin.sym} 20 800 0 1 {name=bMD lab=vdd}
 T {raised source Md: its VSG lifts s by 0.3 to 0.45 V, so x and g clear vss; degenerates M1 to kappa_eff 0.42; narrowed with M1's current so s keeps its level} 140 780 0 0 0.15 0.15 {}
 
 T {follower and its source} 900 -300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MLA l=20u w=8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MLA l=20u w=9.5u ng=19 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=sMLA lab=vdd}
 C {lab_pin.sym} 880 0 0 0 {name=gMLA lab=bp_t}
 C {lab_pin.sym} 920 30 0 1 {name=dMLA lab=p_ml}
 C {lab_pin.sym} 920 0 0 1 {name=bMLA lab=vdd}
-T {sixteen unit-T fingers: I_tau_l raised with a lowered, and a little more to win back the Q that h's corner costs} 1040 -40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=MLB l=20u w=8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {nineteen unit-T fingers: I_tau_l raised with a lowered and with C1, and a little more to win back the Q that h's corner costs} 1040 -40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=MLB l=20u w=9.5u ng=19 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 1 {name=sMLB lab=p_ml}
 C {lab_pin.sym} 880 200 0 0 {name=gMLB lab=bp_t}
 C {lab_pin.sym} 920 230 0 1 {name=dMLB lab=x}
 C {lab_pin.sym} 920 200 0 1 {name=bMLB lab=vdd}
 T {stacked like M3, so the ratio holds over the corners} 1040 180 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=MF l=2.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=MF l=2.5u w=10.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 370 0 1 {name=sMF lab=x}
 C {lab_pin.sym} 880 400 0 0 {name=gMF lab=g}
 C {lab_pin.sym} 920 430 0 1 {name=dMF lab=vss}
 C {lab_pin.sym} 920 400 0 1 {name=bMF lab=x}
-T {own n-well at x; 20 um2 of gate (four fingers of 2u x 2.5u) against the flicker that a lowered a brings to out; W/L grown with I_tau_l, so VSG and the level chain stay; drain at vss keeps VGD small} 1040 380 0 0 0.15 0.15 {}
+T {own n-well at x; 26.25 um2 of gate (four fingers of 2.625u x 2.5u) against the flicker that a lowered a brings to out; W/L grown with I_tau_l (19 Ml fingers), so VSG keeps g and out high enough for M2 at ff, 1.08 V, 70 C; drain at vss keeps VGD small} 1040 380 0 0 0.15 0.15 {}
 
 T {level shifter} 1800 -300 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MLS l=300u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -182,13 +182,13 @@ C {lab_pin.sym} 3920 750 0 1 {name=bMR12 lab=vss}
 
 T {replica at full current: it sets g_rep (= ls_rep) and out_rep for the settle hold} 0 1200 0 0 0.25 0.25 {}
 T {Full current, because Mls's gate current is the same in MLSR whatever the branch carries; a quarter replica sat off by it at fast_hot.} 0 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=M3RA l=20u w=10.5u ng=21 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=M3RA l=20u w=12.5u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 1 {name=sM3RA lab=vdd}
 C {lab_pin.sym} -20 1500 0 0 {name=gM3RA lab=bp_t}
 C {lab_pin.sym} 20 1530 0 1 {name=dM3RA lab=p_m3r}
 C {lab_pin.sym} 20 1500 0 1 {name=bM3RA lab=vdd}
 T {carries M1's whole DC current (M3 and Mp together), with its gates at bp_t} 140 1460 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1700 0 0 {name=M3RB l=20u w=10.5u ng=21 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1700 0 0 {name=M3RB l=20u w=12.5u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1670 0 1 {name=sM3RB lab=p_m3r}
 C {lab_pin.sym} -20 1700 0 0 {name=gM3RB lab=bp_t}
 C {lab_pin.sym} 20 1730 0 1 {name=dM3RB lab=out_rep}
@@ -200,31 +200,31 @@ C {lab_pin.sym} -20 1900 0 0 {name=gM2R lab=vc2}
 C {lab_pin.sym} 20 1930 0 1 {name=sM2R lab=d1_rep}
 C {lab_pin.sym} 20 1900 0 1 {name=bM2R lab=vss}
 T {copy of M2} 140 1880 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=M1R l=8u w=5.8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=M1R l=8u w=6.9u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2070 0 1 {name=dM1R lab=d1_rep}
 C {lab_pin.sym} -20 2100 0 0 {name=gM1R lab=x_rep}
 C {lab_pin.sym} 20 2130 0 1 {name=sM1R lab=s_rep}
 C {lab_pin.sym} 20 2100 0 1 {name=bM1R lab=vss}
 T {copy of M1} 140 2080 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2300 0 0 {name=MDR l=2u w=11.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2300 0 0 {name=MDR l=2u w=13.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2270 0 1 {name=sMDR lab=s_rep}
 C {lab_pin.sym} -20 2300 0 0 {name=gMDR lab=vss}
 C {lab_pin.sym} 20 2330 0 1 {name=dMDR lab=vss}
 C {lab_pin.sym} 20 2300 0 1 {name=bMDR lab=vdd}
 T {copy of MD} 140 2280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1500 0 0 {name=MLRA l=20u w=8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1500 0 0 {name=MLRA l=20u w=9.5u ng=19 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1470 0 1 {name=sMLRA lab=vdd}
 C {lab_pin.sym} 880 1500 0 0 {name=gMLRA lab=bp_t}
 C {lab_pin.sym} 920 1530 0 1 {name=dMLRA lab=p_mlr}
 C {lab_pin.sym} 920 1500 0 1 {name=bMLRA lab=vdd}
 T {copy of MLA} 1040 1460 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1700 0 0 {name=MLRB l=20u w=8u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1700 0 0 {name=MLRB l=20u w=9.5u ng=19 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1670 0 1 {name=sMLRB lab=p_mlr}
 C {lab_pin.sym} 880 1700 0 0 {name=gMLRB lab=bp_t}
 C {lab_pin.sym} 920 1730 0 1 {name=dMLRB lab=x_rep}
 C {lab_pin.sym} 920 1700 0 1 {name=bMLRB lab=vdd}
 T {copy of MLB} 1040 1680 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1900 0 0 {name=MFR l=2.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1900 0 0 {name=MFR l=2.5u w=10.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1870 0 1 {name=sMFR lab=x_rep}
 C {lab_pin.sym} 880 1900 0 0 {name=gMFR lab=ls_rep}
 C {lab_pin.sym} 920 1930 0 1 {name=dMFR lab=vss}
@@ -248,25 +248,25 @@ C {lab_pin.sym} 1800 1930 0 0 {name=bCR lab=vss}
 T {two units, 1 pF: dominant pole of the replica loop} 1840 1900 0 0 0.15 0.15 {}
 
 T {cascode gate vc2} 2700 1200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1500 0 0 {name=M3BA l=20u w=2.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1500 0 0 {name=M3BA l=20u w=3u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 1470 0 1 {name=sM3BA lab=vdd}
 C {lab_pin.sym} 2680 1500 0 0 {name=gM3BA lab=bp_t}
 C {lab_pin.sym} 2720 1530 0 1 {name=dM3BA lab=p_m3b}
 C {lab_pin.sym} 2720 1500 0 1 {name=bM3BA lab=vdd}
-T {five fingers: a quarter of M1's 21} 2840 1460 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1700 0 0 {name=M3BB l=20u w=2.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {six fingers: a quarter of M1's 25} 2840 1460 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1700 0 0 {name=M3BB l=20u w=3u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 1670 0 1 {name=sM3BB lab=p_m3b}
 C {lab_pin.sym} 2680 1700 0 0 {name=gM3BB lab=bp_t}
 C {lab_pin.sym} 2720 1730 0 1 {name=dM3BB lab=vc2}
 C {lab_pin.sym} 2720 1700 0 1 {name=bM3BB lab=vdd}
 T {a quarter of M3B} 2840 1680 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1900 0 0 {name=M2B l=4u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1900 0 0 {name=M2B l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 1870 0 1 {name=dM2B lab=vc2}
 C {lab_pin.sym} 2680 1900 0 0 {name=gM2B lab=vc2}
 C {lab_pin.sym} 2720 1930 0 1 {name=sM2B lab=sb}
 C {lab_pin.sym} 2720 1900 0 1 {name=bM2B lab=vss}
-T {dense diode, W/L 0.4: vc2 sits n U_T ln 40 above what M2 needs; this splits the room between M1 (about 45 mV) and M2 (at least 35 mV at fast_hot)} 2840 1880 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 2100 0 0 {name=MDB l=2u w=2.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {dense diode, W/L 0.5: vc2 sits n U_T ln 30 above what M2 needs; this splits the room between M1 (32 mV at slow_cold, code 63) and M2 (30 mV at ff, 1.08 V, 70 C, code 0)} 2840 1880 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 2100 0 0 {name=MDB l=2u w=3.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 2070 0 1 {name=sMDB lab=sb}
 C {lab_pin.sym} 2680 2100 0 0 {name=gMDB lab=vss}
 C {lab_pin.sym} 2720 2130 0 1 {name=dMDB lab=vss}
@@ -310,10 +310,10 @@ C {lab_pin.sym} 3620 2330 0 1 {name=dMOP lab=out}
 C {lab_pin.sym} 3620 2300 0 1 {name=bMOP lab=vdd}
 
 T {capacitors, one unit cap_cmim 18u x 18u (0.489 pF) except C2} 0 2600 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2800 0 0 {name=C1 model=cap_cmim w=18e-6 l=18e-6 m=62 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2800 0 0 {name=C1 model=cap_cmim w=18e-6 l=18e-6 m=78 spiceprefix=X}
 C {lab_pin.sym} 0 2770 0 0 {name=tC1 lab=in}
 C {lab_pin.sym} 0 2830 0 0 {name=bC1 lab=x}
-T {30.3 pF: C1 / C2eff near 31, raised to make up the loss 1 / (1 + x^2 (C_O / C2 - 1)) near f0 and the part of Mp's current that leads x below h's corner} 40 2800 0 0 0.15 0.15 {}
+T {38.1 pF: C1 / C2eff near 39, raised to make up the loss 1 / (1 + x^2 (C_O / C2 - 1)) near f0 and the part of Mp's current that leads x below h's corner} 40 2800 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 700 2800 0 0 {name=CB model=cap_cmim w=18e-6 l=18e-6 m=41 spiceprefix=X}
 C {lab_pin.sym} 700 2770 0 0 {name=tCB lab=x}
 C {lab_pin.sym} 700 2830 0 0 {name=bCB lab=g}
@@ -354,13 +354,13 @@ C {lab_pin.sym} 2100 3330 0 0 {name=bCPS lab=vss}
 T {s wiring} 2140 3300 0 0 0.15 0.15 {}
 
 T {push-pull source Mp on h} 4500 -300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4500 0 0 0 {name=MPA l=20u w=5.5u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 0 0 0 {name=MPA l=20u w=6.5u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4520 -30 0 1 {name=dMPA lab=vdd}
 C {lab_pin.sym} 4480 0 0 0 {name=gMPA lab=h}
 C {lab_pin.sym} 4520 30 0 1 {name=sMPA lab=p_mp}
 C {lab_pin.sym} 4520 0 0 1 {name=bMPA lab=vdd}
-T {eleven unit-T fingers against M3's ten: I_p / I_M1 = f = 0.52, so f (kappa_p c)^2 = kappa_eff^2 with kappa_p 0.66 and c 0.87} 4640 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4500 200 0 0 {name=MPB l=20u w=5.5u ng=11 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {thirteen unit-T fingers against M3's twelve: I_p / I_M1 = f = 0.52, so f (kappa_p c)^2 = kappa_eff^2 with kappa_p 0.66 and c 0.87} 4640 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 200 0 0 {name=MPB l=20u w=6.5u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4520 170 0 1 {name=dMPB lab=p_mp}
 C {lab_pin.sym} 4480 200 0 0 {name=gMPB lab=h}
 C {lab_pin.sym} 4520 230 0 1 {name=sMPB lab=out}
@@ -374,57 +374,58 @@ C {sg13g2_pr/cap_cmim.sym} 4500 600 0 0 {name=CH model=cap_cmim w=18e-6 l=18e-6 
 C {lab_pin.sym} 4500 570 0 0 {name=tCH lab=h}
 C {lab_pin.sym} 4500 630 0 0 {name=bCH lab=vdd}
 T {Ch 2.9 pF: with Cc and Mp's gate, 34 pF on h, so Mp's gate leakage through Rh moves I_p by under 5% at fast_hot} 4540 600 0 0 0.15 0.15 {}
-T {Rh: four pMOS segments from bp_t to h, biased like the DAC's filter resistor} 5400 -300 0 0 0.25 0.25 {}
+T {Rh: two pMOS segments from bp_t to h, biased like the DAC's filter resistor} 5400 -300 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5400 0 0 0 {name=MHC l=20u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5420 -30 0 1 {name=dMHC lab=vdd}
 C {lab_pin.sym} 5380 0 0 0 {name=gMHC lab=bp_t}
-C {lab_pin.sym} 5420 30 0 1 {name=sMHC lab=hn}
+C {lab_pin.sym} 5420 30 0 1 {name=sMHC lab=hk}
 C {lab_pin.sym} 5420 0 0 1 {name=bMHC lab=vdd}
 T {one unit-T from bp_t: the bias tracks the code, so the corner of h stays near f0 / 12} 5540 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5400 200 0 0 {name=MHN l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 200 0 0 {name=MHN l=200u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5420 170 0 1 {name=dMHN lab=hn}
 C {lab_pin.sym} 5380 200 0 0 {name=gMHN lab=hn}
 C {lab_pin.sym} 5420 230 0 1 {name=sMHN lab=vss}
 C {lab_pin.sym} 5420 200 0 1 {name=bMHN lab=vss}
-T {nMOS mirror for the bias, W/L 1/270: at l=20u, w=1u its VGS = 0 current at fast_hot exceeded the code-0 unit and Rh fell to 27 MOhm} 5540 180 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5400 400 0 0 {name=MHM l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5420 370 0 1 {name=dMHM lab=hg}
+T {mirror for the bias, W/L 1/670 and cascoded by MHNK and MHK. At w=0.15u l=40u the diode sat at VGS = VDS = 42 mV (1.4 U_T) at fast_hot, code 0, so it carried 0.76 of its saturated current while MHM at 0.95 V did not, and MHM sank 1.5 times the unit} 5540 180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 400 0 0 {name=MHM l=200u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5420 370 0 1 {name=dMHM lab=hm}
 C {lab_pin.sym} 5380 400 0 0 {name=gMHM lab=hn}
 C {lab_pin.sym} 5420 430 0 1 {name=sMHM lab=vss}
 C {lab_pin.sym} 5420 400 0 1 {name=bMHM lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 200 0 0 {name=MHNK l=20u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4920 170 0 1 {name=dMHNK lab=hk}
+C {lab_pin.sym} 4880 200 0 0 {name=gMHNK lab=hk}
+C {lab_pin.sym} 4920 230 0 1 {name=sMHNK lab=hn}
+C {lab_pin.sym} 4920 200 0 1 {name=bMHNK lab=vss}
+T {diode over MHN: holds MHM's drain hm at hn, so both see the same VDS} 4700 140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 400 0 0 {name=MHK l=20u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4920 370 0 1 {name=dMHK lab=hg}
+C {lab_pin.sym} 4880 400 0 0 {name=gMHK lab=hk}
+C {lab_pin.sym} 4920 430 0 1 {name=sMHK lab=hm}
+C {lab_pin.sym} 4920 400 0 1 {name=bMHK lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5400 600 0 0 {name=MHD1 l=20u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5420 570 0 1 {name=dMHD1 lab=vdd}
 C {lab_pin.sym} 5380 600 0 0 {name=gMHD1 lab=hr}
 C {lab_pin.sym} 5420 630 0 1 {name=sMHD1 lab=hr}
 C {lab_pin.sym} 5420 600 0 1 {name=bMHD1 lab=vdd}
 T {unit-T diode at the unit current: hr sits at bp_t} 5540 580 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5400 800 0 0 {name=MHD2 l=5u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5400 800 0 0 {name=MHD2 l=5u w=10u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5420 770 0 1 {name=dMHD2 lab=hr}
 C {lab_pin.sym} 5380 800 0 0 {name=gMHD2 lab=hg}
 C {lab_pin.sym} 5420 830 0 1 {name=sMHD2 lab=hg}
 C {lab_pin.sym} 5420 800 0 1 {name=bMHD2 lab=vdd}
-T {segment diode at W/L 0.48, so Rh = 19 U_T / I_unit: h's corner near f0 / 16 at fast_hot, code 0, where Mp's gate leakage through Rh is the bound} 5540 780 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6300 0 0 0 {name=MH1 l=5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {twenty fingers of the segments' 0.5u, so the narrow-width shift is the same in both; W/L 2 keeps it in weak inversion at code 63, where Rh would otherwise rise with the code} 5540 780 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6300 0 0 0 {name=MH1 l=5u w=5u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6320 -30 0 1 {name=dMH1 lab=bp_t}
 C {lab_pin.sym} 6280 0 0 0 {name=gMH1 lab=hg}
 C {lab_pin.sym} 6320 30 0 1 {name=sMH1 lab=h1}
 C {lab_pin.sym} 6320 0 0 1 {name=bMH1 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6300 200 0 0 {name=MH2 l=5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6300 200 0 0 {name=MH2 l=5u w=5u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6320 170 0 1 {name=dMH2 lab=h1}
 C {lab_pin.sym} 6280 200 0 0 {name=gMH2 lab=hg}
-C {lab_pin.sym} 6320 230 0 1 {name=sMH2 lab=h2}
+C {lab_pin.sym} 6320 230 0 1 {name=sMH2 lab=h}
 C {lab_pin.sym} 6320 200 0 1 {name=bMH2 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6300 400 0 0 {name=MH3 l=5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 6320 370 0 1 {name=dMH3 lab=h2}
-C {lab_pin.sym} 6280 400 0 0 {name=gMH3 lab=hg}
-C {lab_pin.sym} 6320 430 0 1 {name=sMH3 lab=h3}
-C {lab_pin.sym} 6320 400 0 1 {name=bMH3 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6300 600 0 0 {name=MH4 l=5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 6320 570 0 1 {name=dMH4 lab=h3}
-C {lab_pin.sym} 6280 600 0 0 {name=gMH4 lab=hg}
-C {lab_pin.sym} 6320 630 0 1 {name=sMH4 lab=h}
-C {lab_pin.sym} 6320 600 0 1 {name=bMH4 lab=vdd}
-T {four in series keep the rectified shift of h small at 30 mVpp} 6440 580 0 0 0.15 0.15 {}
+T {two segments of W/L 1 against MHD2's 2: Rh is about 5 U_T / I_unit at every code and corner. Two wide segments instead of four narrow ones, because their drain junctions leak into h at fast_hot and count in the same bound as Mp's gate} 6440 580 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6300 800 0 0 {name=MHS l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6320 770 0 1 {name=dMHS lab=bp_t}
 C {lab_pin.sym} 6280 800 0 0 {name=gMHS lab=settle_n}

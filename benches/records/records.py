@@ -428,12 +428,13 @@ def crossings_core():
 def push_pull_leakage():
     corner, code = "fast_hot", 0
     stack = ("mpa", "mpb")
-    segments = [f"mh{i}" for i in range(1, 5)]
+    segments = ["mh1", "mh2"]
     deck = header(corner) + static(code=code) + ".control\nop\n"
     deck += "".join(f"print {probe(m, 'pmos', p)}\n" for m in stack for p in ("ids", "igs", "igd", "igb"))
     deck += "".join(f"print {probe('mhs', 'pmos', p)}\n" for p in ("ids", "igd", "idb"))
     deck += "".join(f"print {probe(s, 'pmos', 'gds')}\n" for s in segments)
     deck += "print v(xdut.xcore.h)-v(xdut.bp_t)\n"
+    deck += "".join(f"print {probe(s, 'pmos', 'idb')}\n" for s in segments)
     deck += "ac dec 100 50 20k\nlet gdb = db(v(out))\nmeas ac peak max gdb\nlet half = peak - 3.0103\n"
     deck += "meas ac f_lo when gdb=half rise=1\nmeas ac f_hi when gdb=half fall=1\n.endc\n.end\n"
     values = run(deck)
@@ -453,13 +454,40 @@ def push_pull_leakage():
         ["MHS channel, drain on h (off switch)", fmt(get("mhs", "ids"), 1e12)],
         ["MHS gate to drain (igd), gate at vdd", fmt(get("mhs", "igd"), 1e12)],
         ["MHS drain junction to its n-well (idb)", fmt(get("mhs", "idb"), 1e12)],
+        ["MH2 drain junction on h to its n-well (idb)", fmt(get("mh2", "idb"), 1e12)],
     ]
     note = (f"At {corner}, code {code}, settle low: I_p = {abs(get('mpb', 'ids')) * 1e9:.3f} nA, f0 = {f0:.0f} Hz. "
-            f"Rh = {resistance / 1e6:.0f} MOhm (sum of the four segments' channel resistances), Cc + Ch = {c_h * 1e12:.1f} pF "
+            f"Rh = {resistance / 1e6:.0f} MOhm (sum of the two segments' channel resistances), Cc + Ch = {c_h * 1e12:.1f} pF "
             f"(MIM only), corner {corner_hz:.1f} Hz (f0 / {f0 / corner_hz:.1f}). v(h) - v(bp_t) = {shift * 1e3:.3f} mV, "
             f"which moves I_p by {abs(shift) * kappa_p / ut * 100:.1f}% at kappa_p = {kappa_p} (bound 5%). "
             "Currents are ngspice's PSP operating-point output (igd, igb and idb between the named terminals).")
     write("leakage_h_fast_hot", "Currents into h at fast_hot and code 0 (pA)", rows, ["path", "current_pa"], note)
+
+
+def rh_tracking():
+    segments = ["mh1", "mh2"]
+    rows = []
+    spread = []
+    for corner in CORNERS:
+        for code in (0, 7, 63):
+            deck = header(corner) + static(code=code) + ".control\nop\n"
+            deck += "".join(f"print {probe(s, 'pmos', 'gds')}\n" for s in segments)
+            deck += "".join(f"print {probe(d, 'pmos', 'ids')}\n" for d in ("mhc", "mhd2"))
+            deck += f"print {probe('mhn', 'nmos', 'vds')}\nprint v(xdut.xcore.hr)-v(xdut.bp_t)\n.endc\n.end\n"
+            values = run(deck)
+            resistance = series_resistance([values[probe(s, 'pmos', 'gds').lower()] for s in segments])
+            unit = abs(values[probe('mhc', 'pmos', 'ids').lower()])
+            ratio = abs(values[probe('mhd2', 'pmos', 'ids').lower()]) / unit
+            normalised = resistance * unit / (8.617e-5 * (273.15 + CORNERS[corner][3]))
+            spread.append(normalised)
+            rows.append([corner, code, fmt(unit, 1e9), fmt(resistance, 1e-6), fmt(normalised, 1, 3), fmt(ratio, 1, 3),
+                         fmt(values[probe('mhn', 'nmos', 'vds').lower()], 1e3, 3),
+                         fmt(values["v(xdut.xcore.hr)-v(xdut.bp_t)"], 1e3, 2)] + (["no .op"] if values["op_failed"] else []))
+    write("rh_tracking", "Rh against the unit current at codes 0, 7 and 63 (schematic, settle low)", rows,
+          ["corner", "code", "i_unit_na", "rh_mohm", "rh_i_over_ut", "mirror_ratio", "mhn_vds_mv", "hr_minus_bp_t_mv"],
+          "i_unit is MHC's current (one unit-T at bp_t), rh_i_over_ut is Rh times that current over U_T, which must "
+          "stay constant for h's corner to track f0, mirror_ratio is MHD2's current over MHC's. "
+          f"rh_i_over_ut spans {min(spread):.2f} to {max(spread):.2f} ({max(spread) / min(spread):.2f} times).")
 
 
 RECORDS = {
@@ -468,6 +496,7 @@ RECORDS = {
     "noise_contributions": noise_contributions,
     "leakage_fast_hot": leakage,
     "leakage_h_fast_hot": push_pull_leakage,
+    "rh_tracking": rh_tracking,
     "mr_resistance": mr_resistance,
     "f0_spread": f0_spread,
     "rectification": rectification,

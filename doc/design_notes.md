@@ -90,6 +90,17 @@ These came up while the core moved to M1 on the raised source Md. Figures name t
 
 **Power-up takes about 12 ms at slow_cold.** The bp_t filter's 133 pF charges in about 5 ms after the supply comes up, and the replica then rings for a few ms, because MS puts g's 13.7 pF on ls_rep, which only a 6 nA sink can pull down. A release 10 ms after reset moved out by 216 mV. The host waits 20 ms after power-up before the first release; code changes keep the 10 ms dwell.
 
+## Push-pull source
+
+**h's resistor ran low at fast_hot because its bias mirror did.** Rh (pMOS segments from bp_t to h) takes its gate from a diode stack that an nMOS mirror feeds with one DAC unit, so Rh should track the code current. At fast_hot and code 0 the mirror's output MHM sank 1.06 nA against MHC's 0.69 nA. The operating point showed why: the narrow diode MHN (w=0.15u l=40u) has a threshold of only 39 mV there and sat at VGS = VDS = 42 mV, which is 1.4 U_T, so it carried only about 0.76 of its saturated current, while MHM at 0.95 V was saturated (gate and junction currents at hn and hg were under 2 pA). Rh times the unit current over U_T then spanned 4.7 to 20 over codes and corners. MHN and MHM are now w=0.3u l=200u, and a diode MHNK over MHN drives a cascode MHK that holds MHM's drain at hn, so both see the same VDS. MHD2 is built from the segments' own 0.5u fingers, to cancel the narrow-width shift, at W/L 2, to stay in weak inversion at code 63. Rh times I over U_T now spans 3.8 to 4.7 (the rh_tracking record, schematic).
+
+**Wide segments leak into h.** With Rh held near 5 U_T / I, four wide segments put their drain junctions on the chain, and at fast_hot, code 0 h sat 2.9 mV off bp_t, which moves Mp's current by 6.7% (bound 5%). Two segments of W/L 1 give the same Rh with a quarter of the junction width.
+
+**A bootstrapped return for Rh did not raise the gain.** Returning Rh to a second divider from x (30 units to h2, 3 to vdd, h2 held from bp_t by half the resistor) cut h's phase lead at f0 from 4.5 to 1.7 degrees at fast_hot, code 0, but the gain fell by 0.37 dB there and by 0.35 to 0.37 dB at tt, codes 0 and 7 (schematic, whole channel, .ac after .op). The second divider loads x and raised |h / x| from 0.889 to 0.915, and the phase was not what held the gain down. The gain rows were met instead by C1 at 78 units with the currents raised by 25 / 21, which brings f0 back near 1 kHz.
+
+**M2 lost its room at ff, 1.08 V, 70 C when I_tau_l grew.** With Ml at 19 fingers and Mf still at W/L 3.2, Mf's VSG rose, g, ls and out fell by 15 to 20 mV against the first release, and M2 kept only 10 mV at code 0 there (headroom record on the schematic). Mf at W/L 4.2 (four fingers of 2.625u x 2.5u) brings its density back to the first release's, and M2B at W/L 0.5 instead of 0.4 lowers vc2, which moves a few mV from M1 to M2. The headroom record then gives M2 30 mV at ff, 1.08 V, 70 C, code 0, but M1 keeps only 27 to 30 mV at code 63 at tt, fast_hot and ff, 1.08 V, 70 C, because M2 carries 25 / 21 of its old current at the same width, so d1 sits lower. This is open. The two margins add to about 58 mV there, so a wider M2 (with M2B scaled) would only move room between them; more room needs a lower s or a higher out at code 63.
+
+
 ## Noise
 
 **A smaller C_O raised the noise.** CL was cut from 7.5 to 3 pF to widen M1's linear range, and with the current changes that followed the input noise went from 29 uV to 42 to 44 uV at tt. Most of it is channel shot noise of MF, ML and M3, which falls only with larger capacitors and more current. Open; the power limit leaves room for about twice the present current.
