@@ -33,7 +33,7 @@ C {lab_pin.sym} 20 370 0 1 {name=dM2 lab=out}
 C {lab_pin.sym} -20 400 0 0 {name=gM2 lab=vc2}
 C {lab_pin.sym} 20 430 0 1 {name=sM2 lab=d1}
 C {lab_pin.sym} 20 400 0 1 {name=bM2 lab=vss}
-T {cascode, W/L 64 so it stays in weak inversion and needs only about 4 U_T; M2B runs at 40 times its density, which fixes d1 against s at every code} 140 380 0 0 0.15 0.15 {}
+T {cascode, W/L 64 so it stays in weak inversion and needs only about 4 U_T; M2B runs at about 130 times its density, which fixes d1 against s at every code} 140 380 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M1 l=8u w=6.9u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=dM1 lab=d1}
 C {lab_pin.sym} -20 600 0 0 {name=gM1 lab=x}
@@ -260,18 +260,18 @@ C {lab_pin.sym} 2680 1700 0 0 {name=gM3BB lab=bp_t}
 C {lab_pin.sym} 2720 1730 0 1 {name=dM3BB lab=vc2}
 C {lab_pin.sym} 2720 1700 0 1 {name=bM3BB lab=vdd}
 T {a quarter of M3B} 2840 1680 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1900 0 0 {name=M2B l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1900 0 0 {name=M2B l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 1870 0 1 {name=dM2B lab=vc2}
 C {lab_pin.sym} 2680 1900 0 0 {name=gM2B lab=vc2}
 C {lab_pin.sym} 2720 1930 0 1 {name=sM2B lab=sb}
 C {lab_pin.sym} 2720 1900 0 1 {name=bM2B lab=vss}
-T {dense diode, W/L 0.5: vc2 sits n U_T ln 30 above what M2 needs; this splits the room between M1 (32 mV at slow_cold, code 63) and M2 (30 mV at ff, 1.08 V, 70 C, code 0)} 2840 1880 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 2100 0 0 {name=MDB l=2u w=3.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {dense diode, W/L 0.125, same gate area as before. It reaches moderate inversion at code 63, so vc2 rises with the code as fast as M1's VDSsat does, and at ff, 70 C, code 0 its VGS is 1.9 U_T, where the W/L 0.5 diode sat at 1 U_T and its drain term lifted d1 at the low codes only} 2840 1880 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 2100 0 0 {name=MDB l=2u w=10.35u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 2070 0 1 {name=sMDB lab=sb}
 C {lab_pin.sym} 2680 2100 0 0 {name=gMDB lab=vss}
 C {lab_pin.sym} 2720 2130 0 1 {name=dMDB lab=vss}
 C {lab_pin.sym} 2720 2100 0 1 {name=bMDB lab=vdd}
-T {one MD finger at about a quarter current: sb tracks s} 2840 2080 0 0 0.15 0.15 {}
+T {three MD fingers at a quarter of MD's current: sb sits below s by the offset that the denser M2B adds to vc2, which leaves at least 34 mV to M1 and to M2 at the twelve headroom points} 2840 2080 0 0 0.15 0.15 {}
 
 T {settle switches} 3600 1200 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 1500 0 0 {name=MIP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -98,7 +98,9 @@ These came up while the core moved to M1 on the raised source Md. Figures name t
 
 **A bootstrapped return for Rh did not raise the gain.** Returning Rh to a second divider from x (30 units to h2, 3 to vdd, h2 held from bp_t by half the resistor) cut h's phase lead at f0 from 4.5 to 1.7 degrees at fast_hot, code 0, but the gain fell by 0.37 dB there and by 0.35 to 0.37 dB at tt, codes 0 and 7 (schematic, whole channel, .ac after .op). The second divider loads x and raised |h / x| from 0.889 to 0.915, and the phase was not what held the gain down. The gain rows were met instead by C1 at 78 units with the currents raised by 25 / 21, which brings f0 back near 1 kHz.
 
-**M2 lost its room at ff, 1.08 V, 70 C when I_tau_l grew.** With Ml at 19 fingers and Mf still at W/L 3.2, Mf's VSG rose, g, ls and out fell by 15 to 20 mV against the first release, and M2 kept only 10 mV at code 0 there (headroom record on the schematic). Mf at W/L 4.2 (four fingers of 2.625u x 2.5u) brings its density back to the first release's, and M2B at W/L 0.5 instead of 0.4 lowers vc2, which moves a few mV from M1 to M2. The headroom record then gives M2 30 mV at ff, 1.08 V, 70 C, code 0, but M1 keeps only 27 to 30 mV at code 63 at tt, fast_hot and ff, 1.08 V, 70 C, because M2 carries 25 / 21 of its old current at the same width, so d1 sits lower. This is open. The two margins add to about 58 mV there, so a wider M2 (with M2B scaled) would only move room between them; more room needs a lower s or a higher out at code 63.
+**M2 lost its room at ff, 1.08 V, 70 C when I_tau_l grew.** With Ml at 19 fingers and Mf still at W/L 3.2, Mf's VSG rose, g, ls and out fell by 15 to 20 mV against the first release, and M2 kept only 10 mV at code 0 there (headroom record on the schematic). Mf at W/L 4.2 (four fingers of 2.625u x 2.5u) brings its density back to the first release's, and M2B at W/L 0.5 instead of 0.4 lowers vc2, which moves a few mV from M1 to M2. The headroom record then gives M2 30 mV at ff, 1.08 V, 70 C, code 0, but M1 keeps only 27 to 30 mV at code 63 at tt, fast_hot and ff, 1.08 V, 70 C, because M2 carries 25 / 21 of its old current at the same width, so d1 sits lower. The next paragraph has the fix.
+
+**M1's room shrank with the code.** The sum of M1's and M2's margins is out - s, which is VGS(M1) + VGS(MLS) - VSG(MF) and does not depend on M2B or MDB, and it was about 80 mV at ff, 1.08 V, 70 C at codes 0 and 63 alike. Only the split moved. The operating points (schematic, headroom deck) showed two causes. M1 carries 161 nA at code 63 and tt, 186 nA per square, so it is in moderate inversion there (gm/I 27 /V against 32 at code 0), and PSP's VDSsat rises by 5 to 6 mV. At ff and 70 C the W/L 0.5 diode M2B ran at code 0 with VGS = VDS = 31 mV, about 1 U_T, so its drain term cut its current by a third and its VGS, and with it d1, sat 15 mV higher than at code 63, where it is saturated. M1's VDS therefore fell by 17 mV from code 0 to code 63 at ff, 1.08 V, 70 C. M2B is now 1u x 8u (W/L 0.125, the same gate area), which puts it in moderate inversion at code 63, so vc2 rises with the code at least as fast as M1's VDSsat, and at ff, 70 C, code 0 its VGS is 1.9 U_T. The denser diode lifts vc2 at every code, and MDB at three of MD's 3.45u fingers (10.35u instead of one) takes that back as a fixed offset. The headroom record now gives at least 34 mV everywhere (M1 at ff, 1.08 V, 70 C, code 63, 34.2 mV; M2 37.4 mV at code 0 there). A wider M1 with MD narrowed to keep x does not help: twice the width with half of MD left M1 at 6 to 30 mV (schematic, headroom deck), because it lowers VGS(M1) by about 20 mV, and with it out - s, at every code, while M1's VDSsat at code 63 fell by only a few mV. M1 and MD keep their sizes, so kappa_eff is unchanged: 0.42 at code 0 and 0.416 at code 7 at all three corners, changing by 0.7% over a 15% current swing at code 7 (M1 on MD alone, drain held, DC sweep). At code 63 it is 0.36 and changes by 5% over the same swing, so the push-pull cancellation is weaker at the top code, where no THD row is taken.
 
 
 ## Noise
