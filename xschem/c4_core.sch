@@ -60,12 +60,12 @@ C {lab_pin.sym} 880 200 0 0 {name=gMLB lab=bp_t}
 C {lab_pin.sym} 920 230 0 1 {name=dMLB lab=x}
 C {lab_pin.sym} 920 200 0 1 {name=bMLB lab=vdd}
 T {stacked like M3, so the ratio holds over the corners} 1040 180 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=MF l=2.5u w=10.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=MF l=1.76u w=7.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 370 0 1 {name=sMF lab=x}
 C {lab_pin.sym} 880 400 0 0 {name=gMF lab=g}
 C {lab_pin.sym} 920 430 0 1 {name=dMF lab=vss}
 C {lab_pin.sym} 920 400 0 1 {name=bMF lab=x}
-T {own n-well at x; 26.25 um2 of gate (four fingers of 2.625u x 2.5u) against the flicker that a lowered a brings to out; W/L grown with I_tau_l (19 Ml fingers), so VSG keeps g and out high enough for M2 at ff, 1.08 V, 70 C; drain at vss keeps VGD small} 1040 380 0 0 0.15 0.15 {}
+T {own n-well at x; 13 um2 of gate (four fingers of 1.85u x 1.76u). Its gate leakage flows through Mr and holds ls below g after release, where the replica has no such drop: at 26 um2 the release at code 63 and tt moved out by 18 mV, at 13 um2 by 11 mV, for about the same noise. W/L 4.2 grown with I_tau_l (19 Ml fingers), so VSG keeps g and out high enough for M2 at ff, 1.08 V, 70 C; drain at vss keeps VGD small} 1040 380 0 0 0.15 0.15 {}
 
 T {level shifter} 1800 -300 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MLS l=300u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -224,7 +224,7 @@ C {lab_pin.sym} 880 1700 0 0 {name=gMLRB lab=bp_t}
 C {lab_pin.sym} 920 1730 0 1 {name=dMLRB lab=x_rep}
 C {lab_pin.sym} 920 1700 0 1 {name=bMLRB lab=vdd}
 T {copy of MLB} 1040 1680 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1900 0 0 {name=MFR l=2.5u w=10.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1900 0 0 {name=MFR l=1.76u w=7.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1870 0 1 {name=sMFR lab=x_rep}
 C {lab_pin.sym} 880 1900 0 0 {name=gMFR lab=ls_rep}
 C {lab_pin.sym} 920 1930 0 1 {name=dMFR lab=vss}
