@@ -126,7 +126,7 @@ def require(netlist: Netlist, what, found, count=None):
 def mapper(prefix, held):
     """Net names in a block: the supplies stay, nets in `held` get their given names, the rest a prefix."""
     def map_net(net):
-        if net == "vdd":
+        if net in ("vdd", "wd"):
             return "vdd"
         if net == "vss":
             return "0"
@@ -168,7 +168,7 @@ def dac_block(netlist, vdd, x_level, out_level):
     return lines
 
 
-CASCODE_NETS = {"x", "out", "d1", "s", "vc2", "sb", "p_m3b", "bp_t", "vdd", "vss"}
+CASCODE_NETS = {"x", "out", "d1", "s", "vc2", "sb", "p_m3b", "bp_t", "vdd", "wd", "vss"}
 
 
 def cascode_block(netlist, bp_t, out_level=0.7):
@@ -204,6 +204,50 @@ def follower_block(netlist, x_level):
         f"Vb_g b_g 0 {x_level - 0.3:.6g}",
         *[device.line("b", net_map) for device in devices],
     ]
+
+
+def push_pull_devices(netlist):
+    """Mp: the devices with their gate on h, from vdd into out."""
+    return require(netlist, "Mp (gate h, into out)", [d for d in netlist.mos("h", role="gate")
+                                                      if set(d.nets) <= {"vdd", "h", "p_mp", "out"}])
+
+
+def push_pull_block(netlist, vdd, out_level):
+    """Mp alone, its gate h from a swept source, out held."""
+    net_map = mapper("p", {"h": "p_h", "out": "p_out"})
+    return [f"Vp_h p_h 0 {vdd - 0.3:.6g}", f"Vp_out p_out 0 {out_level:.6g}",
+            *[device.line("p", net_map) for device in push_pull_devices(netlist)]]
+
+
+# h's own network ends at these nets; everything else reached from h through a device belongs to it
+H_BOUNDARY = {"vdd", "vss", "wd", "bp_t", "x", "out", "settle", "settle_n", "in"}
+
+
+def gate_network_block(netlist, levels):
+    """h with Mp, its divider, its resistor and that resistor's bias, x driven and out held.
+
+    The operating point gives h's rest level with every gate and switch leakage on it, the .ac
+    at 1 kHz the divider's ratio and the load it puts on x.
+    """
+    nets, devices, grown = {"h"}, [], True
+    while grown:
+        grown = False
+        for device in netlist.devices:
+            if device not in devices and nets & set(device.nets):
+                devices.append(device)
+                new = set(device.nets) - H_BOUNDARY - nets
+                grown = grown or bool(new)
+                nets |= new
+    require(netlist, "the divider (x to h)", netlist.mim("x", "h"))
+    held = {"h": "h_h", "x": "h_x", "out": "h_out", "bp_t": "h_bp_t", "settle": "0", "settle_n": "vdd"}
+    lines = [f"Vh_x h_x 0 dc {levels['x']:.6g} ac 1", f"Vh_out h_out 0 {levels['out']:.6g}",
+             f"Vh_bp_t h_bp_t 0 {levels['bp_t']:.6g}"]
+    net_map = mapper("h", held)
+    lines += [device.line("h", net_map) for device in devices]
+    for cap in netlist.wiring("h"):
+        a, b = (net_map(net) if net in nets or net in held else "0" for net in cap.nets)
+        lines.append(f"Ch_{cap.name[1:]} {a} {b} {cap.farads:.6g}")
+    return lines
 
 
 def shifter_block(netlist):
@@ -374,6 +418,8 @@ def measure(folder, header, netlist_path, corner, vdd, temp_c):
                [f"dc vm_out 0.2 {vdd:.4g} 0.002", "wrdata m3.txt i(vm_out)"]),
         "mf": (follower_block(netlist, x0),
                [f"dc vb_g {x0 - 0.6:.4g} {x0:.4g} 0.001", "let mf = -i(vb_x)", "wrdata mf.txt mf"]),
+        "mp": (push_pull_block(netlist, vdd, x0 + 0.2),
+               [f"dc vp_h {vdd - 0.7:.4g} {vdd - 0.02:.4g} 0.001", "wrdata mp.txt i(vp_out)"]),
     }
     for name, (body, control) in runs.items():
         simulate(folder, f"blocks_3_{name}", deck(f"model blocks, {name} table", header, netlist_path, body,
@@ -396,6 +442,21 @@ def measure(folder, header, netlist_path, corner, vdd, temp_c):
     i_tau_h = float(np.interp(out0, m3_vout, m3_ids))
     agreement(float(np.interp(x0 + 0.2, m3_vout, m3_ids)), dac_i_tau_h, "M3's table and the DAC run")
 
+    # h's rest level, the divider and its load on x, at the levels found so far
+    h_levels = {"x": x0, "out": out0, "bp_t": bp_t}
+    control = ["op", "let h0 = v(h_h)", "print h0", "ac lin 1 1k 1k", "let c_h = real(v(h_h))",
+               "let hx_im = imag(i(vh_x))", "print c_h hx_im"]
+    log = simulate(folder, "blocks_h", deck("model blocks, Mp's gate network", header, netlist_path,
+                                            gate_network_block(netlist, h_levels), control))
+    vsg0 = vdd - printed(log, "h0")
+    c_h = printed(log, "c_h")
+    c_x_divider = abs(printed(log, "hx_im")) / (2 * math.pi * 1e3)
+    mp_h, (mp_ids,) = table(folder, "mp.txt", 1)
+    mp_vsg, mp_ids = vdd - mp_h[::-1], mp_ids[::-1]
+    mp_vsg, mp_ids = window(mp_vsg, mp_ids, vsg0, 0.2, "Mp")
+    i_p = float(np.exp(np.interp(vsg0, mp_vsg, np.log(mp_ids))))
+    kappa_pp = u_t * log_slope(mp_vsg, mp_ids, vsg0)
+
     swept, (flat,) = table(folder, "m1_2d.txt", 1)
     if len(flat) != len(vx_grid) * len(out_grid) or not np.allclose(swept[:len(vx_grid)], vx_grid, atol=1e-6):
         raise BlockError(f"m1_2d.txt: {len(flat)} points, expected {len(vx_grid)} by {len(out_grid)}")
@@ -403,15 +464,15 @@ def measure(folder, header, netlist_path, corner, vdd, temp_c):
     if np.any(m1_ids <= 0):
         raise BlockError("M1's current is not positive over the whole grid")
     at_out0 = np.exp([np.interp(out0, out_grid, np.log(row)) for row in m1_ids])
-    x0 = crossing(vx_grid, at_out0, i_tau_h, "M1's current at out0")
-    agreement(float(np.interp(x0, first_vx, first_ids)), i_tau_h, "M1's table and the first pass")
+    x0 = crossing(vx_grid, at_out0, i_tau_h + i_p, "M1's current at out0")
+    agreement(float(np.interp(x0, first_vx, first_ids)), i_tau_h + i_p, "M1's table and the first pass")
     gm_per_i = log_slope(vx_grid, at_out0, x0)
     s0 = float(np.interp(x0, first_vx, first_s))
     d1_0 = float(np.interp(x0, first_vx, first_d1))
     vc2_0 = float(np.interp(x0, first_vx, first_vc2))
 
     # pass 4: capacitances at the operating point
-    levels = {"x": x0, "g": g0, "out": out0, "s": s0, "d1": d1_0, "vc2": vc2_0,
+    levels = {"x": x0, "g": g0, "out": out0, "s": s0, "d1": d1_0, "vc2": vc2_0, "h": vdd - vsg0, "p_mp": vdd,
               "bp_t": bp_t, "p_ml": vdd, "p_m3": vdd, "out_rep": out0, "ls_rep": g0, "vr": g0, "r1": g0}
     omega = 2 * math.pi * 1e3
     body = (attenuator_block(netlist, levels) + mim_block(netlist) + node_block(netlist, "x", levels)
@@ -434,8 +495,8 @@ def measure(folder, header, netlist_path, corner, vdd, temp_c):
         return sum(c.farads for c in netlist.wiring(node, partner))
 
     # wiring from x and out to any net but each other, g and in counts to ground
-    c_x_other = (abs(printed(log, "nx_im")) / omega + wiring("x", None)
-                 - wiring("x", "out") - wiring("x", "g") - wiring("x", "in"))
+    c_x_other = (abs(printed(log, "nx_im")) / omega + c_x_divider + wiring("x", None)
+                 - wiring("x", "out") - wiring("x", "g") - wiring("x", "in") - wiring("x", "h"))
     c_o_other = (abs(printed(log, "nout_im")) / omega + wiring("out", None)
                  - wiring("out", "x") - wiring("out", "g"))
 
@@ -447,6 +508,7 @@ def measure(folder, header, netlist_path, corner, vdd, temp_c):
         "x0": x0, "xg0": xg0, "out0": out0, "m1_vx": list(vx_grid), "m1_vout": list(out_grid),
         "m1_ids": list(m1_ids.ravel()), "mf_vxg": list(mf_vxg), "mf_ids": list(mf_ids),
         "m3_vout": list(m3_vout), "m3_ids": list(m3_ids),
+        "c_h": c_h, "i_p": i_p, "kappa_pp": kappa_pp, "vsg0": vsg0, "mp_vsg": list(mp_vsg), "mp_ids": list(mp_ids),
     })
 
 
@@ -454,4 +516,5 @@ def describe(p: Parameters):
     return {"i_tau_h_na": p.i_tau_h * 1e9, "i_tau_l_na": p.i_tau_l * 1e9, "gm_per_i": p.gm_per_i,
             "kappa_p": p.kappa_p, "atten_a": p.a, "atten_b": p.b, "ca_pf": p.ca * 1e12, "cb_pf": p.cb * 1e12,
             "c1_pf": p.c1 * 1e12, "c2_pf": p.c2 * 1e12, "cw_pf": p.cw * 1e12, "cl_pf": p.cl * 1e12,
-            "cx_other_pf": p.c_x_other * 1e12, "cout_other_pf": p.c_o_other * 1e12, "x0_v": p.x0}
+            "cx_other_pf": p.c_x_other * 1e12, "cout_other_pf": p.c_o_other * 1e12, "x0_v": p.x0,
+            "divider_c_h": p.c_h, "i_p_na": p.i_p * 1e9, "kappa_pp": p.kappa_pp}

@@ -1,7 +1,9 @@
 """The C4 bandpass of peal4c: small-signal response, Q_max and the large-signal core.
 
 Small signal is equation (1) of "A Five-Transistor Bandpass Filter Element" with C2 replaced by
-C2eff, M1's degenerated transconductance in tau_f and tau_h, and the follower's kappa_p a in tau_l.
+C2eff, the amplifier's transconductance in tau_f and tau_h, and the follower's kappa_p a in tau_l.
+The amplifier is M1 on its raised source with the push-pull source Mp beside it: Mp's gate h
+follows x through a divider c_h, so its current falls as M1's rises and the two slopes add.
 The follower sees x - g = (1 - b) x - a out, so kappa in the damping term becomes a / (1 - b). That is
 1 only if g has no capacitance of its own; the extracted g has some, and kappa_eff comes out near 0.8. Large signal integrates the two node equations of x and
 out with M1's and Mf's measured transfers in place of their small-signal slopes.
@@ -28,7 +30,7 @@ class Core:
     c2eff: float
     c_t: float
     c_o: float
-    gm_eff: float      # M1 on its raised source, at I_tau_h
+    gm_eff: float      # M1 on its raised source and Mp through its divider
     g_f: float         # kappa_p a I_tau_l / U_T, the follower through the attenuator
     kappa_eff: float   # a / (1 - b)
 
@@ -54,7 +56,7 @@ def core(p: Parameters) -> Core:
     c_o_ground = p.ca * (1 - p.a - p.b)
     c_t = p.c1 + c2eff + p.cw + c_x_ground + p.c_x_other
     c_o = c2eff + p.cl + c_o_ground + p.c_o_other
-    gm_eff = p.gm_per_i * p.i_tau_h
+    gm_eff = p.gm_per_i * (p.i_tau_h + p.i_p) + p.kappa_pp * p.c_h * p.i_p / p.u_t
     g_f = p.kappa_p * p.a * p.i_tau_l / p.u_t
     return Core(c1=p.c1, c2eff=c2eff, c_t=c_t, c_o=c_o, gm_eff=gm_eff, g_f=g_f, kappa_eff=p.a / (1 - p.b))
 
@@ -190,7 +192,7 @@ class LargeSignal:
     """Node equations of x and out, with M1 under its cascode, Mf and M3 from their block runs.
 
         C_T dx/dt - C2eff dout/dt = C1 dvin/dt + I_tau_l - I_f(x - g)
-        C_O dout/dt - C2eff dx/dt = I_3(out) - I_1(x, out)
+        C_O dout/dt - C2eff dx/dt = I_3(out) + I_p(vsg0 - c_h (x - x0)) - I_1(x, out)
         g = g0 + a (out - out0) + b (x - x0)
 
     I_1 falls as out leaves M2's saturation and I_3 as it nears the supply, so out's headroom is
@@ -202,6 +204,7 @@ class LargeSignal:
         self.c = core(p)
         self.m1 = Grid(p.m1_vx, p.m1_vout, p.m1_ids, "M1 under M2")
         self.mf = Transfer(p.mf_vxg, p.mf_ids, "Mf")
+        self.mp = Transfer(p.mp_vsg, p.mp_ids, "Mp")
         self.m3_vout, self.m3_ids = uniform(p.m3_vout, "M3"), np.asarray(p.m3_ids, dtype=float)
         if self.m3_ids.shape != self.m3_vout.shape or np.any(self.m3_ids <= 0):
             raise ModelError("M3: the current must be positive along the table")
@@ -212,6 +215,7 @@ class LargeSignal:
         self.i_f0 = float(self.mf(p.xg0))
         self.i_30 = self.m3(p.out0)
         self.i_10 = float(self.m1(p.x0, p.out0))
+        self.i_p0 = float(self.mp(p.vsg0))
 
     def m3(self, out):
         index, t = locate(self.m3_vout, out, "M3")
@@ -222,7 +226,8 @@ class LargeSignal:
         x_minus_g = p.xg0 + (1 - p.b) * dx - p.a * dout
         into_x = self.c.c1 * dvin_dt + self.i_f0 - self.mf(x_minus_g)
         out = p.out0 + dout
-        into_out = (self.m3(out) - self.i_30) - (self.m1(p.x0 + dx, out) - self.i_10)
+        into_out = ((self.m3(out) - self.i_30) + (self.mp(p.vsg0 - p.c_h * dx) - self.i_p0)
+                    - (self.m1(p.x0 + dx, out) - self.i_10))
         ddx = self.inverse[0, 0] * into_x + self.inverse[0, 1] * into_out
         ddout = self.inverse[1, 0] * into_x + self.inverse[1, 1] * into_out
         return ddx, ddout

@@ -41,9 +41,15 @@ class Parameters:
     mf_ids: tuple        # A
     m3_vout: tuple       # V, M3's drain
     m3_ids: tuple        # A
+    c_h: float           # h over x, the divider that drives the push-pull source Mp
+    i_p: float           # A, Mp at rest; M1 carries i_tau_h + i_p
+    kappa_pp: float      # Mp, from its gate
+    vsg0: float          # V, Mp's source-gate voltage at rest
+    mp_vsg: tuple        # V, Mp's source over gate
+    mp_ids: tuple        # A
 
 
-TABLES = {"m1_vx", "m1_vout", "m1_ids", "mf_vxg", "mf_ids", "m3_vout", "m3_ids"}
+TABLES = {"m1_vx", "m1_vout", "m1_ids", "mf_vxg", "mf_ids", "m3_vout", "m3_ids", "mp_vsg", "mp_ids"}
 
 # bounds that catch a unit slip or a failed run, far wider than any corner
 BOUNDS = {
@@ -52,6 +58,7 @@ BOUNDS = {
     "ca": (1e-14, 1e-10), "cb": (1e-13, 1e-9), "c1": (1e-13, 1e-9), "c2": (1e-15, 1e-10),
     "cw": (0, 1e-9), "cl": (1e-13, 1e-9), "c_x_other": (0, 1e-10), "c_o_other": (0, 1e-10),
     "x0": (0, 2), "xg0": (-0.5, 1), "out0": (0, 2),
+    "c_h": (0.05, 1.0), "i_p": (1e-11, 1e-6), "kappa_pp": (0.3, 1.2), "vsg0": (0, 1),
 }
 
 
@@ -80,7 +87,7 @@ def check(values: dict) -> Parameters:
         if not isinstance(table, (list, tuple)) or not all(
                 isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) for v in table):
             raise ParameterError(f"{name} must be a list of numbers")
-    for volts, amps in (("mf_vxg", "mf_ids"), ("m3_vout", "m3_ids")):
+    for volts, amps in (("mf_vxg", "mf_ids"), ("m3_vout", "m3_ids"), ("mp_vsg", "mp_ids")):
         if len(values[volts]) != len(values[amps]):
             raise ParameterError(f"{volts} and {amps} differ in length")
     if len(values["m1_ids"]) != len(values["m1_vx"]) * len(values["m1_vout"]):

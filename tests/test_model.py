@@ -88,6 +88,13 @@ def synthetic(**changes):
     values["mf_ids"] = list(values["i_tau_l"] * np.exp(values["kappa_p"] / values["u_t"] * offset))
     values["m3_vout"] = list(0.2 + np.arange(491) * 0.002)
     values["m3_ids"] = [values["i_tau_h"]] * 491
+    # a push-pull source too small to matter unless a test sizes it
+    values.setdefault("c_h", 0.5)
+    values.setdefault("i_p", 1e-11)
+    values.setdefault("kappa_pp", 0.7)
+    values["vsg0"] = 0.3
+    values["mp_vsg"] = list(0.3 + offset)
+    values["mp_ids"] = list(values["i_p"] * np.exp(values["kappa_pp"] / values["u_t"] * offset))
     return parameters.check(values)
 
 
@@ -99,7 +106,7 @@ def test_core_from_parameters():
     assert c.c_t == pytest.approx(p.c1 + c.c2eff + p.cw + 12e-12 / 14 + p.c_x_other, rel=1e-9)
     assert c.c_o == pytest.approx(c.c2eff + p.cl + 1e-12 / 14 + p.c_o_other, rel=1e-9)
     assert c.kappa_eff == pytest.approx(0.5, rel=1e-9)
-    assert c.gm_eff == pytest.approx(16.3 * 34.5e-9, rel=1e-9)
+    assert c.gm_eff == pytest.approx(16.3 * (34.5e-9 + 1e-11) + 0.7 * 0.5 * 1e-11 / 0.02585, rel=1e-9)
     assert c.g_f == pytest.approx(0.817 / 14 * 8.63e-9 / 0.02585, rel=1e-9)
 
 
@@ -131,6 +138,33 @@ def test_distortion_grows_with_amplitude(typical):
     a3 = c4.amplitude_at_thd(large, f0, 3.0)
     _, at_a3 = c4.tones(large, [f0], [a3 / 2])
     assert at_a3[0] == pytest.approx(3.0, rel=0.05)
+
+
+def push_pull(c_h, i_p=15e-9, i_tau_h=15e-9):
+    """M1 at 30 nA with Mp carrying i_p of it, and a linear follower, so that only M1 and Mp distort."""
+    p = synthetic(i_tau_h=i_tau_h, i_p=i_p, c_h=c_h, x0=0.531)
+    column = (i_tau_h + i_p) * np.exp(p.gm_per_i * (np.asarray(p.m1_vx) - p.x0))
+    offset = np.linspace(-0.025, 0.025, 101)
+    return replace(p, m1_ids=tuple(np.repeat(column, len(p.m1_vout))), mf_vxg=tuple(p.xg0 + offset),
+                   mf_ids=tuple(p.i_tau_l * (1 + p.kappa_p / p.u_t * offset)))
+
+
+def test_push_pull_adds_its_slope():
+    p = push_pull(c_h=0.4)
+    # 16.3 /V on 30 nA, and Mp's 0.7 / U_T through a divider of 0.4 on 15 nA
+    assert c4.core(p).gm_eff == pytest.approx(16.3 * 30e-9 + 0.7 * 0.4 * 15e-9 / 0.02585, rel=1e-9)
+
+
+def test_push_pull_cancels_the_second_harmonic():
+    # f (kappa_pp c_h)^2 = kappa_eff^2 with f = 0.5 and kappa_eff = 16.3 U_T
+    matched = 16.3 * 0.02585 / (0.7 * math.sqrt(0.5))
+    thd = {}
+    for name, c_h in (("matched", matched), ("low", 0.5 * matched), ("high", min(0.99, 1.4 * matched))):
+        p = push_pull(c_h)
+        f0 = c4.small_signal(p)[1]
+        thd[name] = c4.tones(c4.LargeSignal(p), [f0], [5e-3])[1][0]
+    assert thd["matched"] < 0.25 * thd["low"]
+    assert thd["matched"] < 0.25 * thd["high"]
 
 
 def test_swing_beyond_the_tables_fails(typical):
