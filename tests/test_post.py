@@ -59,6 +59,36 @@ def test_drift_does_not_count_as_distortion():
     assert spectrum.thd_percent(samples, 20) < 0.05
 
 
+def test_second_harmonic_phase_against_the_fundamental():
+    time = np.linspace(0, 0.02, 20001)
+    theta = 2 * math.pi * 1000 * time
+    wave = 0.1 * np.cos(theta + math.radians(10)) + 0.003 * np.cos(2 * theta + math.radians(40))
+    samples = spectrum.whole_cycles(time, wave, 1000, 20)
+    second = spectrum.relative_phasor(spectrum.harmonic_phasors(samples, 20, 3), 2)
+    assert abs(second) == pytest.approx(0.03, rel=1e-3)
+    assert math.degrees(np.angle(second)) == pytest.approx(20, abs=0.1)
+
+
+def test_second_harmonic_phase_does_not_move_with_a_time_shift():
+    time = np.linspace(0, 0.02, 20001)
+    phases = []
+    for delay in (0, 0.13e-3):
+        theta = 2 * math.pi * 1000 * (time - delay)
+        samples = spectrum.whole_cycles(time, np.sin(theta) - 0.02 * np.cos(2 * theta), 1000, 20)
+        phases.append(np.angle(spectrum.relative_phasor(spectrum.harmonic_phasors(samples, 20, 2), 2), deg=True))
+    assert phases[0] == pytest.approx(phases[1], abs=0.1)
+    assert phases[0] == pytest.approx(0, abs=0.1)
+
+
+def test_relative_phasor_fails_without_a_fundamental():
+    with pytest.raises(spectrum.WaveformError):
+        spectrum.relative_phasor(np.array([0, 0.01 + 0j]), 2)
+    with pytest.raises(spectrum.WaveformError):
+        spectrum.relative_phasor(np.array([np.nan + 0j, 0.01 + 0j]), 2)
+    with pytest.raises(spectrum.WaveformError):
+        spectrum.relative_phasor(np.array([1 + 0j]), 2)
+
+
 def test_short_record_fails():
     time = np.linspace(0, 0.005, 5001)
     with pytest.raises(spectrum.WaveformError):

@@ -42,8 +42,8 @@ def whole_cycles(time, value, frequency, cycles, end=None):
     return np.interp(grid, time, value)
 
 
-def harmonics(samples, cycles, count=10):
-    """Peak amplitudes of the fundamental and its harmonics, 1 to count."""
+def harmonic_phasors(samples, cycles, count=10):
+    """Complex amplitudes of harmonics 1 to count, each value[k - 1] cos(k theta) taken as its real part."""
     # one least-squares fit of a line and the harmonics together, so that a slow
     # settling tail neither leaks into the bins nor takes part of the tone with it
     phase = 2 * np.pi * cycles * np.arange(len(samples)) / len(samples)
@@ -51,7 +51,26 @@ def harmonics(samples, cycles, count=10):
     for order in range(1, count + 1):
         columns += [np.cos(order * phase), np.sin(order * phase)]
     solution, *_ = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)
-    return np.hypot(solution[2::2], solution[3::2])
+    return solution[2::2] - 1j * solution[3::2]
+
+
+def harmonics(samples, cycles, count=10):
+    """Peak amplitudes of the fundamental and its harmonics, 1 to count."""
+    return np.abs(harmonic_phasors(samples, cycles, count))
+
+
+def relative_phasor(phasors, order):
+    """Harmonic `order` over the fundamental, with the fundamental's phase taken out order times.
+
+    This is what stays fixed when the record is shifted in time, so the parts of one harmonic
+    that different devices make can be added as phasors.
+    """
+    if len(phasors) < order or order < 2:
+        raise WaveformError(f"no harmonic {order} among {len(phasors)}")
+    fundamental = phasors[0]
+    if not np.isfinite(fundamental) or abs(fundamental) == 0:
+        raise WaveformError("no fundamental")
+    return complex(phasors[order - 1] / fundamental * (abs(fundamental) / fundamental) ** (order - 1))
 
 
 def thd_percent(samples, cycles):
