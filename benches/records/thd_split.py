@@ -71,13 +71,13 @@ def linearisation(corner, lines, channel, levels):
     for line in lines:
         words = line.split()
         deck.append(" ".join([words[0]] + [f"t_{net}" for net in words[1:5]] + words[5:]))
-    deck += [f"V_{net} t_{net} 0 {level:.9g}" for net, level in levels.items()]
+    deck += [f"V_{net} t_{net} 0 {volts:.9g}" for net, volts in levels.items()]
     control = ["op", f"let i_0 = -i(v_{channel[0]})", "print i_0"]
-    for net, level in levels.items():
+    for net, volts in levels.items():
         for sign, label in ((1, "up"), (-1, "down")):
-            control += [f"alter v_{net} = {level + sign * STEP:.9g}", "op",
+            control += [f"alter v_{net} = {volts + sign * STEP:.9g}", "op",
                         f"let i_{label}_{net} = -i(v_{channel[0]})", f"print i_{label}_{net}"]
-        control.append(f"alter v_{net} = {level:.9g}")
+        control.append(f"alter v_{net} = {volts:.9g}")
     values = records.run("\n".join(deck + [".control"] + control + [".endc", ".end", ""]))
     slopes = {net: (values[f"i_up_{net}"] - values[f"i_down_{net}"]) / (2 * STEP) for net in levels}
     return values["i_0"], slopes
