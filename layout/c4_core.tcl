@@ -5,21 +5,15 @@ set ports {in out ls bp_t bn_ls bp_r settle vdd vss}
 set cap_unit 18.0
 set quiet {g out}
 
-# Capacitors that match nothing are drawn in columns of their own left of the array, behind
-# its dummy ring. Interleaved with C1, the well filter's plates took 58 fF from in, and at
-# 0.02 Hz that moved s through Md's body as much as x did.
-set apart {CWD}
-
 # Rows from the bottom up. An n row sits on the substrate with a tie stripe below it, a p row
-# in one n-well at vdd with its tie stripe above, or at the well net that the row names after its
-# groups. A group starting with "ring" gets a tie ring.
+# in one n-well at vdd with its tie stripe above. A group starting with "ring" gets a tie ring.
 # An entry is a device (all its fingers left) or {abba A B [count]}, two devices whose
 # fingers are interdigitated A B B A.
 set rows {
     {n {
         {ring {abba M1 M1R}}
         {ring {abba M2 M2R}}
-        {M2B MIN MON MRS MS2 MWS}
+        {M2B MIN MON MRS MS2}
         {{abba MLSS MLSSR}}
     }}
     {n {{MRB} {MRF}}}
@@ -28,10 +22,8 @@ set rows {
     {n {{MLSR}}}
     {p {
         {ring {abba MD MDR}}
-        {MDB}
-    } wd}
-    {p {{MIP MOP MRC MRP MWB MWR MWT}}}
-    {p {{MWL}} wg}
+        {MDB MIP MOP MRC MRP}
+    }}
     {p {{{abba M3A MPA 6}}}}
     {p {{{abba M3B MPB 6}}}}
     {p {{{abba M3A MPA 6}}}}
@@ -66,7 +58,6 @@ proc microns {text} {
 }
 
 set devices [dict create]
-set wells [dict create]
 set capacitors {}
 set handle [open $netlist]
 set lines [split [string map [list "\n+" " "] [read $handle]] "\n"]
@@ -91,8 +82,10 @@ foreach line $lines {
             if {[dict get $parameters m] != 1} {error "$name: m is not drawn, use ng"}
             lassign [lrange $words 1 4] drain gate source bulk
             set type [expr {$model eq "sg13_lv_nmos" ? "n" : "p"}]
-            if {$type eq "p" && $bulk ne "vdd" && $bulk eq $source} {set type pw}
-            dict set wells $name $bulk
+            if {$type eq "p" && $bulk ne "vdd"} {
+                if {$bulk ne $source} {error "$name: own well must be tied to its source"}
+                set type pw
+            }
             set fingers [dict get $parameters ng]
             dict set devices $name [list $type [expr {$w / $fingers}] $l $drain $gate $source $fingers]
         }
@@ -255,24 +248,20 @@ set channel_supply {}
 set right_edge 0.0
 set channel 0
 foreach row $rows {
-    lassign $row kind groups well
-    if {$well eq ""} {set well [expr {$kind eq "n" ? "vss" : "vdd"}]}
+    lassign $row kind groups
     set expanded {}
     foreach group $groups {
         set ring [expr {[lindex $group 0] eq "ring"}]
         lappend expanded [list $ring [expand [lrange $group $ring end]]]
     }
 
-    set row_nets [list $well]
+    set row_nets [list [expr {$kind eq "n" ? "vss" : "vdd"}]]
     if {$channel == [llength $rows] - 1} {lappend row_nets {*}$fixed}
     set below 0.0
     set above 0.0
     foreach group $expanded {
         foreach finger [lindex $group 1] {
             lassign [dict get $devices [lindex $finger 0]] type w l drain gate source
-            if {$type ne "pw" && [dict get $wells [lindex $finger 0]] ne $well} {
-                error "[lindex $finger 0]: bulk [dict get $wells [lindex $finger 0]] in a row on $well"
-            }
             lassign [mos_cell [string index $type 0] $w $l] def width height
             foreach net [list $drain $gate $source] {if {$net ni $row_nets} {lappend row_nets $net}}
             set below [expr {max($below, $height / 2.0 + ($type eq "pw" ? 1.6 : 0.0))}]
@@ -385,7 +374,7 @@ foreach row $rows {
     # tie stripe, strapped at its left end
     tie_stripe $kind 0.5 $stripe_y $row_right [expr {$stripe_y + 0.5}]
     via1_pad 1.0 [expr {$stripe_y + 0.25}]
-    foot $well $channel 1.0 [expr {$stripe_y + 0.25}]
+    foot [expr {$kind eq "n" ? "vss" : "vdd"}] $channel 1.0 [expr {$stripe_y + 0.25}]
     if {$kind eq "p"} {
         rect nwell -0.5 $y [expr {$row_right + 1.0}] [expr {$stripe_y + 1.0}]
     }
@@ -404,13 +393,10 @@ dict for {name device} $devices {
 
 # capacitor array: common centroid in the middle, a ring of dummies around it
 set units {}
-set apart_units {}
 set c2 {}
 foreach capacitor $capacitors {
     lassign $capacitor name top bottom w count
-    if {$name in $apart} {
-        lappend apart_units $name $top $bottom $count
-    } elseif {abs($w - $cap_unit) < 0.01} {
+    if {abs($w - $cap_unit) < 0.01} {
         lappend units $name $top $bottom $count
     } elseif {$count == 1} {
         set c2 [list $name $top $bottom $w]
@@ -521,23 +507,6 @@ for {set c 0} {$c < $columns + 2} {incr c} {
     }
     lappend cells $column
 }
-
-# apart columns, filled with dummies at the end
-set spare {}
-foreach {name top bottom count} $apart_units {
-    dict set plate_nets $name [list $top $bottom]
-    for {set k 0} {$k < $count} {incr k} {lappend spare $name}
-}
-set apart_cells {}
-while {[llength $spare]} {
-    set column {}
-    for {set r 0} {$r < $lines + 2} {incr r} {
-        lappend column [list [expr {[llength $spare] ? [lindex $spare 0] : "dummy"}] $r]
-        set spare [lrange $spare 1 end]
-    }
-    lappend apart_cells $column
-}
-set cells [concat $apart_cells $cells]
 
 # Each unit's plates reach the tracks in the gap to its right: the top plate on TopMetal1
 # down through Metal5, the bottom plate on Metal5. The tracks run down on Metal4.

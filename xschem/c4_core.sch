@@ -44,7 +44,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MD l=2u w=13.8u ng=4 m=1 model=sg
 C {lab_pin.sym} 20 770 0 1 {name=sMD lab=s}
 C {lab_pin.sym} -20 800 0 0 {name=gMD lab=vss}
 C {lab_pin.sym} 20 830 0 1 {name=dMD lab=vss}
-C {lab_pin.sym} 20 800 0 1 {name=bMD lab=wd}
+C {lab_pin.sym} 20 800 0 1 {name=bMD lab=vdd}
 T {raised source Md: its VSG lifts s by 0.3 to 0.45 V, so x and g clear vss; degenerates M1 to kappa_eff 0.42; narrowed with M1's current so s keeps its level} 140 780 0 0 0.15 0.15 {}
 
 T {follower and its source} 900 -300 0 0 0.25 0.25 {}
@@ -210,7 +210,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 2300 0 0 {name=MDR l=2u w=13.8u ng=4 m=1 model=
 C {lab_pin.sym} 20 2270 0 1 {name=sMDR lab=s_rep}
 C {lab_pin.sym} -20 2300 0 0 {name=gMDR lab=vss}
 C {lab_pin.sym} 20 2330 0 1 {name=dMDR lab=vss}
-C {lab_pin.sym} 20 2300 0 1 {name=bMDR lab=wd}
+C {lab_pin.sym} 20 2300 0 1 {name=bMDR lab=vdd}
 T {copy of MD} 140 2280 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 1500 0 0 {name=MLRA l=20u w=9.5u ng=19 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1470 0 1 {name=sMLRA lab=vdd}
@@ -270,7 +270,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2700 2100 0 0 {name=MDB l=2u w=10.35u ng=3 m=1 mo
 C {lab_pin.sym} 2720 2070 0 1 {name=sMDB lab=sb}
 C {lab_pin.sym} 2680 2100 0 0 {name=gMDB lab=vss}
 C {lab_pin.sym} 2720 2130 0 1 {name=dMDB lab=vss}
-C {lab_pin.sym} 2720 2100 0 1 {name=bMDB lab=wd}
+C {lab_pin.sym} 2720 2100 0 1 {name=bMDB lab=vdd}
 T {three MD fingers at a quarter of MD's current: sb sits below s by the offset that the denser M2B adds to vc2, which leaves at least 34 mV to M1 and to M2 at the twelve headroom points} 2840 2080 0 0 0.15 0.15 {}
 
 T {settle switches} 3600 1200 0 0 0.25 0.25 {}
@@ -432,39 +432,3 @@ C {lab_pin.sym} 6280 800 0 0 {name=gMHS lab=settle_n}
 C {lab_pin.sym} 6320 830 0 1 {name=sMHS lab=h}
 C {lab_pin.sym} 6320 800 0 1 {name=bMHS lab=vdd}
 T {ties h to bp_t while settle is high, because Rh alone would settle in seconds; minimum size for its off leakage} 6440 780 0 0 0.15 0.15 {}
-T {well filter: the n-well of MD, MDR and MDB on wd} 0 3600 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3900 0 0 {name=MWS l=20u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 3870 0 1 {name=dMWS lab=wg}
-C {lab_pin.sym} -20 3900 0 0 {name=gMWS lab=bn_ls}
-C {lab_pin.sym} 20 3930 0 1 {name=sMWS lab=vss}
-C {lab_pin.sym} 20 3900 0 1 {name=bMWS lab=vss}
-T {one bn_ls unit, 1 nA} 140 3880 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 3900 0 0 {name=MWB l=10u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 3870 0 1 {name=sMWB lab=vdd}
-C {lab_pin.sym} 680 3900 0 0 {name=gMWB lab=wg}
-C {lab_pin.sym} 720 3930 0 1 {name=dMWB lab=wg}
-C {lab_pin.sym} 720 3900 0 1 {name=bMWB lab=vdd}
-T {diode for MWR, fed by MWS and MWL} 840 3880 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 3900 0 0 {name=MWR l=56u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 3870 0 1 {name=sMWR lab=vdd}
-C {lab_pin.sym} 1380 3900 0 0 {name=gMWR lab=wg}
-C {lab_pin.sym} 1420 3930 0 1 {name=dMWR lab=wd}
-C {lab_pin.sym} 1420 3900 0 1 {name=bMWR lab=vdd}
-T {one long device rather than segments in series. It conducts exactly like them but leaves no internal node for the .op to find. W/L is a 22nd of MWB's, so its resistance U_T / I_sat is about 0.47 GOhm at tt} 1540 3880 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 3900 0 0 {name=MWT l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 3870 0 1 {name=sMWT lab=vdd}
-C {lab_pin.sym} 2080 3900 0 0 {name=gMWT lab=settle_n}
-C {lab_pin.sym} 2120 3930 0 1 {name=dMWT lab=wd}
-C {lab_pin.sym} 2120 3900 0 1 {name=bMWT lab=vdd}
-T {ties wd to vdd while settle is high, because MWR alone would charge CWD for about 0.6 s at power-up; long, since its off current adds to MWR's} 2240 3880 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2800 3900 0 0 {name=CWD model=cap_cmim w=18e-6 l=18e-6 m=60 spiceprefix=X}
-C {lab_pin.sym} 2800 3870 0 0 {name=tCWD lab=wd}
-C {lab_pin.sym} 2800 3930 0 0 {name=bCWD lab=vss}
-T {60 units, 29.3 pF: corner 10 to 12 Hz over the corners} 2840 3900 0 0 0.15 0.15 {}
-
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4300 0 0 {name=MWL l=2u w=348u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 4270 0 1 {name=sMWL lab=vss}
-C {lab_pin.sym} -20 4300 0 0 {name=gMWL lab=vss}
-C {lab_pin.sym} 20 4330 0 1 {name=dMWL lab=vss}
-C {lab_pin.sym} 20 4300 0 1 {name=bMWL lab=wg}
-T {dummy junction in its own well on wg. Its leakage tracks that of MD, MDR and MDB into wd and feeds MWB, so MWR's current stays above the leakage it carries at fast_hot (1.3 nA there, 14 pA at tt). Without it MWR saturates there and wd falls by over 100 mV} 140 4280 0 0 0.15 0.15 {}

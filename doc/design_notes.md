@@ -90,7 +90,13 @@ These came up while the core moved to M1 on the raised source Md. Figures name t
 
 **Power-up takes about 12 ms at slow_cold.** The bp_t filter's 133 pF charges in about 5 ms after the supply comes up, and the replica then rings for a few ms, because MS puts g's 13.7 pF on ls_rep, which only a 6 nA sink can pull down. A release 10 ms after reset moved out by 216 mV. The host waits 20 ms after power-up before the first release; code changes keep the 10 ms dwell.
 
-## Push-pull source
+## Push-pull source and filtered well
+
+The second release cancels M1's second harmonic with a pMOS source Mp on out, whose gate h follows x through the divider CC/CH and takes its DC from bp_t through Rh, lowers a to 0.045 against Mf's share, and puts the wells of MD, MDR and MDB on a node wd filtered from vdd. Figures are on the extracted core unless a line says otherwise.
+
+**Mp's slope from its gate is 0.66, not 0.82.** The plan sized the divider with Mf's kappa_p of 0.82, which puts c near 0.5. A stack of unit-T fingers driven on both gates gives 0.648 to 0.674 over the corners in single-device sweeps, and the same with its well on its source. Cancellation needs f (kappa_pp c)^2 = kappa_eff^2 with kappa_eff = 0.42, so f must be at least 0.5 for c to stay below 0.9. Mp carries about half of M1's current (f = 0.52), and the divider is 61 units over 6 (c = 0.88), which is most of the new MIM.
+
+**h's corner cost 3 dB of gain.** The first cut gave 22.3 dB and Q 1.84 at tt. h led x by 7 degrees at f0, because Rh was only 40 MOhm at tt and code 7, and the part of Mp's current in quadrature with x lowers gain and Q. Rh four times larger gave Q 2.28 and 24.9 dB (schematic, tt), but Rh is capped by the leakage bound on h, so h's corner sits at about f0 / 12, Rh's bias tracks the code so that the loss is the same at every code and corner (next paragraph), and C1 grew from 52 to 78 units to win the gain back.
 
 **h's resistor ran low at fast_hot because its bias mirror did.** Rh (pMOS segments from bp_t to h) takes its gate from a diode stack that an nMOS mirror feeds with one DAC unit, so Rh should track the code current. At fast_hot and code 0 the mirror's output MHM sank 1.06 nA against MHC's 0.69 nA. The operating point showed why: the narrow diode MHN (w=0.15u l=40u) has a threshold of only 39 mV there and sat at VGS = VDS = 42 mV, which is 1.4 U_T, so it carried only about 0.76 of its saturated current, while MHM at 0.95 V was saturated (gate and junction currents at hn and hg were under 2 pA). Rh times the unit current over U_T then spanned 4.7 to 20 over codes and corners. MHN and MHM are now w=0.3u l=200u, and a diode MHNK over MHN drives a cascode MHK that holds MHM's drain at hn, so both see the same VDS. MHD2 is built from the segments' own 0.5u fingers, to cancel the narrow-width shift, at W/L 2, to stay in weak inversion at code 63. Rh times I over U_T now spans 3.8 to 4.7 (the rh_tracking record, schematic).
 
@@ -102,6 +108,19 @@ These came up while the core moved to M1 on the raised source Md. Figures name t
 
 **M1's room shrank with the code.** The sum of M1's and M2's margins is out - s, which is VGS(M1) + VGS(MLS) - VSG(MF) and does not depend on M2B or MDB, and it was about 80 mV at ff, 1.08 V, 70 C at codes 0 and 63 alike. Only the split moved. The operating points (schematic, headroom deck) showed two causes. M1 carries 161 nA at code 63 and tt, 186 nA per square, so it is in moderate inversion there (gm/I 27 /V against 32 at code 0), and PSP's VDSsat rises by 5 to 6 mV. At ff and 70 C the W/L 0.5 diode M2B ran at code 0 with VGS = VDS = 31 mV, about 1 U_T, so its drain term cut its current by a third and its VGS, and with it d1, sat 15 mV higher than at code 63, where it is saturated. M1's VDS therefore fell by 17 mV from code 0 to code 63 at ff, 1.08 V, 70 C. M2B is now 1u x 8u (W/L 0.125, the same gate area), which puts it in moderate inversion at code 63, so vc2 rises with the code at least as fast as M1's VDSsat, and at ff, 70 C, code 0 its VGS is 1.9 U_T. The denser diode lifts vc2 at every code, and MDB at three of MD's 3.45u fingers (10.35u instead of one) takes that back as a fixed offset. The headroom record now gives at least 34 mV everywhere (M1 at ff, 1.08 V, 70 C, code 63, 34.2 mV; M2 37.4 mV at code 0 there). A wider M1 with MD narrowed to keep x does not help: twice the width with half of MD left M1 at 6 to 30 mV (schematic, headroom deck), because it lowers VGS(M1) by about 20 mV, and with it out - s, at every code, while M1's VDSsat at code 63 fell by only a few mV. M1 and MD keep their sizes, so kappa_eff is unchanged: 0.42 at code 0 and 0.416 at code 7 at all three corners, changing by 0.7% over a 15% current swing at code 7 (M1 on MD alone, drain held, DC sweep). At code 63 it is 0.36 and changes by 5% over the same swing, so the push-pull cancellation is weaker at the top code, where no THD row is taken.
 
+**Mf's gate leakage moved the release at code 63.** With Mf at 26 um2 the release bench at tt moved out by -18.5 to -20.5 mV at code 63 (two mismatch samples, extracted core; limit 20 mV). A transient at code 63 (schematic) showed g unmoved after release and ls settling 15 mV below it: Mf's gate current flows through Mr, and the replica, whose MFR has its gate on ls_rep, has no such drop. In a transient of that release on the schematic without mismatch, Mf at 13 um2 (W/L kept at 4.2) moved out by -11.4 mV, against -13.6 mV at 17 um2 and -18.0 mV at 26 um2, and the input noise at fast_hot stayed at 26.4 uV (schematic).
+
+**Linearising M1 alone leaves Md's curvature.** In the THD split, M1 replaced by a linear transconductor with Md left as it is gave 2.23%, and its phasor did not add with Mf's share to the as-built figure (4.22% against 3.18%). The record folds M1's slope against s through Md's conductance, so M1 on Md becomes one transconductor from x, and the shares then add to 3.17% against 3.18% (doc/records/thd_split.txt).
+
+**The wells leak 173 pA at fast_hot.** The junctions of MD, MDR and MDB drew 173 pA out of their well at fast_hot, code 0, and 142 pA at ff, 1.08 V, 70 C (schematic, the wells on a source). A weak-inversion resistor from vdd must carry that with room to spare, so with a fixed bias it conducts 8 nS at the cold corners, and the first cut needed 103 pF for 14 Hz. MWL, a dummy junction of about the wells' area in its own well on the bias diode's gate, adds the same leakage to the resistor's bias, so its current above the leakage stays nearly constant over the corners, and CWD is 60 units (29.3 pF).
+
+**Series segments lost the .op.** The well resistor as five series segments gave the same conductance with less MIM, but the .op of the psrr bench failed at tt, code 0 (gmin and source stepping failed, and the transient op landed with -7 dB of gain) and at slow_cold, code 7 (790 mV off the released transient). During gmin stepping the shunt that ngspice puts on every node exceeded the resistor's saturation current of about 0.1 nA, so wd collapsed, and the four internal nodes made it worse. One long device (1u x 56u) has the same conductance in weak inversion and no internal node, and every .op then converges (fast_hot, codes 0 and 7, through source stepping).
+
+**58 fF from in to wd cost 15 dB of A0.** With CWD's units interleaved with C1's in the array, the extraction put 58 fF between in and wd. At the 0.02 Hz of the ac bench's A0 point the input then moved wd against the well resistor, and wd moved s through Md's body, a second input beside x. Deleting that one capacitor from a copy of the extraction restored 56.4 dB. CWD is now drawn in its own columns beside the array, behind its dummy ring, with 0.4 fF left.
+
+**The filtered well lost the channel's .op at fast_hot, and left the core.** With the well on wd and the push-pull core together, the channel bench's .ac deck at fast_hot fell back to a transient operating point at its second .op (test mode on): dynamic gmin, true gmin and source stepping all failed (`signoff sim signoff/peal4c.toml channel --corner fast_hot`). Copies of that deck converged with wd tied to vdd, and also with h tied to bp_t, so the two weak-inversion resistor nodes together leave Newton no path; a diode clamp from vdd to wd did not help. The filter brings nothing to the psrr row while Mp's term (next paragraph) dominates: pinning wd moved vdd to out from 1.21 to 1.29 V/V only after Mp's and CH's supply were made quiet. So MD, MDR and MDB have their wells on vdd again in the shipped core, and the filter stays in the history (psrr_db 45 to 54 dB at codes 0, 7 and 63 at the three corners on the first release's core, extracted, before route A was merged) until the push-pull source stops carrying the supply.
+
+**Mp brings the supply into the signal path.** The psrr bench gives 5 to 10 dB at codes 0, 7 and 63 at the three corners, against at least 40 dB, and about 15.5 dB in the first release. Mp's source is vdd, and its gate h sits on the divider from x, which is referenced to vss, so h follows vdd only by CH's share (1 - c = 0.12) and Mp's VSG carries c = 0.88 of the supply, the same coefficient as its signal from x. At tt, code 0, vdd to out is 9.89 V/V, 3.39 with Mp's source on a quiet supply, and 1.21 with CH's plate quiet as well; pinning wd then changes nothing (copies of the extracted psrr deck). Any push-pull device whose gate is driven passively from x and whose source is vdd carries this term, so the fix is a change of topology (for example an nMOS pair for M1, whose tail current source needs no second rail); it is open, and the psrr row with it.
 
 ## Noise
 
