@@ -126,7 +126,7 @@ def require(netlist: Netlist, what, found, count=None):
 def mapper(prefix, held):
     """Net names in a block: the supplies stay, nets in `held` get their given names, the rest a prefix."""
     def map_net(net):
-        if net in ("vdd", "wd"):
+        if net == "vdd":
             return "vdd"
         if net == "vss":
             return "0"
@@ -168,7 +168,7 @@ def dac_block(netlist, vdd, x_level, out_level):
     return lines
 
 
-CASCODE_NETS = {"x", "out", "d1", "s", "vc2", "sb", "p_m3b", "bp_t", "vdd", "wd", "vss"}
+CASCODE_NETS = {"x", "out", "d1", "s", "vc2", "sb", "p_m3b", "bp_t", "vdd", "vss"}
 
 
 def cascode_block(netlist, bp_t, out_level=0.7):
@@ -220,7 +220,7 @@ def push_pull_block(netlist, vdd, out_level):
 
 
 # h's own network ends at these nets; everything else reached from h through a device belongs to it
-H_BOUNDARY = {"vdd", "vss", "wd", "bp_t", "x", "out", "settle", "settle_n", "in"}
+H_BOUNDARY = {"vdd", "vss", "bp_t", "x", "out", "settle", "settle_n", "in"}
 
 
 def gate_network_block(netlist, levels):
