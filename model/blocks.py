@@ -375,6 +375,17 @@ def agreement(table_value, run_value, what, within=0.02):
         raise BlockError(f"{what} disagree: {table_value:.5g} against {run_value:.5g}")
 
 
+def divider(ratio, frequency):
+    """c and the corner in Hz of a high-pass divider c s / (s + omega_c), from h / x at one frequency.
+
+    1 / ratio = (1 - j f_c / f) / c, so its real part gives c and its imaginary part the corner.
+    """
+    inverse = 1 / ratio
+    if not (inverse.real > 0 and inverse.imag <= 0):
+        raise BlockError(f"h / x = {ratio:.4g} is not a high-pass divider")
+    return 1 / inverse.real, -frequency * inverse.imag / inverse.real
+
+
 def log_slope(volts, amps, at):
     return float(np.interp(at, volts[1:-1], np.gradient(np.log(amps), volts)[1:-1]))
 
@@ -444,12 +455,12 @@ def measure(folder, header, netlist_path, corner, vdd, temp_c):
 
     # h's rest level, the divider and its load on x, at the levels found so far
     h_levels = {"x": x0, "out": out0, "bp_t": bp_t}
-    control = ["op", "let h0 = v(h_h)", "print h0", "ac lin 1 1k 1k", "let c_h = real(v(h_h))",
-               "let hx_im = imag(i(vh_x))", "print c_h hx_im"]
+    control = ["op", "let h0 = v(h_h)", "print h0", "ac lin 1 1k 1k", "let h_re = real(v(h_h))",
+               "let h_im = imag(v(h_h))", "let hx_im = imag(i(vh_x))", "print h_re h_im hx_im"]
     log = simulate(folder, "blocks_h", deck("model blocks, Mp's gate network", header, netlist_path,
                                             gate_network_block(netlist, h_levels), control))
     vsg0 = vdd - printed(log, "h0")
-    c_h = printed(log, "c_h")
+    c_h, h_corner_hz = divider(complex(printed(log, "h_re"), printed(log, "h_im")), 1e3)
     c_x_divider = abs(printed(log, "hx_im")) / (2 * math.pi * 1e3)
     mp_h, (mp_ids,) = table(folder, "mp.txt", 1)
     mp_vsg, mp_ids = vdd - mp_h[::-1], mp_ids[::-1]
@@ -508,7 +519,7 @@ def measure(folder, header, netlist_path, corner, vdd, temp_c):
         "x0": x0, "xg0": xg0, "out0": out0, "m1_vx": list(vx_grid), "m1_vout": list(out_grid),
         "m1_ids": list(m1_ids.ravel()), "mf_vxg": list(mf_vxg), "mf_ids": list(mf_ids),
         "m3_vout": list(m3_vout), "m3_ids": list(m3_ids),
-        "c_h": c_h, "i_p": i_p, "kappa_pp": kappa_pp, "vsg0": vsg0, "mp_vsg": list(mp_vsg), "mp_ids": list(mp_ids),
+        "c_h": c_h, "h_corner_hz": h_corner_hz, "i_p": i_p, "kappa_pp": kappa_pp, "vsg0": vsg0, "mp_vsg": list(mp_vsg), "mp_ids": list(mp_ids),
     })
 
 
@@ -517,4 +528,4 @@ def describe(p: Parameters):
             "kappa_p": p.kappa_p, "atten_a": p.a, "atten_b": p.b, "ca_pf": p.ca * 1e12, "cb_pf": p.cb * 1e12,
             "c1_pf": p.c1 * 1e12, "c2_pf": p.c2 * 1e12, "cw_pf": p.cw * 1e12, "cl_pf": p.cl * 1e12,
             "cx_other_pf": p.c_x_other * 1e12, "cout_other_pf": p.c_o_other * 1e12, "x0_v": p.x0,
-            "divider_c_h": p.c_h, "i_p_na": p.i_p * 1e9, "kappa_pp": p.kappa_pp}
+            "divider_c_h": p.c_h, "h_corner_hz": p.h_corner_hz, "i_p_na": p.i_p * 1e9, "kappa_pp": p.kappa_pp}

@@ -3,7 +3,9 @@
 Small signal is equation (1) of "A Five-Transistor Bandpass Filter Element" with C2 replaced by
 C2eff, the amplifier's transconductance in tau_f and tau_h, and the follower's kappa_p a in tau_l.
 The amplifier is M1 on its raised source with the push-pull source Mp beside it: Mp's gate h
-follows x through a divider c_h, so its current falls as M1's rises and the two slopes add.
+follows x through a divider c_h, so its current falls as M1's rises and the two slopes add. h takes
+its DC through Rh, so above h's corner only; below it Mp's slope fades, which the response and the
+large-signal core both carry.
 The follower sees x - g = (1 - b) x - a out, so kappa in the damping term becomes a / (1 - b). That is
 1 only if g has no capacitance of its own; the extracted g has some, and kappa_eff comes out near 0.8. Large signal integrates the two node equations of x and
 out with M1's and Mf's measured transfers in place of their small-signal slopes.
@@ -30,9 +32,11 @@ class Core:
     c2eff: float
     c_t: float
     c_o: float
-    gm_eff: float      # M1 on its raised source and Mp through its divider
+    gm_eff: float      # M1 on its raised source and Mp through its divider, above h's corner
     g_f: float         # kappa_p a I_tau_l / U_T, the follower through the attenuator
     kappa_eff: float   # a / (1 - b)
+    g_p: float = 0.0   # Mp's share of gm_eff
+    omega_h: float = 0.0  # h's corner, rad/s; 0 for none
 
     @property
     def tau_l(self):
@@ -56,9 +60,11 @@ def core(p: Parameters) -> Core:
     c_o_ground = p.ca * (1 - p.a - p.b)
     c_t = p.c1 + c2eff + p.cw + c_x_ground + p.c_x_other
     c_o = c2eff + p.cl + c_o_ground + p.c_o_other
-    gm_eff = p.gm_per_i * (p.i_tau_h + p.i_p) + p.kappa_pp * p.c_h * p.i_p / p.u_t
+    g_p = p.kappa_pp * p.c_h * p.i_p / p.u_t
+    gm_eff = p.gm_per_i * (p.i_tau_h + p.i_p) + g_p
     g_f = p.kappa_p * p.a * p.i_tau_l / p.u_t
-    return Core(c1=p.c1, c2eff=c2eff, c_t=c_t, c_o=c_o, gm_eff=gm_eff, g_f=g_f, kappa_eff=p.a / (1 - p.b))
+    return Core(c1=p.c1, c2eff=c2eff, c_t=c_t, c_o=c_o, gm_eff=gm_eff, g_f=g_f, kappa_eff=p.a / (1 - p.b),
+                g_p=g_p, omega_h=2 * math.pi * p.h_corner_hz)
 
 
 def damping(c: Core):
@@ -66,11 +72,18 @@ def damping(c: Core):
 
 
 def response(c: Core, frequency):
-    """Equation (1): out over in."""
+    """Equation (1), out over in, with Mp's slope fading below h's corner.
+
+    Written as the two node equations solved for out, because the amplifier's transconductance
+    G(s) = gm_eff - g_p omega_h / (omega_h + s) depends on frequency. With G constant this is
+    equation (1) term for term: tau_f = C2eff / G, tau_l = C2eff / g_f and tau_h as in Core.
+    """
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    numerator = s * c.tau_l * (1 - s * c.tau_f)
-    denominator = s ** 2 * c.tau_h * c.tau_l + s * damping(c) + 1
-    return -(c.c1 / c.c2eff) * numerator / denominator
+    g = c.gm_eff - c.g_p * c.omega_h / (c.omega_h + s)
+    numerator = -s * c.c1 * (g - s * c.c2eff)
+    denominator = (s ** 2 * (c.c_t * c.c_o - c.c2eff ** 2)
+                   + s * (c.g_f / c.kappa_eff * c.c_o + c.c2eff * g - c.g_f * c.c2eff) + c.g_f * g)
+    return numerator / denominator
 
 
 def q_small_signal(c: Core):
@@ -192,7 +205,8 @@ class LargeSignal:
     """Node equations of x and out, with M1 under its cascode, Mf and M3 from their block runs.
 
         C_T dx/dt - C2eff dout/dt = C1 dvin/dt + I_tau_l - I_f(x - g)
-        C_O dout/dt - C2eff dx/dt = I_3(out) + I_p(vsg0 - c_h (x - x0)) - I_1(x, out)
+        C_O dout/dt - C2eff dx/dt = I_3(out) + I_p(vsg0 - (h - h0)) I_3(out) / I_3(out0) - I_1(x, out)
+        dh/dt = c_h dx/dt - omega_h (h - h0)
         g = g0 + a (out - out0) + b (x - x0)
 
     I_1 falls as out leaves M2's saturation and I_3 as it nears the supply, so out's headroom is
@@ -221,16 +235,18 @@ class LargeSignal:
         index, t = locate(self.m3_vout, out, "M3")
         return sum(w * self.m3_ids[index - 1 + k] for k, w in enumerate(catmull_rom(t)))
 
-    def derivative(self, dx, dout, dvin_dt):
+    def derivative(self, dx, dout, dh, dvin_dt):
         p = self.p
         x_minus_g = p.xg0 + (1 - p.b) * dx - p.a * dout
         into_x = self.c.c1 * dvin_dt + self.i_f0 - self.mf(x_minus_g)
         out = p.out0 + dout
-        into_out = ((self.m3(out) - self.i_30) + (self.mp(p.vsg0 - p.c_h * dx) - self.i_p0)
+        # Mp is a stack of the same unit-T fingers as M3, so it leaves saturation near the supply as M3 does
+        i_3 = self.m3(out)
+        into_out = ((i_3 - self.i_30) + (self.mp(p.vsg0 - dh) * i_3 / self.i_30 - self.i_p0)
                     - (self.m1(p.x0 + dx, out) - self.i_10))
         ddx = self.inverse[0, 0] * into_x + self.inverse[0, 1] * into_out
         ddout = self.inverse[1, 0] * into_x + self.inverse[1, 1] * into_out
-        return ddx, ddout
+        return ddx, ddout, p.c_h * ddx - self.c.omega_h * dh
 
     def run(self, frequency, amplitude, cycles, steps_per_cycle):
         """out's deviation for sine inputs (peak amplitude in V), one column for each pair."""
@@ -238,21 +254,23 @@ class LargeSignal:
         amplitude = np.asarray(amplitude, dtype=float)
         dt = 1 / (frequency * steps_per_cycle)
         omega = 2 * np.pi * frequency
-        dx = np.zeros_like(frequency)
-        dout = np.zeros_like(frequency)
+        state = [np.zeros_like(frequency) for _ in range(3)]
         record = np.empty((cycles * steps_per_cycle, len(frequency)))
+
+        def moved(k, h):
+            return [v + h * dv for v, dv in zip(state, k)]
+
         for step in range(cycles * steps_per_cycle):
             t = step * dt
 
-            # classical fourth-order Runge-Kutta
-            k1 = self.derivative(dx, dout, amplitude * omega * np.cos(omega * t))
+            # classical fourth-order Runge-Kutta over dx, dout and dh
+            k1 = self.derivative(*state, amplitude * omega * np.cos(omega * t))
             mid = amplitude * omega * np.cos(omega * (t + dt / 2))
-            k2 = self.derivative(dx + dt / 2 * k1[0], dout + dt / 2 * k1[1], mid)
-            k3 = self.derivative(dx + dt / 2 * k2[0], dout + dt / 2 * k2[1], mid)
-            k4 = self.derivative(dx + dt * k3[0], dout + dt * k3[1], amplitude * omega * np.cos(omega * (t + dt)))
-            dx = dx + dt / 6 * (k1[0] + 2 * k2[0] + 2 * k3[0] + k4[0])
-            dout = dout + dt / 6 * (k1[1] + 2 * k2[1] + 2 * k3[1] + k4[1])
-            record[step] = dout
+            k2 = self.derivative(*moved(k1, dt / 2), mid)
+            k3 = self.derivative(*moved(k2, dt / 2), mid)
+            k4 = self.derivative(*moved(k3, dt), amplitude * omega * np.cos(omega * (t + dt)))
+            state = [v + dt / 6 * (a + 2 * b + 2 * c + d) for v, a, b, c, d in zip(state, k1, k2, k3, k4)]
+            record[step] = state[1]
         return record
 
 

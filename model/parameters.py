@@ -41,7 +41,8 @@ class Parameters:
     mf_ids: tuple        # A
     m3_vout: tuple       # V, M3's drain
     m3_ids: tuple        # A
-    c_h: float           # h over x, the divider that drives the push-pull source Mp
+    c_h: float           # h over x well above h's corner, the divider that drives the push-pull source Mp
+    h_corner_hz: float   # Hz, the high-pass corner of h against x (Rh with the capacitance on h)
     i_p: float           # A, Mp at rest; M1 carries i_tau_h + i_p
     kappa_pp: float      # Mp, from its gate
     vsg0: float          # V, Mp's source-gate voltage at rest
@@ -58,7 +59,7 @@ BOUNDS = {
     "ca": (1e-14, 1e-10), "cb": (1e-13, 1e-9), "c1": (1e-13, 1e-9), "c2": (1e-15, 1e-10),
     "cw": (0, 1e-9), "cl": (1e-13, 1e-9), "c_x_other": (0, 1e-10), "c_o_other": (0, 1e-10),
     "x0": (0, 2), "xg0": (-0.5, 1), "out0": (0, 2),
-    "c_h": (0.05, 1.0), "i_p": (1e-11, 1e-6), "kappa_pp": (0.3, 1.2), "vsg0": (0, 1),
+    "c_h": (0.05, 1.0), "h_corner_hz": (0, 1e4), "i_p": (1e-11, 1e-6), "kappa_pp": (0.3, 1.2), "vsg0": (0, 1),
 }
 
 

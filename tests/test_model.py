@@ -90,6 +90,7 @@ def synthetic(**changes):
     values["m3_ids"] = [values["i_tau_h"]] * 491
     # a push-pull source too small to matter unless a test sizes it
     values.setdefault("c_h", 0.5)
+    values.setdefault("h_corner_hz", 0.0)
     values.setdefault("i_p", 1e-11)
     values.setdefault("kappa_pp", 0.7)
     values["vsg0"] = 0.3
@@ -153,6 +154,28 @@ def test_push_pull_adds_its_slope():
     p = push_pull(c_h=0.4)
     # 16.3 /V on 30 nA, and Mp's 0.7 / U_T through a divider of 0.4 on 15 nA
     assert c4.core(p).gm_eff == pytest.approx(16.3 * 30e-9 + 0.7 * 0.4 * 15e-9 / 0.02585, rel=1e-9)
+
+
+def test_h_corner_takes_mp_out_below_it():
+    p = push_pull(c_h=0.4)
+    c = c4.core(p)
+    assert c.g_p == pytest.approx(0.7 * 0.4 * 15e-9 / 0.02585, rel=1e-9)
+    slow = c4.core(replace(p, h_corner_hz=100.0))
+    # far below h's corner Mp gives nothing and out over in follows M1 alone; far above, both
+    alone = replace(c, gm_eff=c.gm_eff - c.g_p, g_p=0.0)
+    assert c4.response(slow, 0.01) == pytest.approx(c4.response(alone, 0.01), rel=1e-3)
+    assert c4.response(slow, 1e6) == pytest.approx(c4.response(c, 1e6), rel=1e-3)
+    # the corner at a tenth of f0 costs gain at f0
+    assert c4.small_signal(replace(p, h_corner_hz=c4.small_signal(p)[1] / 10))[0] < c4.small_signal(p)[0] - 0.1
+
+
+def test_divider_from_one_frequency():
+    for c, corner in ((0.8, 100.0), (0.5, 30.0)):
+        s = 2j * math.pi * 1e3
+        ratio = c * s / (s + 2 * math.pi * corner)
+        assert blocks.divider(ratio, 1e3) == pytest.approx((c, corner), rel=1e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.divider(complex(0.8, -0.1), 1e3)
 
 
 def test_push_pull_cancels_the_second_harmonic():

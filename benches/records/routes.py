@@ -36,6 +36,7 @@ def load_base(path):
         values = json.load(handle)
     # the first release has no Mp: a vanishing one stands in, so that the same model runs
     values.setdefault("c_h", 0.05)
+    values.setdefault("h_corner_hz", 0.0)
     values.setdefault("i_p", 1e-11)
     values.setdefault("kappa_pp", KAPPA_PP)
     values.setdefault("vsg0", VSG0)
