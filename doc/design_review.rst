@@ -166,7 +166,7 @@ The plan was reviewed before any transistor work, and each finding was fixed in 
      - THD is M1's and Mf's second harmonic: 3.18% at tt, all H2; M1 alone gives 2.33% and Mf alone 1.62%, 75 degrees apart.
      - high
      - The push-pull source Mp on out (route A), its gate h driven from x by CC and CH, cancels M1's share; a lowered from 0.070 to 0.045, with Ml raised, cuts Mf's.
-     - doc/records/thd_split.txt (extracted core, tt) and the thd and thd_settled rows at every corner. Met: thd 1.25, 1.37 and 1.01%, thd_settled 1.26 and 1.41% at tt and slow_cold.
+     - doc/records/thd_split.txt (extracted core, tt: M1's share 0.27% and Mf's 1.28% after the change, against 2.33% and 1.62% before) and the thd and thd_settled rows at every corner. Met: thd 1.25, 1.37 and 1.01%, thd_settled 1.26, 1.41 and 1.01% at tt, slow_cold and fast_hot.
    * - R29
      - Sizing alone trades THD against noise and power (1.56% at 35.7 uV in a partial resize).
      - high
@@ -176,7 +176,7 @@ The plan was reviewed before any transistor work, and each finding was fixed in 
      - vdd reaches out at +9.8 dB at f0, 16 dB under the signal gain, through Md's well.
      - high
      - Md's well filtered from vdd (built and measured: 45 to 54 dB); the push-pull source then brought its own supply term, and the filter left the core (doc/design_notes.md).
-     - psrr bench and row at codes 0, 7 and 63 at every corner. Open: PSRR_FIGURES (signoff/pending).
+     - psrr bench and row at codes 0, 7 and 63 at every corner. Open: 4.0 to 7.0 dB at the nine points (signoff/pending).
    * - R31
      - The tune bench falls back to a transient operating point at the nominal point, unseen.
      - high
@@ -221,7 +221,7 @@ The plan was reviewed before any transistor work, and each finding was fixed in 
      - Cancelling M1 alone floors at 1.57%.
      - high
      - a lowered to 0.045, with Ml at 19 fingers and Mf at 13 um2 of gate.
-     - doc/records/thd_split.txt after the change. SPLIT_FIGURES
+     - doc/records/thd_split.txt after the change. Open against the 1.0% aimed at for Mf's share: 1.28% at tt, since the gain and Q rose with C1 and Ml; the sum, 1.27%, meets the 1.6% aimed at for THD.
    * - R40
      - Q towards 1.9 breaks the 1.8 target.
      - medium

@@ -30,7 +30,7 @@ peal4c.spice (in spice/) places the four leaves and is the cell that every bench
 
 | Block | Source | What it does |
 |---|---|---|
-| c4_core | xschem/c4_core.sch, layout/c4_core.tcl | C4 bandpass: M1 in weak inversion on the raised source Md with cascode M2, stacked pMOS source M3, pMOS follower Mf behind the Ca/Cb attenuator, feedback source Ml, level shifter Mls (its output ls feeds the test path), MOS resistor Mr with its bias, and the full-current replica that holds g and out while settle is high |
+| c4_core | xschem/c4_core.sch, layout/c4_core.tcl | C4 bandpass: M1 in weak inversion on the raised source Md with cascode M2, stacked pMOS source M3 beside the push-pull source Mp (its gate h driven from x by the divider CC/CH, its DC from bp_t through the MOS resistor Rh, which cancels M1's second harmonic), pMOS follower Mf behind the Ca/Cb attenuator, feedback source Ml, level shifter Mls (its output ls feeds the test path), MOS resistor Mr with its bias, and the full-current replica that holds g and out while settle is high |
 | tune_dac | xschem/tune_dac.sch | base of 3 units plus binary branches of 1 to 32 units, summing mirror, and the bp_t low-pass filter (pMOS resistor in weak inversion, 133 pF), shorted while settle is high |
 | bias_mirror | xschem/bias_mirror.sch | cascoded mirrors from iref that make bp_ref, bn_ls, bp_r, and bp_buf while test_en is high |
 | test_buf | xschem/test_buf.sch | transmission-gate mux on ls with its off-state clamp and a pMOS source follower (about 1.2 uA in test mode) driving the pin |
@@ -93,7 +93,7 @@ signoff/peal4c.limits.toml is a copy of the locked limits, kept unchanged. signo
 
 ## Model, controller and datasheet
 
-The model (model/) is equation (1) of "A Five-Transistor Bandpass Filter Element" with C2eff in place of C2 and its large-signal form, two node equations integrated in Python with M1, Mf and M3 taken from tables. Every parameter comes from block runs on the netlist that signoff simulates at the same corner: the DAC at code 7 for I_tau_h and I_tau_l, M1 under its cascode over x and out, the follower and the attenuator for kappa_p, a and b, and the capacitor arrays and the devices on x and out for the capacitances. The model bench (benches/run_model.py) then runs the ac and noise decks on the transistors and prints the model's f0 against theirs, its own gain and Q, THD and Q against amplitude, and the dynamic range.
+The model (model/) is equation (1) of "A Five-Transistor Bandpass Filter Element" with C2eff in place of C2, the amplifier's transconductance made of M1 and the push-pull source Mp through its divider, whose share fades below h's corner, and its large-signal form, node equations of x, out and h integrated in Python with M1, Mf, M3 and Mp taken from tables. Every parameter comes from block runs on the netlist that signoff simulates at the same corner: the DAC at code 7 for I_tau_h and I_tau_l, M1 under its cascode over x and out, Mp over its gate and h's network for the divider and its corner, the follower and the attenuator for kappa_p, a and b, and the capacitor arrays and the devices on x and out for the capacitances. The model bench (benches/run_model.py) then runs the ac and noise decks on the transistors and prints the model's f0 against theirs, its own gain and Q, THD and Q against amplitude, and the dynamic range.
 
 The controller (rtl/ctrl.sv) is signed off by a self-checking testbench in Icarus (tb/ctrl_tb.sv, benches/run_logic.py) and by the kit's stock OpenROAD flow (flow/run_flow.py), which routes it and times it at the slow and fast corners with a 5% derate. doc/blocks/ctrl.md gives the host's timing and the flow's settings.
 
