@@ -2,7 +2,7 @@
 peal4c filter bank channel
 ==========================
 
-peal4c is one channel of an auditory filter bank for a hearing-aid or cochlear-implant chip on IHP SG13G2. It is a capacitively coupled current conveyor (C4) bandpass with about 25.5 dB of passband gain and a Q of 2.3, whose centre frequency a 6-bit current DAC tunes from about 300 Hz to 6 kHz. A test path copies the filter output to a tester pin, and a small serial controller loads the code and the mode bits. The channel draws under 200 nW from one 1.2 V supply with test mode off.
+peal4c is one channel of an auditory filter bank for a hearing-aid or cochlear-implant chip on IHP SG13G2. It is a capacitively coupled current conveyor (C4) bandpass with about 26 dB of passband gain and a Q of 2.4, whose centre frequency a 6-bit current DAC tunes from about 300 Hz to 6 kHz. A test path copies the filter output to a tester pin, and a small serial controller loads the code and the mode bits. The channel draws under 200 nW at code 7 from one 1.2 V supply with test mode off.
 
 The analog blocks are transistor-level schematics on the kit's sg13_lv MOS and cap_cmim. The C4 core is drawn and extracted, and every figure of the core below comes from its extraction. The controller is synthesisable SystemVerilog and has been placed and routed with the kit's stock OpenROAD flow.
 
@@ -29,7 +29,7 @@ Block diagram
                 |                     +-----------+
     sclk, sdi, cs_n, rst_n --> ctrl --> code[5:0], test_en, settle ; sdo
 
-The input drives C1 onto the floating node x. M1, on a source raised by the pMOS Md and cascoded by M2, is the amplifier, and the pMOS source M3 carries I_tau_h into out. The pMOS follower Mf, fed by Ml with I_tau_l, closes the feedback from out to x through the attenuator Ca and Cb, so its current swings by only a = Ca / (Ca + Cb), about 7%, of out. The passband gain is C1 / C2eff, where C2eff is C2 plus the series pair of Ca and Cb. The centre frequency is proportional to the DAC current, which feeds M3 and Ml from one tuning line, so their ratio and with it Q stay fixed over the codes. The weak-inversion resistor Mr sets the DC level of Ca's far side from ls, a level-shifted copy of out, and a replica of the amplifier holds g and out at their DC levels while settle is high.
+The input drives C1 onto the floating node x. M1, on a source raised by the pMOS Md and cascoded by M2, is the amplifier. The pMOS sources M3 and Mp carry its current into out; Mp's gate h follows x through the capacitive divider CC and CH, so Mp's current falls as M1's rises, the two exponentials' second harmonics cancel, and their slopes add. h takes its DC from the tuning line through the MOS resistor Rh, and is tied to it while settle is high. The pMOS follower Mf, fed by Ml with I_tau_l, closes the feedback from out to x through the attenuator Ca and Cb, so its current swings by only a = Ca / (Ca + Cb), about 4.5%, of out. The passband gain is C1 / C2eff, where C2eff is C2 plus the series pair of Ca and Cb. The centre frequency is proportional to the DAC current, which feeds M3, Mp and Ml from one tuning line, so their ratio and with it Q stay fixed over the codes. The weak-inversion resistor Mr sets the DC level of Ca's far side from ls, a level-shifted copy of out, and a replica of the amplifier holds g and out at their DC levels while settle is high.
 
 Pins
 ====
@@ -37,7 +37,7 @@ Pins
 ================  =========  ==========================================================
 Pin               Direction  Function
 ================  =========  ==========================================================
-in                in         signal input, AC coupled by C1 (25 pF); the source sets its DC
+in                in         signal input, AC coupled by C1 (38 pF); the source sets its DC
 out               out        filter output, about 0.55 to 0.9 V DC; load only as the channel bench does
 pin               out        tester pin, drives 20 pF and 1 MOhm while test_en is high
 iref              in         reference, 5 nA sunk by the host
@@ -164,6 +164,6 @@ The plots are drawn by ``python3 doc/plots/plots.py`` (``make plots``) from the 
 Open items
 ==========
 
-THD at 10 mVpp misses the 2% limit at every corner. M1 on its raised source and Mf behind the attenuator are both exponential, and their second harmonics add at out. Five variants were tried (doc/records/thd_variants.txt), the best 2.74% at tt at a noise cost of 39.8 uV. The model agrees with the transistors here, and it puts the input for 3% THD near 9 mVpp, so the dynamic range stretch row reads 42 dB against its 48 dB goal.
+Supply rejection misses the project's own row: vdd reaches out at f0 only 4 to 7 dB below the signal, against at least 40 dB. Mp's source is vdd while its gate follows x, which is referenced to vss, so Mp carries the supply with the same coefficient as its signal. A filter on Md's well, which carried the supply into the first release's core, was built and then taken out, because with Mp present it gives nothing (doc/design_notes.md). Boards must keep the supply's ripple at f0 well below the signal until this is fixed.
 
-A0 at code 7 is 56.4, 57.0 and 49.5 dB (ac bench), below the 60 dB that the architecture plans, and the gain rows are met with it. Mr rectifies a large tone, so out's DC rises by up to 51 mV at 10 mVpp and 198 mV at 30 mVpp, and returns within the hold row after the tone stops. The drop across the bp_t filter resistor is 1.38 mV at fast_hot against a 1 mV budget, while I_tau at release stays within 3.5% of its final value. signoff/pending lists every open item with its figures.
+A0 at code 7, as the ac bench takes it at 0.02 Hz, is below the 60 dB that the architecture plans, and the gain rows are met with it. Mr rectifies a large tone, so out's DC rises by up to 51 mV at 10 mVpp and 195 mV at 30 mVpp; THD is also judged after that shift has settled. The drop across the bp_t filter resistor was 1.38 mV at fast_hot against a 1 mV budget on the first release's core, while I_tau at release stays within 3.5% of its final value. signoff/pending lists every open item with its figures.

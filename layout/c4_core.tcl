@@ -26,10 +26,10 @@ set rows {
     }}
     {p {{{abba M3A MPA 6}}}}
     {p {{{abba M3B MPB 6}}}}
-    {p {{{abba M3A MPA 7}}}}
-    {p {{{abba M3B MPB 7}}}}
-    {p {{MPA MPB {abba M3RA M3RB 9}}}}
-    {p {{{abba M3RA M3RB 9}}}}
+    {p {{{abba M3A MPA 6}}}}
+    {p {{{abba M3B MPB 6}}}}
+    {p {{MPA MPB {abba M3RA M3RB 8}}}}
+    {p {{{abba M3RA M3RB 8}}}}
     {p {{{abba M3RA M3RB 9}}}}
     {p {{{abba MLA MLRA}}}}
     {p {{{abba MLB MLRB}}}}

@@ -7,8 +7,8 @@ follows x through a divider c_h, so its current falls as M1's rises and the two 
 its DC through Rh, so above h's corner only; below it Mp's slope fades, which the response and the
 large-signal core both carry.
 The follower sees x - g = (1 - b) x - a out, so kappa in the damping term becomes a / (1 - b). That is
-1 only if g has no capacitance of its own; the extracted g has some, and kappa_eff comes out near 0.8. Large signal integrates the two node equations of x and
-out with M1's and Mf's measured transfers in place of their small-signal slopes.
+1 only if g has no capacitance of its own; the extracted g has some, and kappa_eff comes out near 0.8. Large signal integrates the node equations of x and
+out, and h's high-pass, with M1's, Mf's, M3's and Mp's measured transfers in place of their small-signal slopes.
 """
 
 import math
@@ -202,7 +202,7 @@ class Grid:
 
 
 class LargeSignal:
-    """Node equations of x and out, with M1 under its cascode, Mf and M3 from their block runs.
+    """Node equations of x and out and h's high-pass, with M1 under its cascode, Mf, M3 and Mp from their block runs.
 
         C_T dx/dt - C2eff dout/dt = C1 dvin/dt + I_tau_l - I_f(x - g)
         C_O dout/dt - C2eff dx/dt = I_3(out) + I_p(vsg0 - (h - h0)) I_3(out) / I_3(out0) - I_1(x, out)

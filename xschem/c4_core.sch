@@ -16,13 +16,13 @@ C {iopin.sym} -400 -190 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -400 -160 0 0 {name=p9 lab=vss}
 
 T {amplifier} 0 -300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M3A l=20u w=6.5u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M3A l=20u w=6u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=sM3A lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=gM3A lab=bp_t}
 C {lab_pin.sym} 20 30 0 1 {name=dM3A lab=p_m3}
 C {lab_pin.sym} 20 0 0 1 {name=bM3A lab=vdd}
-T {thirteen fingers of the DAC's unit-T (0.5u x 20u); with Mp's fourteen M1 carries about 26 nA at code 7 and tt, and M1 with Mp gives the transconductance of about 46 nA on M1 alone, so f0 is near 1 kHz with C1 at 78 units. One l = 40u device tracked the l = 20u DAC diode only within 0.75 to 1.6 times over the corners} 140 -40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M3B l=20u w=6.5u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {twelve fingers of the DAC's unit-T (0.5u x 20u); with Mp's thirteen M1 carries 25 nA at code 7 and tt, and M1 with Mp gives the transconductance of 43 nA on M1 alone, so f0 is near 1 kHz with C1 at 78 units. One l = 40u device tracked the l = 20u DAC diode only within 0.75 to 1.6 times over the corners} 140 -40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M3B l=20u w=6u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=sM3B lab=p_m3}
 C {lab_pin.sym} -20 200 0 0 {name=gM3B lab=bp_t}
 C {lab_pin.sym} 20 230 0 1 {name=dM3B lab=out}
@@ -34,13 +34,13 @@ C {lab_pin.sym} -20 400 0 0 {name=gM2 lab=vc2}
 C {lab_pin.sym} 20 430 0 1 {name=sM2 lab=d1}
 C {lab_pin.sym} 20 400 0 1 {name=bM2 lab=vss}
 T {cascode, W/L 64 so it stays in weak inversion and needs only about 4 U_T; M2B runs at about 130 times its density, which fixes d1 against s at every code} 140 380 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M1 l=8u w=7.45u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M1 l=8u w=6.9u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=dM1 lab=d1}
 C {lab_pin.sym} -20 600 0 0 {name=gM1 lab=x}
 C {lab_pin.sym} 20 630 0 1 {name=sM1 lab=s}
 C {lab_pin.sym} 20 600 0 1 {name=bM1 lab=vss}
-T {weak inversion at every code and corner; narrowed with its current (26 of 46 nA), so x keeps its level} 140 580 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MD l=2u w=14.9u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak inversion at every code and corner; narrowed with its current (25 of 43 nA), so x keeps its level} 140 580 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MD l=2u w=13.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=sMD lab=s}
 C {lab_pin.sym} -20 800 0 0 {name=gMD lab=vss}
 C {lab_pin.sym} 20 830 0 1 {name=dMD lab=vss}
@@ -48,24 +48,24 @@ C {lab_pin.sym} 20 800 0 1 {name=bMD lab=vdd}
 T {raised source Md: its VSG lifts s by 0.3 to 0.45 V, so x and g clear vss; degenerates M1 to kappa_eff 0.42; narrowed with M1's current so s keeps its level} 140 780 0 0 0.15 0.15 {}
 
 T {follower and its source} 900 -300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MLA l=20u w=10.5u ng=21 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MLA l=20u w=9.5u ng=19 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=sMLA lab=vdd}
 C {lab_pin.sym} 880 0 0 0 {name=gMLA lab=bp_t}
 C {lab_pin.sym} 920 30 0 1 {name=dMLA lab=p_ml}
 C {lab_pin.sym} 920 0 0 1 {name=bMLA lab=vdd}
-T {twenty-one unit-T fingers: I_tau_l raised with a lowered and with C1, and a little more to win back the Q that h's corner costs} 1040 -40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=MLB l=20u w=10.5u ng=21 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {nineteen unit-T fingers: I_tau_l raised with a lowered and with C1, and a little more to win back the Q that h's corner costs} 1040 -40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=MLB l=20u w=9.5u ng=19 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 1 {name=sMLB lab=p_ml}
 C {lab_pin.sym} 880 200 0 0 {name=gMLB lab=bp_t}
 C {lab_pin.sym} 920 230 0 1 {name=dMLB lab=x}
 C {lab_pin.sym} 920 200 0 1 {name=bMLB lab=vdd}
 T {stacked like M3, so the ratio holds over the corners} 1040 180 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=MF l=1.76u w=8.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=MF l=1.76u w=7.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 370 0 1 {name=sMF lab=x}
 C {lab_pin.sym} 880 400 0 0 {name=gMF lab=g}
 C {lab_pin.sym} 920 430 0 1 {name=dMF lab=vss}
 C {lab_pin.sym} 920 400 0 1 {name=bMF lab=x}
-T {own n-well at x; 14.4 um2 of gate (four fingers of 2.05u x 1.76u). Its gate leakage flows through Mr and holds ls below g after release, where the replica has no such drop: at 26 um2 the release at code 63 and tt moved out by 18 mV, at 13 um2 by 11 mV, for about the same noise. W/L 4.66 grown with I_tau_l (21 Ml fingers), so VSG keeps g and out high enough for M2 at ff, 1.08 V, 70 C; drain at vss keeps VGD small} 1040 380 0 0 0.15 0.15 {}
+T {own n-well at x; 13 um2 of gate (four fingers of 1.85u x 1.76u). Its gate leakage flows through Mr and holds ls below g after release, where the replica has no such drop: at 26 um2 the release at code 63 and tt moved out by 18 mV, at 13 um2 by 11 mV, for about the same noise. W/L 4.2 grown with I_tau_l (19 Ml fingers), so VSG keeps g and out high enough for M2 at ff, 1.08 V, 70 C; drain at vss keeps VGD small} 1040 380 0 0 0.15 0.15 {}
 
 T {level shifter} 1800 -300 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MLS l=300u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 1780 200 0 0 {name=gMLSS lab=bn_ls}
 C {lab_pin.sym} 1820 230 0 1 {name=sMLSS lab=vss}
 C {lab_pin.sym} 1820 200 0 1 {name=bMLSS lab=vss}
 T {six bn_ls units, 6 nA} 1940 180 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 400 0 0 {name=MRC l=40u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 400 0 0 {name=MRC l=34u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 370 0 1 {name=sMRC lab=vdd}
 C {lab_pin.sym} 1780 400 0 0 {name=gMRC lab=bp_r}
 C {lab_pin.sym} 1820 430 0 1 {name=dMRC lab=ls}
@@ -88,18 +88,18 @@ C {lab_pin.sym} 1820 400 0 1 {name=bMRC lab=vdd}
 T {copy of MRP: puts into ls what MRB puts into ls_rep} 1940 380 0 0 0.15 0.15 {}
 
 T {bias of Mr} 2700 -300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 0 0 0 {name=MRP l=40u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 0 0 0 {name=MRP l=34u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 -30 0 1 {name=sMRP lab=vdd}
 C {lab_pin.sym} 2680 0 0 0 {name=gMRP lab=bp_r}
 C {lab_pin.sym} 2720 30 0 1 {name=dMRP lab=nb}
 C {lab_pin.sym} 2720 0 0 1 {name=bMRP lab=vdd}
-T {a quarter bp_r unit: 0.25 nA} 2840 -40 0 0 0.15 0.15 {}
+T {l = 34u, a little over a quarter bp_r unit (about 0.29 nA): with the push-pull core's larger Cb and lower a the DC loop is slower, and at l = 40u out was still 20.1 mV off its quiet level 100 ms after a 30 mVpp tone at tt, code 0; Mr and Ms now take 4.7% of omega0 Ca at fast_hot, code 0} 2840 -40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 200 0 0 {name=MRB l=5u w=1.8u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 170 0 1 {name=dMRB lab=nb}
 C {lab_pin.sym} 2680 200 0 0 {name=gMRB lab=vr}
 C {lab_pin.sym} 2720 230 0 1 {name=sMRB lab=ls_rep}
 C {lab_pin.sym} 2720 200 0 1 {name=bMRB lab=vss}
-T {twelve Mr segments in parallel on the signal-free ls_rep: R = 12 x 12 n U_T / 0.25 nA, about 15 GOhm} 2840 180 0 0 0.15 0.15 {}
+T {twelve Mr segments in parallel on the signal-free ls_rep: R = 12 x 12 n U_T / 0.29 nA, about 13 GOhm} 2840 180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 400 0 0 {name=MRF l=200u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 370 0 1 {name=dMRF lab=vdd}
 C {lab_pin.sym} 2680 400 0 0 {name=gMRF lab=nb}
@@ -182,13 +182,13 @@ C {lab_pin.sym} 3920 750 0 1 {name=bMR12 lab=vss}
 
 T {replica at full current: it sets g_rep (= ls_rep) and out_rep for the settle hold} 0 1200 0 0 0.25 0.25 {}
 T {Full current, because Mls's gate current is the same in MLSR whatever the branch carries; a quarter replica sat off by it at fast_hot.} 0 1240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=M3RA l=20u w=13.5u ng=27 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=M3RA l=20u w=12.5u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 1 {name=sM3RA lab=vdd}
 C {lab_pin.sym} -20 1500 0 0 {name=gM3RA lab=bp_t}
 C {lab_pin.sym} 20 1530 0 1 {name=dM3RA lab=p_m3r}
 C {lab_pin.sym} 20 1500 0 1 {name=bM3RA lab=vdd}
 T {carries M1's whole DC current (M3 and Mp together), with its gates at bp_t} 140 1460 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1700 0 0 {name=M3RB l=20u w=13.5u ng=27 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1700 0 0 {name=M3RB l=20u w=12.5u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1670 0 1 {name=sM3RB lab=p_m3r}
 C {lab_pin.sym} -20 1700 0 0 {name=gM3RB lab=bp_t}
 C {lab_pin.sym} 20 1730 0 1 {name=dM3RB lab=out_rep}
@@ -200,31 +200,31 @@ C {lab_pin.sym} -20 1900 0 0 {name=gM2R lab=vc2}
 C {lab_pin.sym} 20 1930 0 1 {name=sM2R lab=d1_rep}
 C {lab_pin.sym} 20 1900 0 1 {name=bM2R lab=vss}
 T {copy of M2} 140 1880 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=M1R l=8u w=7.45u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=M1R l=8u w=6.9u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2070 0 1 {name=dM1R lab=d1_rep}
 C {lab_pin.sym} -20 2100 0 0 {name=gM1R lab=x_rep}
 C {lab_pin.sym} 20 2130 0 1 {name=sM1R lab=s_rep}
 C {lab_pin.sym} 20 2100 0 1 {name=bM1R lab=vss}
 T {copy of M1} 140 2080 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2300 0 0 {name=MDR l=2u w=14.9u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2300 0 0 {name=MDR l=2u w=13.8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2270 0 1 {name=sMDR lab=s_rep}
 C {lab_pin.sym} -20 2300 0 0 {name=gMDR lab=vss}
 C {lab_pin.sym} 20 2330 0 1 {name=dMDR lab=vss}
 C {lab_pin.sym} 20 2300 0 1 {name=bMDR lab=vdd}
 T {copy of MD} 140 2280 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1500 0 0 {name=MLRA l=20u w=10.5u ng=21 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1500 0 0 {name=MLRA l=20u w=9.5u ng=19 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1470 0 1 {name=sMLRA lab=vdd}
 C {lab_pin.sym} 880 1500 0 0 {name=gMLRA lab=bp_t}
 C {lab_pin.sym} 920 1530 0 1 {name=dMLRA lab=p_mlr}
 C {lab_pin.sym} 920 1500 0 1 {name=bMLRA lab=vdd}
 T {copy of MLA} 1040 1460 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1700 0 0 {name=MLRB l=20u w=10.5u ng=21 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1700 0 0 {name=MLRB l=20u w=9.5u ng=19 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1670 0 1 {name=sMLRB lab=p_mlr}
 C {lab_pin.sym} 880 1700 0 0 {name=gMLRB lab=bp_t}
 C {lab_pin.sym} 920 1730 0 1 {name=dMLRB lab=x_rep}
 C {lab_pin.sym} 920 1700 0 1 {name=bMLRB lab=vdd}
 T {copy of MLB} 1040 1680 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1900 0 0 {name=MFR l=1.76u w=8.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1900 0 0 {name=MFR l=1.76u w=7.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1870 0 1 {name=sMFR lab=x_rep}
 C {lab_pin.sym} 880 1900 0 0 {name=gMFR lab=ls_rep}
 C {lab_pin.sym} 920 1930 0 1 {name=dMFR lab=vss}
@@ -248,13 +248,13 @@ C {lab_pin.sym} 1800 1930 0 0 {name=bCR lab=vss}
 T {two units, 1 pF: dominant pole of the replica loop} 1840 1900 0 0 0.15 0.15 {}
 
 T {cascode gate vc2} 2700 1200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1500 0 0 {name=M3BA l=20u w=3.5u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1500 0 0 {name=M3BA l=20u w=3u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 1470 0 1 {name=sM3BA lab=vdd}
 C {lab_pin.sym} 2680 1500 0 0 {name=gM3BA lab=bp_t}
 C {lab_pin.sym} 2720 1530 0 1 {name=dM3BA lab=p_m3b}
 C {lab_pin.sym} 2720 1500 0 1 {name=bM3BA lab=vdd}
-T {seven fingers: about a quarter of M1's 27} 2840 1460 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1700 0 0 {name=M3BB l=20u w=3.5u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {six fingers: a quarter of M1's 25} 2840 1460 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1700 0 0 {name=M3BB l=20u w=3u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 1670 0 1 {name=sM3BB lab=p_m3b}
 C {lab_pin.sym} 2680 1700 0 0 {name=gM3BB lab=bp_t}
 C {lab_pin.sym} 2720 1730 0 1 {name=dM3BB lab=vc2}
@@ -266,7 +266,7 @@ C {lab_pin.sym} 2680 1900 0 0 {name=gM2B lab=vc2}
 C {lab_pin.sym} 2720 1930 0 1 {name=sM2B lab=sb}
 C {lab_pin.sym} 2720 1900 0 1 {name=bM2B lab=vss}
 T {dense diode, W/L 0.125, same gate area as before. It reaches moderate inversion at code 63, so vc2 rises with the code as fast as M1's VDSsat does, and at ff, 70 C, code 0 its VGS is 1.9 U_T, where the W/L 0.5 diode sat at 1 U_T and its drain term lifted d1 at the low codes only} 2840 1880 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 2100 0 0 {name=MDB l=2u w=11.175u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 2100 0 0 {name=MDB l=2u w=10.35u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 2070 0 1 {name=sMDB lab=sb}
 C {lab_pin.sym} 2680 2100 0 0 {name=gMDB lab=vss}
 C {lab_pin.sym} 2720 2130 0 1 {name=dMDB lab=vss}
@@ -354,13 +354,13 @@ C {lab_pin.sym} 2100 3330 0 0 {name=bCPS lab=vss}
 T {s wiring} 2140 3300 0 0 0.15 0.15 {}
 
 T {push-pull source Mp on h} 4500 -300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4500 0 0 0 {name=MPA l=20u w=7u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 0 0 0 {name=MPA l=20u w=6.5u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4520 -30 0 1 {name=dMPA lab=vdd}
 C {lab_pin.sym} 4480 0 0 0 {name=gMPA lab=h}
 C {lab_pin.sym} 4520 30 0 1 {name=sMPA lab=p_mp}
 C {lab_pin.sym} 4520 0 0 1 {name=bMPA lab=vdd}
-T {fourteen unit-T fingers against M3's thirteen: I_p / I_M1 = f = 0.52, so f (kappa_p c)^2 = kappa_eff^2 with kappa_p 0.66 and c 0.87} 4640 -20 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4500 200 0 0 {name=MPB l=20u w=7u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {thirteen unit-T fingers against M3's twelve: I_p / I_M1 = f = 0.52, so f (kappa_p c)^2 = kappa_eff^2 with kappa_p 0.66 and c 0.87} 4640 -20 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 200 0 0 {name=MPB l=20u w=6.5u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4520 170 0 1 {name=dMPB lab=p_mp}
 C {lab_pin.sym} 4480 200 0 0 {name=gMPB lab=h}
 C {lab_pin.sym} 4520 230 0 1 {name=sMPB lab=out}

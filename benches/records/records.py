@@ -4,6 +4,7 @@ Each record is a plain ngspice run outside signoff, at the corners that signoff 
 on the netlists that `make netlist` writes. Run from the project root: python3 benches/records/records.py
 """
 
+import math
 import os
 import re
 import subprocess
@@ -425,6 +426,10 @@ def crossings_core():
           + ".")
 
 
+def thermal_volts(temp_c):
+    return 8.617e-5 * (273.15 + temp_c)
+
+
 def push_pull_leakage():
     corner, code = "fast_hot", 0
     stack = ("mpa", "mpb")
@@ -443,10 +448,10 @@ def push_pull_leakage():
     f0 = (values["f_lo"] * values["f_hi"]) ** 0.5
     caps = core_caps()
     c_h = (caps["CC"] + caps["CH"]) * 1e-12
-    corner_hz = 1 / (2 * 3.141592653589793 * resistance * c_h)
+    corner_hz = 1 / (2 * math.pi * resistance * c_h)
     gate = sum(get(m, p) for m in stack for p in ("igs", "igd", "igb"))
     shift = values["v(xdut.xcore.h)-v(xdut.bp_t)"]
-    ut = 8.617e-5 * (70 + 273.15)
+    ut = thermal_volts(CORNERS[corner][3])
     kappa_p = 0.68
     rows = [[f"{m.upper()} gate ({p})", fmt(get(m, p), 1e12)] for m in stack for p in ("igs", "igd", "igb")]
     rows += [
@@ -478,7 +483,7 @@ def rh_tracking():
             resistance = series_resistance([values[probe(s, 'pmos', 'gds').lower()] for s in segments])
             unit = abs(values[probe('mhc', 'pmos', 'ids').lower()])
             ratio = abs(values[probe('mhd2', 'pmos', 'ids').lower()]) / unit
-            normalised = resistance * unit / (8.617e-5 * (273.15 + CORNERS[corner][3]))
+            normalised = resistance * unit / thermal_volts(CORNERS[corner][3])
             spread.append(normalised)
             rows.append([corner, code, fmt(unit, 1e9), fmt(resistance, 1e-6), fmt(normalised, 1, 3), fmt(ratio, 1, 3),
                          fmt(values[probe('mhn', 'nmos', 'vds').lower()], 1e3, 3),

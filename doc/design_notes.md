@@ -108,7 +108,11 @@ The second release cancels M1's second harmonic with a pMOS source Mp on out, wh
 
 **M1's room shrank with the code.** The sum of M1's and M2's margins is out - s, which is VGS(M1) + VGS(MLS) - VSG(MF) and does not depend on M2B or MDB, and it was about 80 mV at ff, 1.08 V, 70 C at codes 0 and 63 alike. Only the split moved. The operating points (schematic, headroom deck) showed two causes. M1 carries 161 nA at code 63 and tt, 186 nA per square, so it is in moderate inversion there (gm/I 27 /V against 32 at code 0), and PSP's VDSsat rises by 5 to 6 mV. At ff and 70 C the W/L 0.5 diode M2B ran at code 0 with VGS = VDS = 31 mV, about 1 U_T, so its drain term cut its current by a third and its VGS, and with it d1, sat 15 mV higher than at code 63, where it is saturated. M1's VDS therefore fell by 17 mV from code 0 to code 63 at ff, 1.08 V, 70 C. M2B is now 1u x 8u (W/L 0.125, the same gate area), which puts it in moderate inversion at code 63, so vc2 rises with the code at least as fast as M1's VDSsat, and at ff, 70 C, code 0 its VGS is 1.9 U_T. The denser diode lifts vc2 at every code, and MDB at three of MD's 3.45u fingers (10.35u instead of one) takes that back as a fixed offset. The headroom record now gives at least 34 mV everywhere (M1 at ff, 1.08 V, 70 C, code 63, 34.2 mV; M2 37.4 mV at code 0 there). A wider M1 with MD narrowed to keep x does not help: twice the width with half of MD left M1 at 6 to 30 mV (schematic, headroom deck), because it lowers VGS(M1) by about 20 mV, and with it out - s, at every code, while M1's VDSsat at code 63 fell by only a few mV. M1 and MD keep their sizes, so kappa_eff is unchanged: 0.42 at code 0 and 0.416 at code 7 at all three corners, changing by 0.7% over a 15% current swing at code 7 (M1 on MD alone, drain held, DC sweep). At code 63 it is 0.36 and changes by 5% over the same swing, so the push-pull cancellation is weaker at the top code, where no THD row is taken.
 
-**tune_high lost its margin with f0 at 944 Hz.** After the gain fixes, f0 at tt and code 7 sat at 944 Hz, and two mismatch samples of the tune bench at slow_cold gave 5.23 and 5.31 kHz at code 63 against the 5 kHz row, where the first release's spread over 10 samples was 15%. M3, Mp, M3R, M3BA/BB and Ml were raised by 27 / 25 with M1, MD and MDB widened alike and Mf's W/L grown with I_tau_l, which puts f0 at 1.02 kHz at tt and code 63 at 5.76 kHz at slow_cold without mismatch (ac and ac_high benches); M2's margin at ff, 1.08 V, 70 C, code 0 fell to 31 mV (headroom record, schematic).
+**Raising the currents for tune_high cost a release.** After the gain fixes f0 at tt and code 7 sat at 944 Hz, and two mismatch samples of the tune bench at slow_cold gave 5.23 and 5.31 kHz at code 63 against the 5 kHz row. M3, Mp, M3R, M3BA/BB and Ml raised by 27 / 25, with M1, MD and MDB widened alike, put f0 at 1.02 kHz and the worst of 10 samples at slow_cold at 5.52 kHz, but in the run of .ci/run on that core (ebec6c1) main_corners failed at slow_cold: the release to code 0 with test mode on moved out by -21.6 mV, against -19.6 mV before (next paragraph). The currents are back at the earlier sizes; tune_high's figures are in the README.
+
+**Ms could not hold g through a code step at slow_cold.** The first run of .ci/run on the push-pull core (ebec6c1) failed main_corners at slow_cold: the channel bench's release to code 0 with test mode on moved out by -21.6 mV, against 20 mV. Out was still falling when settle was cleared, and a schematic transient of the same 63-to-0 step under settle showed why: x falls by 180 mV, Cb (41 units, b = 0.94) drags g down with it, and Ms, a pMOS whose VSG is only ls_rep's 0.3 V with its gate at vss, charged g's 21 pF back at about 150 pA, so g was still 7 mV under ls_rep after the 10 ms dwell. Three fixes were tried and none is kept. An nMOS MSN beside Ms with its gate on settle held g within 0.1 mV after 10 ms, but at 0.15u x 40u its channel charge, dumped onto g when settle fell, moved out by +18.5 to +25.5 mV at code 0 in the release bench (tt, 10 samples, extracted core), and at 0.15u x 20u its gate, at 1.07 V at fast_hot, tunnelled 3.8 nA into g and ls_rep, so the held out sat 100 mV below where the core settles. With its gate taken from out_rep instead, the gate current fell to 62 pA, but its off-state tunnelling (0.3 to 0.7 pA out of g) moved the channel's releases at fast_hot by +13 to +25 mV. Ms in an n-well of its own on ls_rep restored g within 0.1 mV in a schematic transient at slow_cold, but on the extracted core the hold and release benches' transients stopped with a time step too small (node iref) at tt. With the earlier currents the release to code 0 at slow_cold moves out by -19.6 mV in the channel bench (extracted core), inside the 20 mV bound by 0.4 mV; the hold of g by Ms through a code step stays open in signoff/pending.
+
+**The DC loop returned out too slowly after a tone.** With the earlier currents the hold bench at tt, code 0 found out 20.1 mV from its quiet level 100 ms after the 30 mVpp tone (limit 20 mV, `signoff sim signoff/peal4c.toml hold --corner tt --at hold_code=0`), against 13.2 mV in the first release: Mr rectifies the tone by up to 195 mV, and the loop that returns it through Mr and Ca is slower now that a is 0.045 and Cb 41 units. MRP and MRC at l = 34u instead of 40u raise Mr's bias by about 17% (Mr 9.6 GOhm at fast_hot, code 0), which leaves Mr and Ms at 4.7% of omega0 Ca there (bound 5%).
 
 **A0 at 0.02 Hz is set by leakage-level conductances.** The ac bench's a0_db at code 7 fell from 56.4 to 44.9 dB at tt with the push-pull core, and rose at fast_hot. Mp does not explain it: with Rh shorted in a scratch copy (h on bp_t, so Mp adds output conductance but no transconductance) a0 moved by only 0.4 dB at tt and 1.3 dB at fast_hot (schematic, static .op and .ac at 0.02 Hz), and a hand estimate from the .op's gm (379 nS) and output conductance (0.38 nS, Mp's stack 0.045 nS of it) gives 60 dB. The measured output conductance at 0.02 Hz (x held, current into out) is 0.66 nS at tt and 1.72 nS at fast_hot, because out moves h, bp_t, vc2 and out_rep by 2e-5 to 1e-3 V per volt there, through gate and junction currents into those high-impedance nodes. The same extracted netlist gives 55.4 dB at tt and 47.1 dB at fast_hot in a static deck and 44.9 and 55.0 dB in the ac bench, whose .op follows a 3 s transient. The figure therefore says little about the loop gain at f0; the gain rows carry it, and it stays open.
 

@@ -6,18 +6,22 @@ Every MOS finger is its own generator instance with nf=1, so a device with ng=36
 
 ## Floorplan
 
-The block is 506 um wide and 684 um tall. The transistors sit in 17 rows in the lower 350 um, the capacitor array takes the top 256 um, and a bank of Metal4 risers runs up the right edge.
+The block is 1018 um wide and 823 um tall (`make layout`, magic.log). The transistors sit in 21 rows in the lower part, the capacitor array takes the top, and a bank of Metal4 risers runs up the right edge. The push-pull source and its divider made the block larger than the first release's 506 by 684 um; a compact redraw of this core is the next layout step (signoff/pending).
 
 | Rows, bottom up | Kind | Contents |
 |---|---|---|
 | 1 | n | M1/M1R and M2/M2R, each in a tie ring; M2B, MIN, MON, MRS, MS2; MLSS/MLSSR |
 | 2 | n | MRB, MRF |
-| 3, 4 | n | MLS, then MLSR (each 300 um long) |
-| 5 | p | MD/MDR in a tie ring; MDB, MIP, MOP, MRC, MRP |
-| 6 to 13 | p | M3A/M3RA and M3B/M3RB in turn, 18 fingers a row |
+| 3 | n | MLS (300 um long) |
+| 4 | n | Rh's bias mirror MHN/MHM and its cascode MHNK/MHK |
+| 5 | n | MLSR |
+| 6 | p | MD/MDR in a tie ring; MDB, MIP, MOP, MRC, MRP |
+| 7 to 10 | p | M3A with MPA and M3B with MPB in turn, 6 or 7 fingers of each a row |
+| 11 to 13 | p | the last MPA and MPB fingers, then M3RA/M3RB, 9 fingers of each a row |
 | 14, 15 | p | MLA/MLRA, then MLB/MLRB |
-| 16 | p | M3BA/M3BB, MS |
-| 17 | n | the Mr chain MR12 to MR1, then MF and MFR in their own wells |
+| 16 | p | M3BA/M3BB, MHS |
+| 17 | p | MHC, MHD1, MHD2, and Rh's segments MH1, MH2 |
+| 18 | n | the Mr chain MR12 to MR1, then MF, MFR and MS in their own wells |
 
 An n row sits on the substrate with a P+ tie stripe along its bottom edge. A p row lies in one n-well at vdd with an N+ tie stripe along its top edge. Above each row runs a routing channel. Every terminal gets a Via1 pad and a Metal2 strap straight up into the channel, where each net has one Metal3 bus. The buses reach the risers at the right, which join a net's buses across channels, and every riser is labelled at its top end. The nine ports (in out ls bp_t bn_ls bp_r settle vdd vss) are made there, on Metal4. A net with exactly two terminals on neighbouring fingers (the links r1 to r11 of the Mr chain) is joined on Metal1 instead, and a finger is turned round where that lets it chain.
 
@@ -25,26 +29,28 @@ The wiring is shielded, because the first cut without shields lost 2 dB of gain 
 
 ## Matching
 
-M1, M2, MD and the two halves of M3 are interdigitated with their replicas in the order A B B A, so each pair shares one centroid. M3A and M3RA share four rows and M3B and M3RB the four rows between them, nine fingers of each per row. Ml and its replica are interleaved the same way. The current sources of the replica path therefore see the same gradients as the main path.
+M1, M2 and MD are interdigitated with their replicas in the order A B B A, so each pair shares one centroid. M3 is interdigitated with Mp, whose ratio f sets the cancellation, and the replica's M3R, which copies their sum, takes the three rows above them; so M3R no longer shares M3's centroid, which the release bench's random mismatch does not show. Ml and its replica are interleaved the same way as M1.
 
-The capacitors C1, CB, CL, CW, CA, CR and CRB are built from one unit, a cap_cmim of 18 um by 18 um, in an array of 11 columns and 10 lines with a ring of dummy units around it. Slots are handed out in pairs mirrored through the centre, so every group has its centroid at the centre of the array. The groups with a plate on g or out (CA, CL and CB) go first, into the centre columns, which keeps their tracks in the gaps beside the five centre columns. The other groups then take the nearest pairs left, each pair going to the group with the largest share still to place. The four slots that are left over and the ring hold dummies with both plates on vss. C2 (6.8 um by 6.8 um) differs from the unit and sits on its own at the lower right of the array. The map of the array is printed in build/layout/magic.log.
+The capacitors are built from one unit, a cap_cmim of 18 um by 18 um, in an array of 15 columns and 15 lines with a ring of dummy units around it. Slots are handed out in pairs mirrored through the centre, so every group has its centroid at the centre of the array. The groups with a plate on g or out (CA, CL and CB) go first, into the centre columns; the others take the nearest pairs left. C2 (6.8 um by 6.8 um) differs from the unit and sits on its own beside the array. The map of the array is printed in build/layout/magic.log.
 
 | Capacitor | Plates (top, bottom) | Units |
 |---|---|---|
-| C1 | in, x | 52 |
-| CB | x, g | 26 |
+| C1 | in, x | 78 |
+| CC | x, h | 61 |
+| CB | x, g | 41 |
 | CL | out, vss | 16 |
 | CW | x, vss | 6 |
+| CH | h, vdd | 6 |
 | CA | out, g | 2 |
 | CR | out_rep, vss | 2 |
 | CRB | nb, vss | 2 |
-| dummies | vss, vss | 4 inside, 46 in the ring |
+| dummies | vss, vss | 11 inside, 64 in the ring |
 
 Each unit's top plate reaches the tracks in the gap to its right on TopMetal1 and comes down through Metal5, its bottom plate on Metal5. The tracks run down on Metal4 into the top channel. Where a unit has the unit below it on the same net, the two plates are strapped straight across the gap instead (TopMetal1 for top plates, Metal5 for bottom plates), so only the lowest unit of each run reaches the track and the tracks stay short. The x track is the first in each gap, next to the units. out sits only on top plates, so it passes over the x track on TopMetal1 alone, far above. Note that the schematic puts the bottom plates of C1 on x and of CB on g, and a bottom plate carries about 4.7 fF to the substrate per unit in Magic's extraction.
 
 ## Substrate and well ties
 
-The tie stripes of the rows, the rings around M1/M1R, M2/M2R and MD/MDR, and the own wells of MF and MFR are the ties of the block. M2's fingers are 32 um tall, so their ring is what keeps them within reach of a tie. MF and MFR each sit in their own n-well per finger, with an N+ tie ring strapped on Metal1 to the finger's source, so the wells are on x and x_rep as the schematic asks.
+The tie stripes of the rows, the rings around M1/M1R, M2/M2R and MD/MDR, and the own wells of MF, MFR and MS are the ties of the block. M2's fingers are 32 um tall, so their ring is what keeps them within reach of a tie. MF and MFR each sit in their own n-well per finger, with an N+ tie ring strapped on Metal1 to the finger's source, so the wells are on x and x_rep as the schematic asks.
 
 ## Own checks
 
