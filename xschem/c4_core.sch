@@ -335,20 +335,20 @@ C {lab_pin.sym} 3500 2770 0 0 {name=tCL lab=out}
 C {lab_pin.sym} 3500 2830 0 0 {name=bCL lab=vss}
 T {7.8 pF, at least 7.5 pF for noise} 3540 2800 0 0 0.15 0.15 {}
 
-T {wire estimates until layout} 0 3100 0 0 0.25 0.25 {}
-C {capa.sym} 0 3300 0 0 {name=CPX value=50f m=1}
+T {wire loads from the extraction of the drawn core (every wiring capacitor on the net, lumped to vss)} 0 3100 0 0 0.25 0.25 {}
+C {capa.sym} 0 3300 0 0 {name=CPX value=2.32p m=1}
 C {lab_pin.sym} 0 3270 0 0 {name=tCPX lab=x}
 C {lab_pin.sym} 0 3330 0 0 {name=bCPX lab=vss}
 T {x wiring and MF's well} 40 3300 0 0 0.15 0.15 {}
-C {capa.sym} 700 3300 0 0 {name=CPG value=20f m=1}
+C {capa.sym} 700 3300 0 0 {name=CPG value=0.49p m=1}
 C {lab_pin.sym} 700 3270 0 0 {name=tCPG lab=g}
 C {lab_pin.sym} 700 3330 0 0 {name=bCPG lab=vss}
 T {g wiring} 740 3300 0 0 0.15 0.15 {}
-C {capa.sym} 1400 3300 0 0 {name=CPO value=30f m=1}
+C {capa.sym} 1400 3300 0 0 {name=CPO value=0.71p m=1}
 C {lab_pin.sym} 1400 3270 0 0 {name=tCPO lab=out}
 C {lab_pin.sym} 1400 3330 0 0 {name=bCPO lab=vss}
 T {out wiring} 1440 3300 0 0 0.15 0.15 {}
-C {capa.sym} 2100 3300 0 0 {name=CPS value=20f m=1}
+C {capa.sym} 2100 3300 0 0 {name=CPS value=0.35p m=1}
 C {lab_pin.sym} 2100 3270 0 0 {name=tCPS lab=s}
 C {lab_pin.sym} 2100 3330 0 0 {name=bCPS lab=vss}
 T {s wiring} 2140 3300 0 0 0.15 0.15 {}

@@ -112,7 +112,7 @@ The second release cancels M1's second harmonic with a pMOS source Mp on out, wh
 
 **Ms could not hold g through a code step at slow_cold.** The first run of .ci/run on the push-pull core (ebec6c1) failed main_corners at slow_cold: the channel bench's release to code 0 with test mode on moved out by -21.6 mV, against 20 mV. Out was still falling when settle was cleared, and a schematic transient of the same 63-to-0 step under settle showed why: x falls by 180 mV, Cb (41 units, b = 0.94) drags g down with it, and Ms, a pMOS whose VSG is only ls_rep's 0.3 V with its gate at vss, charged g's 21 pF back at about 150 pA, so g was still 7 mV under ls_rep after the 10 ms dwell. Three fixes were tried and none is kept. An nMOS MSN beside Ms with its gate on settle held g within 0.1 mV after 10 ms, but at 0.15u x 40u its channel charge, dumped onto g when settle fell, moved out by +18.5 to +25.5 mV at code 0 in the release bench (tt, 10 samples, extracted core), and at 0.15u x 20u its gate, at 1.07 V at fast_hot, tunnelled 3.8 nA into g and ls_rep, so the held out sat 100 mV below where the core settles. With its gate taken from out_rep instead, the gate current fell to 62 pA, but its off-state tunnelling (0.3 to 0.7 pA out of g) moved the channel's releases at fast_hot by +13 to +25 mV. Ms in an n-well of its own on ls_rep restored g within 0.1 mV in a schematic transient at slow_cold, but on the extracted core the hold and release benches' transients stopped with a time step too small (node iref) at tt. With the earlier currents the release to code 0 at slow_cold moves out by -19.6 mV in the channel bench (extracted core), inside the 20 mV bound by 0.4 mV; the hold of g by Ms through a code step stays open in signoff/pending.
 
-**The DC loop returned out too slowly after a tone.** With the earlier currents the hold bench at tt, code 0 found out 20.1 mV from its quiet level 100 ms after the 30 mVpp tone (limit 20 mV, `signoff sim signoff/peal4c.toml hold --corner tt --at hold_code=0`), against 13.2 mV in the first release: Mr rectifies the tone by up to 195 mV, and the loop that returns it through Mr and Ca is slower now that a is 0.045 and Cb 41 units. MRP and MRC at l = 34u instead of 40u raise Mr's bias by about 17% (Mr 9.6 GOhm at fast_hot, code 0), which leaves Mr and Ms at 4.7% of omega0 Ca there (bound 5%).
+**The DC loop returned out too slowly after a tone.** With the earlier currents the hold bench at tt, code 0 found out 20.1 mV from its quiet level 100 ms after the 30 mVpp tone (limit 20 mV, `signoff sim signoff/peal4c.toml hold --corner tt --at hold_code=0`), against 13.2 mV in the first release: Mr rectifies the tone by up to 195 mV, and the loop that returns it through Mr and Ca is slower now that a is 0.045 and Cb 41 units. MRP and MRC at l = 34u instead of 40u raise Mr's bias by about 17% (Mr 9.6 GOhm at fast_hot, code 0), which left Mr and Ms at 4.7% of omega0 Ca there (bound 5%) with the schematic's old wire estimates. With the wire loads of this core's extraction in the schematic (x 2.32 pF, g 0.49 pF, out 0.71 pF, s 0.35 pF) f0 at fast_hot, code 0 falls from 368 to 339 Hz, and the same conductance is 5.1% (leakage record), over the bound; the rows that the bound protects (q_low_code 2.24 and stability at fast_hot) are met, and the bound stays open in signoff/pending.
 
 **A0 at 0.02 Hz is set by leakage-level conductances.** The ac bench's a0_db at code 7 fell from 56.4 to 44.9 dB at tt with the push-pull core, and rose at fast_hot. Mp does not explain it: with Rh shorted in a scratch copy (h on bp_t, so Mp adds output conductance but no transconductance) a0 moved by only 0.4 dB at tt and 1.3 dB at fast_hot (schematic, static .op and .ac at 0.02 Hz), and a hand estimate from the .op's gm (379 nS) and output conductance (0.38 nS, Mp's stack 0.045 nS of it) gives 60 dB. The measured output conductance at 0.02 Hz (x held, current into out) is 0.66 nS at tt and 1.72 nS at fast_hot, because out moves h, bp_t, vc2 and out_rep by 2e-5 to 1e-3 V per volt there, through gate and junction currents into those high-impedance nodes. The same extracted netlist gives 55.4 dB at tt and 47.1 dB at fast_hot in a static deck and 44.9 and 55.0 dB in the ac bench, whose .op follows a 3 s transient. The figure therefore says little about the loop gain at f0; the gain rows carry it, and it stays open.
 

@@ -6,7 +6,7 @@ Every MOS finger is its own generator instance with nf=1, so a device with ng=36
 
 ## Floorplan
 
-The block is 1018 um wide and 823 um tall (`make layout`, magic.log). The transistors sit in 21 rows in the lower part, the capacitor array takes the top, and a bank of Metal4 risers runs up the right edge. The push-pull source and its divider made the block larger than the first release's 506 by 684 um; a compact redraw of this core is the next layout step (signoff/pending).
+The block is 935 um wide and 824 um tall (`make layout`, magic.log). The transistors sit in 21 rows in the lower part, the capacitor array takes the top, and a bank of Metal4 risers runs up the right edge. The push-pull source and its divider made the block larger than the first release's 506 by 684 um; a compact redraw of this core is the next layout step (signoff/pending).
 
 | Rows, bottom up | Kind | Contents |
 |---|---|---|
@@ -16,12 +16,12 @@ The block is 1018 um wide and 823 um tall (`make layout`, magic.log). The transi
 | 4 | n | Rh's bias mirror MHN/MHM and its cascode MHNK/MHK |
 | 5 | n | MLSR |
 | 6 | p | MD/MDR in a tie ring; MDB, MIP, MOP, MRC, MRP |
-| 7 to 10 | p | M3A with MPA and M3B with MPB in turn, 6 or 7 fingers of each a row |
-| 11 to 13 | p | the last MPA and MPB fingers, then M3RA/M3RB, 9 fingers of each a row |
+| 7 to 10 | p | M3A with MPA and M3B with MPB in turn, 6 fingers of each a row |
+| 11 to 13 | p | the last MPA and MPB fingers, then M3RA/M3RB, 8 or 9 fingers of each a row |
 | 14, 15 | p | MLA/MLRA, then MLB/MLRB |
-| 16 | p | M3BA/M3BB, MHS |
+| 16 | p | M3BA/M3BB, MS, MHS |
 | 17 | p | MHC, MHD1, MHD2, and Rh's segments MH1, MH2 |
-| 18 | n | the Mr chain MR12 to MR1, then MF, MFR and MS in their own wells |
+| 18 | n | the Mr chain MR12 to MR1, then MF and MFR in their own wells |
 
 An n row sits on the substrate with a P+ tie stripe along its bottom edge. A p row lies in one n-well at vdd with an N+ tie stripe along its top edge. Above each row runs a routing channel. Every terminal gets a Via1 pad and a Metal2 strap straight up into the channel, where each net has one Metal3 bus. The buses reach the risers at the right, which join a net's buses across channels, and every riser is labelled at its top end. The nine ports (in out ls bp_t bn_ls bp_r settle vdd vss) are made there, on Metal4. A net with exactly two terminals on neighbouring fingers (the links r1 to r11 of the Mr chain) is joined on Metal1 instead, and a finger is turned round where that lets it chain.
 
@@ -50,7 +50,7 @@ Each unit's top plate reaches the tracks in the gap to its right on TopMetal1 an
 
 ## Substrate and well ties
 
-The tie stripes of the rows, the rings around M1/M1R, M2/M2R and MD/MDR, and the own wells of MF, MFR and MS are the ties of the block. M2's fingers are 32 um tall, so their ring is what keeps them within reach of a tie. MF and MFR each sit in their own n-well per finger, with an N+ tie ring strapped on Metal1 to the finger's source, so the wells are on x and x_rep as the schematic asks.
+The tie stripes of the rows, the rings around M1/M1R, M2/M2R and MD/MDR, and the own wells of MF and MFR are the ties of the block. M2's fingers are 32 um tall, so their ring is what keeps them within reach of a tie. MF and MFR each sit in their own n-well per finger, with an N+ tie ring strapped on Metal1 to the finger's source, so the wells are on x and x_rep as the schematic asks.
 
 ## Own checks
 
@@ -69,17 +69,17 @@ Note that leaving out a whole row's tie stripe is not caught, because the rows a
 
 signoff/c4_core.toml is the block's own configuration of kind analog. Its `core` bench (benches/core.sp) drives c4_core alone. The bias lines come from kit diodes of the sizes used in tune_dac and bias_mirror at their code-7 currents (12 nA into bp_t, 1 nA into bn_ls and bp_r), bp_t carries the DAC's 133 pF filter capacitor, and in is fed through the microphone model and 10 kOhm as in the channel benches. settle is released at 5 ms, the transient runs to 3 s, and the .ac runs at the .op after a check that it agrees with the end of the transient.
 
-`signoff run signoff/c4_core.toml` gives SIGNOFF PASS, with zero DRC errors, an LVS match and the figures below, all from the netlist extracted from the layout (the run of .ci/run on a clean clone of this release).
+`signoff run signoff/c4_core.toml` gives SIGNOFF PASS, with zero DRC errors, an LVS match and the figures below, all from the netlist extracted from the layout (the run of .ci/run on a clean clone of 872750e).
 
 | Figure | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
-| core.gain_db | 25.36 dB | 25.41 dB | 25.03 dB | 24.5 to 27.5 dB |
+| core.gain_db | 26.05 dB | 26.17 dB | 25.56 dB | 24.5 to 27.5 dB |
 | core.op_held | 1 | 1 | 1 | 1 |
-| core.f0_hz | 985 Hz | 999 Hz | 928 Hz | |
-| core.q | 2.33 | 2.34 | 2.27 | |
+| core.f0_hz | 978 Hz | 995 Hz | 916 Hz | |
+| core.q | 2.37 | 2.39 | 2.29 | |
 | rules.lub_far_um2 | 0 | | | 0 |
 | rules.wide_space_errors | 0 | | | 0 |
-| c4_core.area_um2 | 346,260 um2 | | | |
+| c4_core.area_um2 | 771,200 um2 | | | |
 
 The same bench on the schematic netlist without its wire estimates (a scratch run at tt, on an earlier revision) gave 25.90 dB, 1048 Hz and Q 2.38. The layout costs about 0.5 dB of gain and 6% of f0, mostly through the capacitance of g (290 fF in the extraction, 220 fF of it to vss and about 130 fF of that in the bottom plates of CB and CA) and of out (550 fF). A scratch run on the extracted netlist without g's capacitors gave 0.56 dB more than with them, and one without out's gave 0.28 dB more (both on an earlier revision of the layout and the schematic). Mismatch was not simulated in this configuration. signoff/peal4c.toml carries c4_core's layout key, so every bench of the channel simulates this extraction; its figures are in the README.
 
