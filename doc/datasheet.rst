@@ -98,43 +98,45 @@ Corners signed off         tt (1.2 V, 27 C); slow_cold (ss, 1.08 V, 0 C, passive
 Results
 =======
 
-Every figure below comes from one run of ``.ci/run`` on a clean clone of commit f1eb9a5 (``signoff run signoff/peal4c.toml``, 8 cores). The Run column names the bench within it. "Extracted" means the transistor benches, with c4_core simulated from its extraction and tune_dac, bias_mirror and test_buf from their schematics with the kit's junction areas and estimated wire loads. "Model" means the Python model with parameters from block runs on the same netlists at the same corner. Rows are at code 7 unless they say otherwise, and a range gives the least and greatest of 10 fixed-seed mismatch samples.
+Every figure below comes from one run of ``.ci/run`` on a clean clone of commit 872750e (``signoff run signoff/peal4c.toml``, 8 cores). The Run column names the bench within it. "Extracted" means the transistor benches, with c4_core simulated from its extraction and tune_dac, bias_mirror and test_buf from their schematics with the kit's junction areas and estimated wire loads. "Model" means the Python model with parameters from block runs on the same netlists at the same corner. Rows are at code 7 unless they say otherwise, and a range gives the least and greatest of 10 fixed-seed mismatch samples.
 
-=================================  ===================  ================  ================  ================  =========  ============================  ==========
-Row                                Limit                tt                slow_cold         fast_hot          Source     Run                           State
-=================================  ===================  ================  ================  ================  =========  ============================  ==========
-Passband gain                      24.5 to 27.5 dB      25.36 dB          25.41 dB          25.04 dB          extracted  ac                            met
-Small-signal Q                     at least 1.5         2.33              2.33              2.27              extracted  ac                            met
-f0 at code 0, 10 samples           at most 500 Hz       272 to 303 Hz     279 to 316 Hz     313 to 322 Hz     extracted  tune                          met
-f0 at code 63, 10 samples          at least 5 kHz       5.55 to 6.29 kHz  5.53 to 6.38 kHz  5.97 to 6.30 kHz  extracted  tune                          met
-f0 monotonic in code, 10 samples   1                    1                 1                 1                 extracted  tune                          met
-Input noise, 100 Hz to 10 kHz      at most 35 uV rms    25.7 uV           23.7 uV           28.7 uV           extracted  noise                         met
-THD, 10 mVpp at f0                 at most 2%           3.18%             3.06%             2.69%             extracted  thd                           missed
-Test mode f0 shift                 at most 3%           0.002%            0.003%            0.80%             extracted  testmode                      met
-Pin tracking, passband             at most 0.5 dB       0.031 dB          0.031 dB          0.031 dB          extracted  testmode                      met
-Supply power, test mode off        at most 300 nW       173 nW                                                extracted  power                         met
-Channel tone gain, controller on   24.5 to 27.5 dB      25.34 dB                                              extracted  channel                       met
-Channel works                      1                    1                 1                 1                 extracted  channel                       met
-Ringing after 10 periods           at most 0.1          0.0084            0.0096            0.0056            extracted  stab                          met
-Gain at code 0                     24.5 to 27.5 dB      25.57 dB          25.76 dB          24.73 dB          extracted  ac_low                        met
-Gain at code 63                    24.5 to 27.5 dB      25.11 dB          24.62 dB          25.00 dB          extracted  ac_high                       met
-Q at code 0 and 63                 at least 1.5         2.40, 2.32        2.43, 2.19        2.23, 2.30        extracted  ac_low, ac_high               met
-Release shift of out, 10 samples   -20 to 20 mV         -9.7 to 3.3 mV                                        extracted  release                       met
-Model f0 against transistors       at most 5%           0.48%             0.26%             1.86%             model      model                         met
-Model gain                         24.5 to 27.5 dB      25.54 dB          25.58 dB          25.49 dB          model      model                         met
-Model Q                            at least 1.5         2.37              2.38              2.36              model      model                         met
-Dynamic range (stretch)            at least 48 dB       42.1 dB           42.1 dB           42.4 dB           model      model                         missed
-Fall of Q, 1 to 30 mVpp (stretch)  none                 5.9%              40.1%             8.5%              model      model                         printed
-Controller testbench failures      0                    0                                                     RTL        logic (Icarus)                met
-Unknown outputs after reset        0                    0                                                     RTL        logic (Icarus)                met
-Worst setup slack                  at least 0 ns        48.56 ns                                              routed     flow (slow and fast corners)  met
-Worst hold slack                   at least 0 ns        0.186 ns                                              routed     flow (slow and fast corners)  met
-Route violations                   0                    0                                                     routed     flow                          met
-=================================  ===================  ================  ================  ================  =========  ============================  ==========
+=================================  =================  ==================  ================  ================  =========  ============================  ===============
+Row                                Limit              tt                  slow_cold         fast_hot          Source     Run                           State
+=================================  =================  ==================  ================  ================  =========  ============================  ===============
+Passband gain                      24.5 to 27.5 dB    26.18 dB            26.31 dB          25.72 dB          extracted  ac                            met
+Small-signal Q                     at least 1.5       2.41                2.43              2.35              extracted  ac                            met
+f0 at code 0, 10 samples           at most 500 Hz     280 to 314 Hz       289 to 327 Hz     319 to 329 Hz     extracted  tune                          met
+f0 at code 63, 10 samples          at least 5 kHz     5.09 to 5.76 kHz    5.09 to 5.84 kHz  5.48 to 5.76 kHz  extracted  tune                          met
+f0 monotonic in code, 10 samples   1                  1                   1                 1                 extracted  tune                          met
+Input noise, 100 Hz to 10 kHz      at most 35 uV rms  25.7 uV             23.7 uV           28.7 uV           extracted  noise                         met
+THD, 10 mVpp at f0                 at most 2%         1.25%               1.39%             1.02%             extracted  thd                           met
+THD after 200 ms of the tone       at most 2%         1.26%               1.41%             1.02%             extracted  thd_settled                   met
+Test mode f0 shift                 at most 3%         0.012%              0.001%            0.475%            extracted  testmode                      met
+Pin tracking, passband             at most 0.5 dB     0.071 dB            0.069 dB          0.066 dB          extracted  testmode                      met
+Supply power, test mode off        at most 300 nW     172 nW                                                  extracted  power                         met
+Channel tone gain, controller on   24.5 to 27.5 dB    26.21 dB                                                extracted  channel                       met
+Channel works                      1                  1                   1                 1                 extracted  channel                       met
+Ringing after 10 periods           at most 0.1        0.0090              0.0336            0.0183            extracted  stab                          met
+Supply rejection, codes 0, 7, 63   at least 40 dB     4.2 dB to 6.9 dB    4.3 dB to 7.0 dB  4.0 dB to 6.9 dB  extracted  psrr                          missed, pending
+Gain at code 0                     24.5 to 27.5 dB    26.59 dB            26.89 dB          25.40 dB          extracted  ac_low                        met
+Gain at code 63                    24.5 to 27.5 dB    25.47 dB            25.24 dB          25.33 dB          extracted  ac_high                       met
+Q at code 0 and 63                 at least 1.5       2.47, 2.44          2.51, 2.37        2.24, 2.44        extracted  ac_low, ac_high               met
+Release shift of out, 10 samples   -20 to 20 mV       -14.7 mV to 6.0 mV                                      extracted  release                       met
+Model f0 against transistors       at most 5%         0.37%               0.87%             1.17%             model      model                         met
+Model gain                         24.5 to 27.5 dB    27.13 dB            27.24 dB          26.96 dB          model      model                         met
+Model Q                            at least 1.5       2.66                2.68              2.65              model      model                         met
+Dynamic range (stretch)            at least 48 dB     47.8 dB             48.6 dB           47.2 dB           model      model                         missed
+Fall of Q, 1 to 30 mVpp (stretch)  none               19.0%               38.3%             26.3%             model      model                         printed
+Controller testbench failures      0                  0                                                       RTL        logic (Icarus)                met
+Unknown outputs after reset        0                  0                                                       RTL        logic (Icarus)                met
+Worst setup slack                  at least 0 ns      48.56 ns                                                routed     flow (slow and fast corners)  met
+Worst hold slack                   at least 0 ns      0.186 ns                                                routed     flow (slow and fast corners)  met
+Route violations                   0                  0                                                       routed     flow                          met
+=================================  =================  ==================  ================  ================  =========  ============================  ===============
 
 The controller's rows and the power row are taken once, in the tt column. The flow times the routed controller at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners of the kit's standard cells with a 5% derate, and prints the worst of both.
 
-The model's THD at 10 mVpp is 3.24%, 3.48% and 2.80% against the transistors' 3.18%, 3.06% and 2.69%, and its gain at 1 mVpp, which includes the amplifier's finite gain through M1's and M3's tables, is within 0.05 dB of the ac bench at tt. Equation (1) itself leaves that finite gain out and reads about 0.2 dB high. The input that gives 3% THD is 9.2, 8.5 and 10.7 mVpp.
+The model's THD at 10 mVpp is 1.63%, 1.82% and 1.47% against the transistors' 1.25%, 1.39% and 1.02%; it carries Mp's divider and h's corner, and its f0 is within 1.2% of the transistors' at every corner. Its gain reads about 1 dB above the ac bench.
 
 Plots
 =====
@@ -155,7 +157,7 @@ The plots are drawn by ``python3 doc/plots/plots.py`` (``make plots``) from the 
 
 .. figure:: plots/model_amplitude.png
 
-   THD at f0 and Q against input amplitude, from the model at the three corners (model bench). At slow_cold out sits at 0.84 V on a 1.08 V supply. At 30 mVpp its positive peaks reach 1.04 V, where M3's current has fallen by a fifth (the model's M3 table), so Q falls to 1.39. At 10 mVpp the peaks stay below 0.94 V.
+   THD at f0 and Q against input amplitude, from the model at the three corners (model bench). At slow_cold out sits near 0.83 V on a 1.08 V supply, and at 30 mVpp its positive peaks reach the region where M3's and Mp's currents fall (the model's M3 table), so Q falls by 38% there.
 
 .. figure:: layout_c4_core.png
 

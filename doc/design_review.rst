@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any transistor work, and each finding was fixed in the plan. R13 to R27 come from the review of the first transistor cut. The table keeps the failing case in short, its severity, the fix, and the run that covers it in this release. "Open" means the run exists and still misses, or the part is not built yet. Bench figures are at tt, slow_cold and fast_hot, at code 7 unless a row says otherwise, on the extracted core, from the run of .ci/run on a clean clone of this release (`signoff run signoff/peal4c.toml`). Records name their command and run on the schematic. Rows C1 to C3 come from a second reading of the revised plan. The figures in R1 to R27 are those of the first release's run (f1eb9a5). R28 to R40 come from the review of the first release; their figures come from `signoff sim signoff/peal4c.toml BENCH --corner C` runs of the push-pull core (commit a78fbc2, extracted core) or from the records they name.
+The plan was reviewed before any transistor work, and each finding was fixed in the plan. R13 to R27 come from the review of the first transistor cut. The table keeps the failing case in short, its severity, the fix, and the run that covers it in this release. "Open" means the run exists and still misses, or the part is not built yet. Bench figures are at tt, slow_cold and fast_hot, at code 7 unless a row says otherwise, on the extracted core, from the run of .ci/run on a clean clone of this release (`signoff run signoff/peal4c.toml`). Records name their command and run on the schematic. Rows C1 to C3 come from a second reading of the revised plan. The figures in R1 to R27 are those of the first release's run (f1eb9a5). R28 to R40 come from the review of the first release; their figures come from the run of .ci/run on a clean clone of 872750e (extracted core) or from the records they name.
 
 .. list-table::
    :header-rows: 1
@@ -166,12 +166,12 @@ The plan was reviewed before any transistor work, and each finding was fixed in 
      - THD is M1's and Mf's second harmonic: 3.18% at tt, all H2; M1 alone gives 2.33% and Mf alone 1.62%, 75 degrees apart.
      - high
      - The push-pull source Mp on out (route A), its gate h driven from x by CC and CH, cancels M1's share; a lowered from 0.070 to 0.045, with Ml raised, cuts Mf's.
-     - doc/records/thd_split.txt (extracted core, tt: M1's share 0.27% and Mf's 1.28% after the change, against 2.33% and 1.62% before) and the thd and thd_settled rows at every corner. Met: thd 1.25, 1.37 and 1.01%, thd_settled 1.26, 1.41 and 1.01% at tt, slow_cold and fast_hot.
+     - doc/records/thd_split.txt (extracted core, tt: M1's share 0.24% and Mf's 1.27% after the change, against 2.33% and 1.62% before) and the thd and thd_settled rows at every corner. Met: thd 1.25, 1.39 and 1.02%, thd_settled 1.26, 1.41 and 1.02% at tt, slow_cold and fast_hot.
    * - R29
      - Sizing alone trades THD against noise and power (1.56% at 35.7 uV in a partial resize).
      - high
      - Route A, chosen over route B in the model and in one transistor run of each at tt.
-     - doc/records/routes.txt (model: route A 1.0 to 1.2%, route B 1.4 to 2.1%) and doc/records/route_b.txt (route B on the schematic: 1.53% at 31.5 uV, 1.30% at 38.1 uV). Met: noise 25.8 and 28.8 uV at tt and fast_hot, power 172 nW at tt.
+     - doc/records/routes.txt (model: route A 1.0 to 1.2%, route B 1.4 to 2.1%) and doc/records/route_b.txt (route B on the schematic: 1.53% at 31.5 uV, 1.30% at 38.1 uV). Met: noise 25.7, 23.7 and 28.7 uV, power 172 nW at tt.
    * - R30
      - vdd reaches out at +9.8 dB at f0, 16 dB under the signal gain, through Md's well.
      - high
@@ -206,24 +206,24 @@ The plan was reviewed before any transistor work, and each finding was fixed in 
      - Md's well on s loses the level chain's margins.
      - high
      - The well stays on vdd.
-     - doc/records/headroom.txt at the twelve points (schematic). Met: least margin 34 mV (M1 at tt, code 7).
+     - doc/records/headroom.txt at the twelve points (schematic). Met: least margin 34 mV (M2 at ff, 1.08 V, 70 C, code 0).
    * - R37
      - A replica switched off after settle turns the settle switches into leaks.
      - high
      - Route B, which would need it, was not built; the replica carries M1's full current.
-     - release row with 10 samples at tt. Met: -14.4 to +4.4 mV.
+     - release row with 10 samples at tt. Met: -14.7 to +6.0 mV.
    * - R38
      - A floating push-pull gate settles in seconds.
      - high
      - MHS ties h to bp_t while settle is high; Rh is biased from a unit-T on bp_t through a cascoded mirror, so it tracks the code.
-     - channel bench (code steps and releases) and the release and hold rows; doc/records/leakage_h_fast_hot.txt (I_p within 4.6% at fast_hot, code 0) and doc/records/rh_tracking.txt (Rh I / U_T 3.8 to 4.7). Met: main_corners 1 at fast_hot.
+     - channel bench (code steps and releases) and the release and hold rows; doc/records/leakage_h_fast_hot.txt (I_p within 4.6% at fast_hot, code 0) and doc/records/rh_tracking.txt (Rh I / U_T 3.8 to 4.7). Met: main_corners 1 at every corner.
    * - R39
      - Cancelling M1 alone floors at 1.57%.
      - high
      - a lowered to 0.045, with Ml at 19 fingers and Mf at 13 um2 of gate.
-     - doc/records/thd_split.txt after the change. Open against the 1.0% aimed at for Mf's share: 1.28% at tt, since the gain and Q rose with C1 and Ml; the sum, 1.27%, meets the 1.6% aimed at for THD.
+     - doc/records/thd_split.txt after the change. Open against the 1.0% aimed at for Mf's share: 1.27% at tt, since the gain and Q rose with C1 and Ml; THD, 1.25%, meets the 1.6% aimed at.
    * - R40
      - Q towards 1.9 breaks the 1.8 target.
      - medium
      - Q kept near 2.4 at tt and code 7.
-     - q rows at codes 0, 7 and 63 at every corner. Met: 2.22 (fast_hot, code 0) to 2.49.
+     - q rows at codes 0, 7 and 63 at every corner. Met: 2.24 (fast_hot, code 0) to 2.51, and 2.41 at tt, code 7.

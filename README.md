@@ -40,41 +40,43 @@ Block notes are in doc/blocks/, design failures with their causes and fixes in d
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of f1eb9a5 (`signoff run signoff/peal4c.toml`, 8 cores); later commits change only documents, plots and signoff/pending. c4_core is simulated from its extraction (the layout key in signoff/peal4c.toml); tune_dac, bias_mirror and test_buf from their schematics with the kit's junction areas and estimated wire loads. Rows are at code 7 unless they say otherwise; rows with samples give the range over 10 fixed-seed mismatch samples. A run writes the same figures to build/signoff/peal4c/spec/table.md and values.csv. Rows not met, and parts not built yet, are listed with their figures and reasons in signoff/pending, which CI prints.
+Every figure below is from one run of `.ci/run` on a clean clone of 872750e (`signoff run signoff/peal4c.toml`, 8 cores); later commits change only documents, plots, records, signoff/pending and the schematic's wire-load estimates, which no sign-off bench simulates. c4_core is simulated from its extraction (the layout key in signoff/peal4c.toml); tune_dac, bias_mirror and test_buf from their schematics with the kit's junction areas and estimated wire loads. Rows are at code 7 unless they say otherwise; rows with samples give the range over 10 fixed-seed mismatch samples. A run writes the same figures to build/signoff/peal4c/spec/table.md and values.csv. Rows not met, and parts not built yet, are listed with their figures and reasons in signoff/pending, which CI prints.
 
 | Row | Limit | tt | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
-| gain (ac.gain_db) | 24.5 to 27.5 dB | 25.36 dB | 25.41 dB | 25.04 dB | met |
-| q (ac.q) | at least 1.5 | 2.33 | 2.33 | 2.27 | met |
-| tune_low (tune.f_low_hz, 10 samples) | at most 500 Hz | 272 to 303 Hz | 279 to 316 Hz | 313 to 322 Hz | met |
-| tune_high (tune.f_high_hz, 10 samples) | at least 5 kHz | 5.55 to 6.29 kHz | 5.53 to 6.38 kHz | 5.97 to 6.30 kHz | met |
+| gain (ac.gain_db) | 24.5 to 27.5 dB | 26.18 dB | 26.31 dB | 25.72 dB | met |
+| q (ac.q) | at least 1.5 | 2.41 | 2.43 | 2.35 | met |
+| tune_low (tune.f_low_hz, 10 samples) | at most 500 Hz | 280 to 314 Hz | 289 to 327 Hz | 319 to 329 Hz | met |
+| tune_high (tune.f_high_hz, 10 samples) | at least 5 kHz | 5.09 to 5.76 kHz | 5.09 to 5.84 kHz | 5.48 to 5.76 kHz | met |
 | tune_monotonic (10 samples) | 1 | 1 in all | 1 in all | 1 in all | met |
 | noise (noise.in_uv, 100 Hz to 10 kHz, input-referred) | at most 35 uV | 25.7 uV | 23.7 uV | 28.7 uV | met |
-| thd (thd.thd_pct, 10 mVpp at f0) | at most 2% | 3.18% | 3.06% | 2.69% | missed, pending |
-| testmode_shift | at most 3% | 0.002% | 0.003% | 0.80% | met |
-| testmode_track | at most 0.5 dB | 0.031 dB | 0.031 dB | 0.031 dB | met |
-| power (tt only) | at most 300 nW | 173 nW | | | met |
-| main_typical (channel.gain_db, tt only) | 24.5 to 27.5 dB | 25.34 dB | | | met |
+| thd (thd.thd_pct, 10 mVpp at f0) | at most 2% | 1.25% | 1.39% | 1.02% | met |
+| thd_settled (own, after 200 ms of the tone) | at most 2% | 1.26% | 1.41% | 1.02% | met |
+| testmode_shift | at most 3% | 0.012% | 0.001% | 0.48% | met |
+| testmode_track | at most 0.5 dB | 0.071 dB | 0.069 dB | 0.066 dB | met |
+| power (tt only) | at most 300 nW | 172 nW | | | met |
+| main_typical (channel.gain_db, tt only) | 24.5 to 27.5 dB | 26.21 dB | | | met |
 | main_corners (channel.ok) | 1 | 1 | 1 | 1 | met |
-| stability (stab.ring_ratio) | at most 0.1 | 0.0084 | 0.0096 | 0.0056 | met |
+| stability (stab.ring_ratio) | at most 0.1 | 0.0090 | 0.0336 | 0.0183 | met |
+| psrr (own, codes 0, 7 and 63) | at least 40 dB | 4.2 to 6.9 dB | 4.3 to 7.0 dB | 4.0 to 6.9 dB | missed, pending |
 | ac_op_held, noise_op_held (own) | 1 | 1 | 1 | 1 | met |
-| gain_low_code, q_low_code (own, code 0) | 24.5 to 27.5 dB; at least 1.5 | 25.57 dB, 2.40 | 25.76 dB, 2.43 | 24.73 dB, 2.23 | met |
-| gain_high_code, q_high_code (own, code 63) | 24.5 to 27.5 dB; at least 1.5 | 25.11 dB, 2.32 | 24.62 dB, 2.19 | 25.00 dB, 2.30 | met |
+| gain_low_code, q_low_code (own, code 0) | 24.5 to 27.5 dB; at least 1.5 | 26.59 dB, 2.47 | 26.89 dB, 2.51 | 25.40 dB, 2.24 | met |
+| gain_high_code, q_high_code (own, code 63) | 24.5 to 27.5 dB; at least 1.5 | 25.47 dB, 2.44 | 25.24 dB, 2.37 | 25.33 dB, 2.44 | met |
 | ac_low_op_held, ac_high_op_held (own) | 1 | 1 | 1 | 1 | met |
 | dac_monotonic (own, 10 samples, tt) | 1 | 1 in all | | | met |
-| hold_quiet (own) | at most 5 mV | 0.27 mV | 0.21 mV | 0.38 mV | met |
-| hold_recovery (own) | at most 20 mV | 13.2 mV | 4.5 mV | 0.38 mV | met |
-| release_mismatch (own, 10 samples, tt) | -20 to 20 mV | -9.7 to 3.3 mV | | | met |
-| q_mismatch, gain_mismatch (own, 10 samples, tt) | at least 1.5; 24.5 to 27.5 dB | 2.32 to 2.34; 25.32 to 25.38 dB | | | met |
-| model_f0 (model.f0_error_pct) | at most 5% | 0.48% | 0.26% | 1.86% | met |
-| model_gain, model_q (own, the model's equation (1)) | 24.5 to 27.5 dB; at least 1.5 | 25.54 dB, 2.37 | 25.58 dB, 2.38 | 25.49 dB, 2.36 | met |
-| dynamic_range (model.dr_db, stretch) | at least 48 dB | 42.1 dB | 42.1 dB | 42.4 dB | missed, printed |
-| q_amplitude (model.q_drop_pct, stretch) | none | 5.9% | 40.1% | 8.5% | printed |
+| hold_quiet (own) | at most 5 mV | 0.35 mV | 0.30 mV | 0.27 mV | met |
+| hold_recovery (own) | at most 20 mV | 8.7 mV | 1.3 mV | 0.62 mV | met |
+| release_mismatch (own, 10 samples, tt) | -20 to 20 mV | -14.7 to 6.0 mV | | | met |
+| q_mismatch, gain_mismatch (own, 10 samples, tt) | at least 1.5; 24.5 to 27.5 dB | 2.37 to 2.45; 26.00 to 26.31 dB | | | met |
+| model_f0 (model.f0_error_pct) | at most 5% | 0.37% | 0.87% | 1.17% | met |
+| model_gain, model_q (own, the model's equation (1)) | 24.5 to 27.5 dB; at least 1.5 | 27.13 dB, 2.66 | 27.24 dB, 2.68 | 26.96 dB, 2.65 | met |
+| dynamic_range (model.dr_db, stretch) | at least 48 dB | 47.8 dB | 48.6 dB | 47.2 dB | missed, printed |
+| q_amplitude (model.q_drop_pct, stretch) | none | 19.0% | 38.3% | 26.3% | printed |
 | logic_bench, logic_reset (Icarus, tt only) | 0; 0 | 0; 0 | | | met |
 | flow_setup, flow_hold (routed, slow and fast corners, 5% derate) | at least 0 ns | 48.56 ns; 0.186 ns | | | met |
 | flow_route (routed) | 0 | 0 | | | met |
 
-The thin margins are gain_high_code at slow_cold (0.12 dB) and gain_low_code at fast_hot (0.23 dB). A0 at code 7 is 56.4, 57.0 and 49.5 dB (ac.a0_db), under the 60 dB that the architecture plans; it is listed in signoff/pending with the other open items of the design. The model's THD at 10 mVpp (3.24, 3.48 and 2.80%) follows the thd bench, and it puts 3% THD at 9.2, 8.5 and 10.7 mVpp in, which is why the dynamic range stretch row reads 42 dB. At slow_cold its Q falls by 40% at 30 mVpp, because out's positive peaks then leave M3's saturation (doc/design_notes.md). The planted faults are each caught in the same run: the DAC fault by dac_monotonic, the Ca fault by model_gain (20.5 dB), the LSB-first controller by logic_bench (18118 failures), and the missing tie ring by the layout's own LU.b row. The same run of `signoff run signoff/c4_core.toml` gives SIGNOFF PASS for the drawn core alone (doc/blocks/c4_core_layout.md). .ci/run took 36 min 16 s of wall time, over the 30 minutes that CI aims at (doc/records/bench_times.txt, and signoff/pending).
+THD is now second harmonic of Mf alone: the push-pull source cancels M1's share (0.24% left of 2.33%), and Mf's share is 1.27% at tt (doc/records/thd_split.txt). The supply reaches out through Mp, whose source is vdd while its gate follows x, so the project's psrr row is missed by about 35 dB; doc/design_notes.md and signoff/pending give the measurements and the fix that is needed. The thin margins are tune_high at tt and slow_cold (5.09 kHz) and the channel's release to code 0 at slow_cold (-17.2 mV against 20 mV). A0 at code 7 is 44.4, 44.7 and 50.6 dB (ac.a0_db), under the 60 dB that the architecture plans; it is listed in signoff/pending with the other open items of the design. The model's THD at 10 mVpp (1.63, 1.82 and 1.47%) is pessimistic by about a third, and it puts 3% THD at about 18 mVpp in, so the dynamic range stretch row reads 47.2 to 48.6 dB. The planted faults are each caught in the same run: the DAC fault by dac_monotonic, the Ca fault by model_gain, the LSB-first controller by logic_bench, and the missing tie ring by the layout's own LU.b row. The same run of `signoff run signoff/c4_core.toml` gives SIGNOFF PASS for the drawn core alone (doc/blocks/c4_core_layout.md), whose area is 0.771 mm2. .ci/run took 40 min 30 s of wall time, over the 30 minutes that CI aims at (signoff/pending).
 
 ## Set-up
 
