@@ -124,6 +124,15 @@ def fmt(value, scale=1.0, digits=4):
     return f"{value * scale:.{digits}g}"
 
 
+# f0 from an .ac of out, as the ac bench takes it
+CENTRE = ("ac dec 100 50 20k\nlet gdb = db(v(out))\nmeas ac peak max gdb\nlet half = peak - 3.0103\n"
+          "meas ac f_lo when gdb=half rise=1\nmeas ac f_hi when gdb=half fall=1\n")
+
+
+def centre_hz(values):
+    return (values["f_lo"] * values["f_hi"]) ** 0.5
+
+
 def operating_point():
     devices = core_devices()
     prints = []
@@ -266,13 +275,12 @@ def leakage():
     deck += f"print {probe('mr1', 'nmos', 'ids')}\n"
     deck += "".join(f"print {probe(s, 'nmos', 'gds')}\n" for s in segments)
     deck += "print v(xdut.xcore.g)-v(xdut.ls)\nprint v(out)\n"
-    deck += "ac dec 100 50 20k\nlet gdb = db(v(out))\nmeas ac peak max gdb\nlet half = peak - 3.0103\n"
-    deck += "meas ac f_lo when gdb=half rise=1\nmeas ac f_hi when gdb=half fall=1\n.endc\n.end\n"
+    deck += CENTRE + ".endc\n.end\n"
     values = run(deck)
     resistance = series_resistance([values[probe(s, 'nmos', 'gds').lower()] for s in segments])
-    f0 = (values["f_lo"] * values["f_hi"]) ** 0.5
+    f0 = centre_hz(values)
     ca = core_caps()["CA"] * 1e-12
-    omega_ca = 2 * 3.141592653589793 * f0 * ca
+    omega_ca = 2 * math.pi * f0 * ca
     switch_g = values[probe('ms', 'pmos', 'gds').lower()]
     gate = sum(values[probe('mf', 'pmos', p).lower()] for p in ("igs", "igd", "igb"))
     rows = [
@@ -318,13 +326,12 @@ def f0_spread():
         deck = header(corner) + static() + ".control\nop\n"
         deck += "".join(f"print {probe(n, k, p)}\n" for n, k in (("m3b", "pmos"), ("mlb", "pmos")) for p in ("ids",))
         deck += "".join(f"print {probe(n, k, p)}\n" for n, k in (("m1", "nmos"), ("md", "pmos")) for p in ("ids", "gm"))
-        deck += "ac dec 100 50 20k\nlet gdb = db(v(out))\nmeas ac peak max gdb\nlet half = peak - 3.0103\n"
-        deck += "meas ac f_lo when gdb=half rise=1\nmeas ac f_hi when gdb=half fall=1\n.endc\n.end\n"
+        deck += CENTRE + ".endc\n.end\n"
         values = run(deck)
         get = lambda n, k, p: abs(values[probe(n, k, p).lower()])
         current = get("m1", "nmos", "ids")
         gm_eff = degenerated_gm(get("m1", "nmos", "gm"), get("md", "pmos", "gm"))
-        f0 = (values["f_lo"] * values["f_hi"]) ** 0.5
+        f0 = centre_hz(values)
         rows.append([corner, fmt(f0, 1, 4), fmt(get("m3b", "pmos", "ids"), 1e9, 3), fmt(get("mlb", "pmos", "ids"), 1e9, 3),
                      fmt(gm_eff / current, 1, 3), fmt(get("m1", "nmos", "gm") / current, 1, 3)])
     write("f0_spread", "Centre frequency at code 7 per corner, with the currents and transconductances that set it", rows,
@@ -412,7 +419,7 @@ def crossings_core():
                 vdsat = abs(values[probe(name, kind, "vdss", block).lower()])
                 margins[name] = vds - vdsat
             weakest = min(margins, key=margins.get)
-            f0 = (values["f_lo"] * values["f_hi"]) ** 0.5
+            f0 = centre_hz(values)
             rows.append([case, code, fmt(values["gain_db"], 1, 4), fmt(f0 / (values["f_hi"] - values["f_lo"]), 1, 3),
                          fmt(f0, 1, 4), weakest, fmt(margins[weakest] * 1e3, 1, 3),
                          "no" if values["op_failed"] else "yes"])
@@ -440,12 +447,11 @@ def push_pull_leakage():
     deck += "".join(f"print {probe(s, 'pmos', 'gds')}\n" for s in segments)
     deck += "print v(xdut.xcore.h)-v(xdut.bp_t)\n"
     deck += "".join(f"print {probe(s, 'pmos', 'idb')}\n" for s in segments)
-    deck += "ac dec 100 50 20k\nlet gdb = db(v(out))\nmeas ac peak max gdb\nlet half = peak - 3.0103\n"
-    deck += "meas ac f_lo when gdb=half rise=1\nmeas ac f_hi when gdb=half fall=1\n.endc\n.end\n"
+    deck += CENTRE + ".endc\n.end\n"
     values = run(deck)
     get = lambda name, p: values[probe(name, "pmos", p).lower()]
     resistance = series_resistance([get(s, "gds") for s in segments])
-    f0 = (values["f_lo"] * values["f_hi"]) ** 0.5
+    f0 = centre_hz(values)
     caps = core_caps()
     c_h = (caps["CC"] + caps["CH"]) * 1e-12
     corner_hz = 1 / (2 * math.pi * resistance * c_h)
