@@ -1,9 +1,9 @@
-* peal4c channel_ac: this corner's centre frequency at code 7 and the pin's DC gain, for the channel bench
+* peal4c channel_ac: this corner's centre frequency at code 5 and the pin's DC gain, for the channel bench
 .include $ROOT/spice/peal4c.spice
 .include $ROOT/benches/common/analog_io.inc
 .include $ROOT/benches/common/static_code.inc
 
-.param code=7 test=0
+.param code=5 test=0
 
 Vmic mic_src 0 dc 0 ac 1
 Vsettle settle 0 0

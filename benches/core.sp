@@ -1,6 +1,6 @@
-* c4_core alone: gain, Q and f0 at the code-7 bias currents, with its held operating point
+* c4_core alone: gain, Q and f0 at the code-5 bias currents, with its held operating point
 * The bias lines come from kit diodes of the same sizes as the ones in tune_dac and bias_mirror,
-* each fed its code-7 current: 12 nA into bp_t (the base of 3 units plus code 7, and the fifth
+* each fed its code-5 current: 10 nA into bp_t (the base of 3 units plus code 5, and the quarter
 * that tune_dac's filter bias adds), 1 nA into bn_ls and into bp_r. bp_t carries the DAC's
 * filter capacitor.
 
@@ -9,9 +9,9 @@
 Vdd vdd 0 {vdd}
 
 * bias lines
-XPT bp_t bp_t vdd vdd sg13_lv_pmos w=3u l=20u ng=6 m=1
+XPT bp_t bp_t vdd vdd sg13_lv_pmos w=2.5u l=20u ng=5 m=1
 XCT bp_t vdd cap_cmim w=72e-6 l=72e-6 m=17
-It bp_t 0 12n
+It bp_t 0 10n
 XNL bn_ls bn_ls 0 0 sg13_lv_nmos w=0.3u l=20u ng=1 m=1
 Il vdd bn_ls 1n
 XPR bp_r bp_r vdd vdd sg13_lv_pmos w=1u l=10u ng=1 m=1

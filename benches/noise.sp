@@ -1,9 +1,9 @@
-* peal4c noise: input-referred noise over 100 Hz to 10 kHz at code 7, held operating point
+* peal4c noise: input-referred noise over 100 Hz to 10 kHz at code 5, held operating point
 .include $ROOT/spice/peal4c.spice
 .include $ROOT/benches/common/analog_io.inc
 .include $ROOT/benches/common/static_code.inc
 
-.param code=7 settle_ms=5
+.param code=5 settle_ms=5
 
 Vmic mic_src 0 dc 0 ac 1
 Vsettle settle_src 0 dc 0 pwl(0 {vdd} {settle_ms*1m} {vdd} {settle_ms*1m+10n} 0)

@@ -1,10 +1,10 @@
-* peal4c power: mean supply power with test mode off at code 7
+* peal4c power: mean supply power with test mode off at code 5
 * The bench's reference sink draws its 5 nA through vdd, so the supply current includes it.
 .include $ROOT/spice/peal4c.spice
 .include $ROOT/benches/common/analog_io.inc
 .include $ROOT/benches/common/static_code.inc
 
-.param code=7 settle_ms=5
+.param code=5 settle_ms=5
 
 Vmic mic_src 0 dc 0
 Vsettle settle_src 0 dc 0 pwl(0 {vdd} {settle_ms*1m} {vdd} {settle_ms*1m+10n} 0)

@@ -1,4 +1,4 @@
-* peal4c release: out held by settle against out 59 ms after release, no input, codes 0, 7 and 63
+* peal4c release: out held by settle against out 59 ms after release, no input, codes 0, 5 and 63
 .include $ROOT/spice/peal4c.spice
 .include $ROOT/benches/common/analog_io.inc
 .include $ROOT/benches/common/static_code.inc
@@ -13,7 +13,7 @@ Vtest test_en 0 0
 .control
 save v(out)
 let release_mv = 0
-foreach c 0 7 63
+foreach c 0 5 63
   alterparam code = $c
   reset
   tran 100u 80m 0 200u

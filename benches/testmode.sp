@@ -3,7 +3,7 @@
 .include $ROOT/benches/common/analog_io.inc
 .include $ROOT/benches/common/static_code.inc
 
-.param code=7 test=0 settle_ms=5
+.param code=5 test=0 settle_ms=5
 
 * settle is high from power-up and released at settle_ms; .op and .ac see it low
 Vmic mic_src 0 dc 0 ac 1

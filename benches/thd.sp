@@ -3,7 +3,7 @@
 .include $ROOT/benches/common/analog_io.inc
 .include $ROOT/benches/common/static_code.inc
 
-.param code=7 settle_ms=5
+.param code=5 settle_ms=5
 
 Vmic mic_src 0 dc 0 ac 1 sin(0 5m 1k)
 Vsettle settle_src 0 dc 0 pwl(0 {vdd} {settle_ms*1m} {vdd} {settle_ms*1m+10n} 0)

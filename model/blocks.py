@@ -17,7 +17,7 @@ from parameters import Parameters, check, thermal_voltage
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "post"))
 from decks import BenchError, printed, simulate  # noqa: E402
 
-CODE = 7
+CODE = 5
 IREF = 5e-9
 
 # x and out levels for the first pass of the DAC, before the blocks below have found them

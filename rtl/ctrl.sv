@@ -17,8 +17,8 @@ module ctrl (
     output logic       settle
 );
 
-    // settle 1, test_en 0, code 7
-    localparam logic [7:0] ResetWord = 8'b1000_0111;
+    // settle 1, test_en 0, code 5
+    localparam logic [7:0] ResetWord = 8'b1000_0101;
 
     // The edge count saturates here, so a frame of 24 edges never reads as 8.
     localparam logic [3:0] CountLimit = 4'd9;

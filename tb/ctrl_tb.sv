@@ -4,7 +4,7 @@
 
 module ctrl_tb;
 
-    localparam logic [7:0] ResetWord = 8'b1000_0111;
+    localparam logic [7:0] ResetWord = 8'b1000_0101;
     localparam int RandomSeed = 17;
     localparam int RandomWrites = 48;
     localparam int RandomFrames = 96;

@@ -109,7 +109,7 @@ def cosim_deck(vvp):
     rst_n.set(2e-6, 0.0)
     rst_n.set(3e-6, VDD)
 
-    frames = {"f1": (0b1000_0111, 5e-6), "f2": (0b0010_1010, 17e-6), "f3": (0b0010_1010, 29e-6)}
+    frames = {"f1": (0b1000_0101, 5e-6), "f2": (0b0010_1010, 17e-6), "f3": (0b0010_1010, 29e-6)}
     control = []
     for name, (word, start) in frames.items():
         cs_n.set(start, 0.0)
@@ -162,12 +162,12 @@ def test_cosim_frames(tmp_path):
         return sum(1 << k for k in range(bits) if values[f"{frame}_{prefix}{k}"] > VDD / 2)
 
     # f1 writes the reset word, f2 code 42 with settle cleared, f3 repeats f2
-    assert word("f1", "code", 6) == 7
+    assert word("f1", "code", 6) == 5
     assert values["f1_settle"] > 0.9 * VDD
     assert word("f2", "code", 6) == 42
     assert values["f2_settle"] < 0.1 * VDD
     assert values["f2_test_en"] < 0.1 * VDD
 
-    assert word("f1", "sdo", 8) == 0b1000_0111
-    assert word("f2", "sdo", 8) == 0b1000_0111
+    assert word("f1", "sdo", 8) == 0b1000_0101
+    assert word("f2", "sdo", 8) == 0b1000_0101
     assert word("f3", "sdo", 8) == 0b0010_1010

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "benches" / "post"))
 
 import dac  # noqa: E402
 
-UNIT = 9.6e-9
+UNIT = 12e-9
 
 
 def ideal(code):
@@ -47,9 +47,9 @@ def test_ideal_dac(tmp_path):
     result = run(tmp_path)
     assert result.returncode == 0, result.stderr
     figures = printed(result)
-    assert figures["load_0_na"] == pytest.approx(28.8, rel=1e-4)
-    assert figures["load_7_na"] == pytest.approx(96.0, rel=1e-4)
-    assert figures["load_63_na"] == pytest.approx(633.6, rel=1e-4)
+    assert figures["load_0_na"] == pytest.approx(36.0, rel=1e-4)
+    assert figures["load_5_na"] == pytest.approx(96.0, rel=1e-4)
+    assert figures["load_63_na"] == pytest.approx(792.0, rel=1e-4)
     assert figures["min_step_units"] == pytest.approx(1.0, rel=1e-4)
     assert figures["monotonic"] == 1
 

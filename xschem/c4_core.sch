@@ -21,7 +21,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=sM3A lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=gM3A lab=bp_t}
 C {lab_pin.sym} 20 30 0 1 {name=dM3A lab=p_m3}
 C {lab_pin.sym} 20 0 0 1 {name=bM3A lab=vdd}
-T {twelve fingers of the DAC's unit-T (0.5u x 20u); with Mp's thirteen M1 carries 25 nA at code 7 and tt, and M1 with Mp gives the transconductance of 43 nA on M1 alone, so f0 is near 1 kHz with C1 at 78 units. One l = 40u device tracked the l = 20u DAC diode only within 0.75 to 1.6 times over the corners} 140 -40 0 0 0.15 0.15 {}
+T {twelve fingers of the DAC's unit-T (0.5u x 20u); with Mp's thirteen M1 carries 25 nA at code 5 and tt, and M1 with Mp gives the transconductance of 43 nA on M1 alone, so f0 is near 1 kHz with C1 at 78 units. One l = 40u device tracked the l = 20u DAC diode only within 0.75 to 1.6 times over the corners} 140 -40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M3B l=20u w=6u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=sM3B lab=p_m3}
 C {lab_pin.sym} -20 200 0 0 {name=gM3B lab=bp_t}

@@ -212,12 +212,13 @@ C {lab_pin.sym} 2720 350 0 1 {name=l128 lab=vss}
 T {same as MNB} 2740 370 0 0 0.15 0.15 {}
 
 T {pMOS diode and bp_t filter} 3000 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=MPD l=20u w=3u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=MPD l=20u w=2.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -30 0 1 {name=l129 lab=vdd}
 C {lab_pin.sym} 2980 0 0 0 {name=l130 lab=bp_diode}
 C {lab_pin.sym} 3020 30 0 1 {name=l131 lab=bp_diode}
 C {lab_pin.sym} 3020 0 0 1 {name=l132 lab=vdd}
-T {six unit-T fingers (w=0.5u l=20u) as diode: (3 + code) nA from MNK and (3 + code)/5 nA for MPB, so each finger carries (3 + code)/5 nA as the core's copies expect} 3040 20 0 0 0.15 0.15 {}
+T {five unit-T fingers (w=0.5u l=20u) as diode: (3 + code) nA from MNK and (3 + code)/4 nA for MPB, so each finger carries (3 + code)/4 nA as the core's copies expect;} 3040 20 0 0 0.15 0.15 {}
+T {that scale keeps code 63 above 5 kHz at 70 C with ss devices and wcs capacitors, and code 0 under 500 Hz at 0 C with ff devices and bcs} 3040 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 0 0 0 {name=MPB l=2u w=3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3320 -30 0 1 {name=l133 lab=bp_diode}
 C {lab_pin.sym} 3280 0 0 0 {name=l134 lab=filter_gate}
@@ -243,21 +244,16 @@ C {lab_pin.sym} 3320 400 0 1 {name=l311 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 500 0 0 {name=MNX4 l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3320 470 0 1 {name=l312 lab=fx3}
 C {lab_pin.sym} 3280 500 0 0 {name=l313 lab=sum_bottom}
-C {lab_pin.sym} 3320 530 0 1 {name=l314 lab=fx4}
+C {lab_pin.sym} 3320 530 0 1 {name=l314 lab=vss}
 C {lab_pin.sym} 3320 500 0 1 {name=l315 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 600 0 0 {name=MNX5 l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3320 570 0 1 {name=l316 lab=fx4}
-C {lab_pin.sym} 3280 600 0 0 {name=l317 lab=sum_bottom}
-C {lab_pin.sym} 3320 630 0 1 {name=l318 lab=vss}
-C {lab_pin.sym} 3320 600 0 1 {name=l319 lab=vss}
-T {sink for MPB: five copies of MNB in series act as one w=1u l=100u device, (3 + code)/5 nA, so the resistor follows the code;} 3340 220 0 0 0.15 0.15 {}
+T {sink for MPB: four copies of MNB in series act as one w=1u l=80u device, (3 + code)/4 nA, so the resistor follows the code;} 3340 220 0 0 0.15 0.15 {}
 T {a single narrow device (w=0.2u) ran 2 to 4 times high from the narrow-width shift of its threshold} 3340 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 200 0 0 {name=MPF l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 170 0 1 {name=l141 lab=bp_diode}
 C {lab_pin.sym} 3580 200 0 0 {name=l142 lab=filter_gate}
 C {lab_pin.sym} 3620 230 0 1 {name=l143 lab=bp_t}
 C {lab_pin.sym} 3620 200 0 1 {name=l144 lab=bp_diode}
-T {filter resistor with MPF2 and MPF3, each one of MPB's three fingers at the same VSG and VDS near 0: R = UT / I_MPB, about 13 Mohm at code 7} 3640 220 0 0 0.15 0.15 {}
+T {filter resistor with MPF2 and MPF3, each one of MPB's three fingers at the same VSG and VDS near 0: R = UT / I_MPB, about 13 Mohm at code 5} 3640 220 0 0 0.15 0.15 {}
 T {R scales as 1/(3 + code), and the drop from the core's gate current on bp_t stays below 1.5 mV at every corner} 3640 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3600 400 0 0 {name=MPF2 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3620 370 0 1 {name=l320 lab=bp_diode}

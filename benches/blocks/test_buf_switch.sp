@@ -4,7 +4,7 @@
 .include $ROOT/benches/common/analog_io.inc
 .include $ROOT/benches/common/static_code.inc
 
-.param code=7 ton=1 toff=1.5
+.param code=5 ton=1 toff=1.5
 
 * released from settle at 5 ms, then 1 s for the core's DC loop
 Vmic mic_src 0 dc 0

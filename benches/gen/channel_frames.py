@@ -11,16 +11,16 @@ EDGE = 20e-9
 # DC loop's time constants at most, with no tone. The tone runs from 80 ms to 132 ms, with
 # test mode off and then on.
 FRAMES = [
-    (0.3e-3, 0b10000111),    # settle, code 7, test mode off
-    (20.3e-3, 0b00000111),   # power-up release
-    (105.3e-3, 0b01000111),  # test mode on, for the pin
+    (0.3e-3, 0b10000101),    # settle, code 5, test mode off
+    (20.3e-3, 0b00000101),   # power-up release
+    (105.3e-3, 0b01000101),  # test mode on, for the pin
     (135.3e-3, 0b11111111),  # settle, code 63
     (145.3e-3, 0b01111111),  # release
     (205.3e-3, 0b11000000),  # settle, code 0
     (215.3e-3, 0b01000000),  # release
-    (275.3e-3, 0b11000111),  # settle, code 7
-    (285.3e-3, 0b01000111),  # release
-    (345.3e-3, 0b01000111),  # same word, so that the last one is read back
+    (275.3e-3, 0b11000101),  # settle, code 5
+    (285.3e-3, 0b01000101),  # release
+    (345.3e-3, 0b01000101),  # same word, so that the last one is read back
 ]
 
 

@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(__file__))
 from spectrum import WaveformError, tone_amplitude, unique_times, whole_cycles  # noqa: E402
 
-RESET_WORD = 0b10000111
+RESET_WORD = 0b10000101
 PERIOD = 2e-6
 TONE_PEAK = 5e-3
 TONE_CYCLES = 20

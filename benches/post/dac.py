@@ -62,7 +62,7 @@ def figures(currents):
     smallest = min(range(len(steps)), key=lambda index: steps[index])
     return {
         "load_0_na": currents[0] * 1e9,
-        "load_7_na": currents[7] * 1e9,
+        "load_5_na": currents[5] * 1e9,
         "load_63_na": currents[63] * 1e9,
         "min_step_units": steps[smallest] / mean_step,
         "min_step_code": smallest + 1,

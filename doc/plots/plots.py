@@ -39,7 +39,7 @@ def save(figure, name):
 
 def ac_response(spec):
     figure, axis = plt.subplots(figsize=SIZE)
-    for bench, code in (("ac_low", 0), ("ac", 7), ("ac_high", 63)):
+    for bench, code in (("ac_low", 0), ("ac", 5), ("ac_high", 63)):
         frequency, gain_db = pairs(os.path.join(spec, bench, "tt", "ac_response.txt"))
         axis.semilogx(frequency, gain_db, label=f"code {code}")
     axis.set(xlabel="frequency (Hz)", ylabel="out / mic (dB)", ylim=(-10, 30), title="AC response at tt, extracted core")
@@ -74,7 +74,7 @@ def noise_density(spec):
     for corner in CORNERS:
         frequency, density = pairs(os.path.join(spec, "noise", corner, "noise_density.txt"))
         axis.loglog(frequency, 1e9 * density, color=COLOURS[corner], label=corner)
-    axis.set(xlabel="frequency (Hz)", ylabel="input noise (nV/rtHz)", title="Input-referred noise density, code 7")
+    axis.set(xlabel="frequency (Hz)", ylabel="input noise (nV/rtHz)", title="Input-referred noise density, code 5")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend()
     save(figure, "noise_density.png")

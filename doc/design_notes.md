@@ -130,6 +130,14 @@ The second release cancels M1's second harmonic with a pMOS source Mp on out, wh
 
 **Mp brings the supply into the signal path.** The psrr bench gives 5 to 10 dB at codes 0, 7 and 63 at the three corners, against at least 40 dB, and about 15.5 dB in the first release. Mp's source is vdd, and its gate h sits on the divider from x, which is referenced to vss, so h follows vdd only by CH's share (1 - c = 0.12) and Mp's VSG carries c = 0.88 of the supply, the same coefficient as its signal from x. At tt, code 0, vdd to out is 9.89 V/V, 3.39 with Mp's source on a quiet supply, and 1.21 with CH's plate quiet as well; pinning wd then changes nothing (copies of the extracted psrr deck). Any push-pull device whose gate is driven passively from x and whose source is vdd carries this term, so the fix is a change of topology (for example an nMOS pair for M1, whose tail current source needs no second rail); it is open, and the psrr row with it.
 
+## Tuning range
+
+**Code 63 missed 5 kHz on a hot die.** f0 goes as the unit-T current over U_T and the capacitances, and the DAC's current is a fixed ratio of the host's 5 nA reference, so f0 falls about as 1/T. With each unit-T at (3 + code)/5 units, code 63 gave 5.32 kHz at slow_cold and 4.35 kHz with the same ss devices, 1.08 V and wcs capacitors at 70 C, 4.21 kHz in the worst of 10 mismatch samples, and 4.64 to 5.04 kHz with tt devices at 70 C (rows tune_high_hot and tune_low_cold, `signoff sim signoff/peal4c.toml ac_high ac_low` on 6c47500, extracted core). The sign-off corners pair 70 C only with ff devices and bcs capacitors, which raise f0 about as much as the heat lowers it, so no sign-off row saw it. Code 0 had room, at most 366 Hz at ff, 1.32 V, 0 C with bcs capacitors.
+
+**M3 at slow_cold bounds the current at code 63.** Every tuning current was scaled in scratch netlists by widening the summing mirror's copy MNC. At ss, 1.08 V, 70 C, wcs, code 63 then gave 5.16, 5.36, 5.56 and 5.96 kHz for 1.2, 1.25, 1.3 and 1.4 times the current, while the gain at code 63 at slow_cold fell from 25.24 dB to 24.88, 24.76, 24.60 and 24.21 dB (ac_high bench, nominal, extracted core). At 1.08 V and 0 C out sits at 0.90 V at code 63, and at 1.3 times M3B keeps only 19 mV above its saturation voltage (39 mV before), so A0 falls from 55 to 43 dB. A base of two units with MPD at four fingers, which keeps code 0 and gives code 63 1.48 times, reached 6.0 kHz hot but 24.26 dB at slow_cold, under the gain_high_code row. A tuning current that rises with temperature would remove the trade, but the reference is a fixed current from the host.
+
+**The kept scale is 1.25.** MPD has five unit-T fingers and MPB's sink four copies of MNB in series, so every unit-T carries (3 + code)/4 units at every code. Over 10 samples code 63 at 70 C gives 5.08 to 5.63 kHz with ss devices, 1.08 V and wcs capacitors and 5.62 to 6.07 kHz with tt devices, code 0 at 0 C gives 405 to 454 Hz with ff devices, 1.32 V and bcs capacitors, and the gain at code 63 at slow_cold is 24.85 dB (same command on the changed netlist). Both ends keep little margin, 1.7% on tune_high_hot in its worst sample and 0.35 dB on gain_high_code, and M3B keeps 24 mV at slow_cold, code 63, under the 30 mV aim (headroom record, schematic). Code 5 now carries exactly what code 7 did before (2 nA per unit-T and 2 nA in MPB), so the core's operating point at the specification's code is unchanged. It gives 945 Hz at tt against 1057 Hz at code 6 (ac bench, extracted core), so the rows, the controller's reset word, the model and the benches moved to code 5.
+
 ## Noise
 
 **A smaller C_O raised the noise.** CL was cut from 7.5 to 3 pF to widen M1's linear range, and with the current changes that followed the input noise went from 29 uV to 42 to 44 uV at tt. Most of it is channel shot noise of MF, ML and M3, which falls only with larger capacitors and more current. Open; the power limit leaves room for about twice the present current.

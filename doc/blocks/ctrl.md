@@ -25,9 +25,9 @@ The frame and the word in force have the same layout.
 |---|---|---|---|
 | 7 | settle | 1 | holds g and out at the replica levels while high |
 | 6 | test_en | 0 | connects out to the tester pin and biases the buffer |
-| 5:0 | code | 7 | DAC code, f0 about 300 Hz + 100 Hz per step at typical (code 7 gives 1 kHz) |
+| 5:0 | code | 5 | DAC code, f0 roughly proportional to 3 + code (365 Hz at code 0, 945 Hz at code 5, 6.40 kHz at code 63, tt) |
 
-The reset word is therefore 0x87. To move to code 42, the host writes 0xAA (settle set), waits 10 ms and writes 0x2A. The second write reads back 0xAA on `sdo`.
+The reset word is therefore 0x85. To move to code 42, the host writes 0xAA (settle set), waits 10 ms and writes 0x2A. The second write reads back 0xAA on `sdo`.
 
 ## Frame timing
 
@@ -91,17 +91,17 @@ Note these hazards when writing a deck:
 
 The logic bench (`logic` in signoff/peal4c.toml) runs benches/run_logic.py, which compiles rtl/ctrl.sv and tb/ctrl_tb.sv with `iverilog -g2012`, runs them in vvp and passes on the testbench's two figures. `failures` counts every mismatch and `reset_unknowns` counts every output bit found x or z around a reset. Both must be 0. The runner fails if compiling or running fails, or if the two figures are not the last two lines of the output, each printed once.
 
-The testbench holds a small model of the frame rules, which follows the same inputs as the controller and keeps the word in force, the edge count and the bit that `sdo` should show. Because RTL outputs only change at an input edge, the testbench compares all nine outputs with the model 1 ps after every change of an input or output, which covers the whole run. The host side adds its own checks. It samples `sdo` just before each rising edge of `sclk` and compares the bits with the word in force when `cs_n` fell, and after each directed frame it compares the outputs with the word that the frame should leave. Each reset is a 300 ns pulse on `rst_n`, and the outputs are checked against 0x87 and for x or z just after it is asserted, at the end of the pulse and just after release.
+The testbench holds a small model of the frame rules, which follows the same inputs as the controller and keeps the word in force, the edge count and the bit that `sdo` should show. Because RTL outputs only change at an input edge, the testbench compares all nine outputs with the model 1 ps after every change of an input or output, which covers the whole run. The host side adds its own checks. It samples `sdo` just before each rising edge of `sclk` and compares the bits with the word in force when `cs_n` fell, and after each directed frame it compares the outputs with the word that the frame should leave. Each reset is a 300 ns pulse on `rst_n`, and the outputs are checked against 0x85 and for x or z just after it is asserted, at the end of the pulse and just after release.
 
 Frames run at four host timings: nominal, short high (400 ns high, 600 ns low), short low (600 ns high, 400 ns low) and slow (3 us high, 5 us low, 2 us between `cs_n` and `sclk`). All but nominal hold `sdi` for only 100 ns either side of each rising edge and leave 100 ns between `cs_n` and `sclk`. Outside that window `sdi` is driven x, so a flop that samples at the wrong time latches an unknown word. These are zero-delay RTL runs, so they check which edge samples what, not gate speed.
 
 | Group | Cases |
 |---|---|
-| Good frames | walking one, walking zero, 0x00, 0xFF, 0x55, 0xAA, 0x2A and 0x87 at each timing, then 48 random words at random timings |
+| Good frames | walking one, walking zero, 0x00, 0xFF, 0x55, 0xAA, 0x2A and 0x85 at each timing, then 48 random words at random timings |
 | Wrong length | 0, 1, 7, 9, 16 and 24 edges at each timing, among them 0xC0 without its last edge and 0x15 with a ninth edge |
 | Glitch on `cs_n` | 20 ns high after each of edges 1 to 7 of a frame, and 20 ns low with `sclk` idle, at each timing |
 | `sclk` with `cs_n` high | 5 edges then a frame of 3, and 8 edges then a good frame, at each timing |
-| Reset | before `cs_n` falls, after 0 to 9 `sclk` cycles with `sclk` low, after rising edges 1 to 10 with `sclk` high, and after `cs_n` rises, each followed by a check of 0x87 and a good frame, at nominal and short high timing, then once inside a frame that carries on for its last 4 edges |
+| Reset | before `cs_n` falls, after 0 to 9 `sclk` cycles with `sclk` low, after rising edges 1 to 10 with `sclk` high, and after `cs_n` rises, each followed by a check of 0x85 and a good frame, at nominal and short high timing, then once inside a frame that carries on for its last 4 edges |
 | Random frames | 96 frames of random bits at random timings, half of them 8 edges long and the rest 0 to 40 |
 
 Random words and frames come from `$urandom` with the fixed seed 17.
@@ -141,9 +141,9 @@ A transient deck in ngspice at vdd = 1.2 V ramps the supply, pulses `rst_n` low,
 
 | Frame | Sent | code after | settle after | test_en after | Readback on sdo |
 |---|---|---|---|---|---|
-| after reset | none | 7 | 1.2 V | 0 V | none |
-| 1 | 0x87 | 7 | 1.2 V | 0 V | 0x87 |
-| 2 | 0x2A | 42 | 0 V | 0 V | 0x87 |
+| after reset | none | 5 | 1.2 V | 0 V | none |
+| 1 | 0x85 | 5 | 1.2 V | 0 V | 0x85 |
+| 2 | 0x2A | 42 | 0 V | 0 V | 0x85 |
 | 3 | 0x2A | 42 | 0 V | 0 V | 0x2A |
 
 Every code bit read exactly 0 or 1.2 V. The same deck gave the same words at 1.08 V and 1.32 V, and at 1.2 V with 100 ns input edges.
