@@ -20,13 +20,13 @@ The plan was reviewed before any transistor work, and each finding was fixed in 
    * - R2
      - With A0 of 60 dB the finite loop gain costs about 1 dB of passband gain.
      - medium
-     - M3 long (a stack of l = 20u devices), A0 of at least 60 dB at code 7.
-     - ac bench, a0_db. Open: 56.4, 57.0 and 49.5 dB at code 7. At fast_hot Mls's gate current loads out (listed in signoff/pending); the gain rows are met with it.
+     - M3 long (a stack of l = 20u devices), A0 of at least 60 dB at code 5.
+     - ac bench, a0_db. Open: 44.2, 44.6 and 50.3 dB at code 5. At fast_hot Mls's gate current loads out (listed in signoff/pending); the gain rows are met with it.
    * - R3
      - out leaves its window over codes and temperature, and the test buffer runs out of headroom at slow_cold.
      - high
      - Raised source Md, long Mls, M2's gate from vc2, test mux on ls.
-     - doc/records/headroom.txt at codes 0, 7 and 63 at tt, slow_cold, fast_hot and ff at 1.08 V and 70 C. Met: least margin 32 mV (M2, ff at 1.08 V, code 0), on the schematic.
+     - doc/records/headroom.txt at codes 0, 5 and 63 at tt, slow_cold, fast_hot and ff at 1.08 V and 70 C, on the schematic. Open: M3B keeps 24 mV at slow_cold, code 63, against 30 mV (signoff/pending); every other margin is at least 34 mV.
    * - R4
      - Noise over its limit at fast_hot, and mirror noise reaching M3.
      - high
@@ -55,8 +55,8 @@ The plan was reviewed before any transistor work, and each finding was fixed in 
    * - R9
      - Code 63 reaches only 5.0 kHz hot with high capacitors.
      - medium
-     - f0 proportional to the DAC current.
-     - tune bench at every corner with 10 mismatch samples; ac_high bench. Met: code 63 gives 5.53 to 6.38 kHz over the corners and samples, and ac_high 5.76 kHz at tt. doc/records/crossings_core.txt runs the channel's filter at the four crossings of the specification's ranges: code 63 gives 5.58 to 6.79 kHz there, on the schematic.
+     - Unit-T at (3 + code)/4 units, room for f0's 1/T fall.
+     - Rows tune_high_hot and tune_low_cold, 10 samples; crossings record. Met: 5.08 kHz, 454 Hz.
    * - R10
      - Holding only g during settle leaves out railed after release.
      - high
@@ -91,12 +91,12 @@ The plan was reviewed before any transistor work, and each finding was fixed in 
      - The level chain has no room with lv thresholds.
      - high
      - M1 in weak inversion on the raised source Md, long Mls, test mux on ls.
-     - doc/records/headroom.txt at the twelve points. Met: every margin at least 32 mV.
+     - doc/records/headroom.txt at the twelve points. Open: 24 mV for M3B at slow_cold, code 63; see R3.
    * - R14
-     - f0 at code 7 spreads 2.4 times over the corners.
+     - f0 at code 5 spreads 2.4 times over the corners.
      - high
      - f0 proportional to the DAC current.
-     - doc/records/f0_spread.txt (1006, 1024 and 1061 Hz on the schematic) and the ac bench on the extracted core (949, 971 and 988 Hz); tune rows with 10 mismatch samples.
+     - doc/records/f0_spread.txt (975, 994 and 1024 Hz on the schematic) and the ac bench on the extracted core (945, 968 and 983 Hz); tune rows with 10 mismatch samples.
    * - R15
      - A tone at f0 latches an oscillation at fast_hot.
      - high
@@ -166,7 +166,7 @@ The plan was reviewed before any transistor work, and each finding was fixed in 
      - THD is M1's and Mf's second harmonic: 3.18% at tt, all H2; M1 alone gives 2.33% and Mf alone 1.62%, 75 degrees apart.
      - high
      - The push-pull source Mp on out (route A), its gate h driven from x by CC and CH, cancels M1's share; a lowered from 0.070 to 0.045, with Ml raised, cuts Mf's.
-     - doc/records/thd_split.txt (extracted core, tt: M1's share 0.24% and Mf's 1.27% after the change, against 2.33% and 1.62% before) and the thd and thd_settled rows at every corner. Met: thd 1.25, 1.39 and 1.02%, thd_settled 1.26, 1.41 and 1.02% at tt, slow_cold and fast_hot.
+     - doc/records/thd_split.txt (extracted core, tt: M1's share 0.23% and Mf's 1.28% after the change, against 2.33% and 1.62% before) and the thd and thd_settled rows at every corner. Met: thd 1.25, 1.39 and 1.02%, thd_settled 1.26, 1.41 and 1.02% at tt, slow_cold and fast_hot.
    * - R29
      - Sizing alone trades THD against noise and power (1.56% at 35.7 uV in a partial resize).
      - high
@@ -176,7 +176,7 @@ The plan was reviewed before any transistor work, and each finding was fixed in 
      - vdd reaches out at +9.8 dB at f0, 16 dB under the signal gain, through Md's well.
      - high
      - Md's well filtered from vdd (built and measured: 45 to 54 dB); the push-pull source then brought its own supply term, and the filter left the core (doc/design_notes.md).
-     - psrr bench and row at codes 0, 7 and 63 at every corner. Open: 4.0 to 7.0 dB at the nine points (signoff/pending).
+     - psrr bench and row at codes 0, 5 and 63 at every corner. Open: 4.1 to 7.2 dB at the nine points (signoff/pending).
    * - R31
      - The tune bench falls back to a transient operating point at the nominal point, unseen.
      - high
@@ -206,7 +206,7 @@ The plan was reviewed before any transistor work, and each finding was fixed in 
      - Md's well on s loses the level chain's margins.
      - high
      - The well stays on vdd.
-     - doc/records/headroom.txt at the twelve points (schematic). Met: least margin 34 mV (M2 at ff, 1.08 V, 70 C, code 0).
+     - doc/records/headroom.txt at the twelve points (schematic). Met: M2 keeps 39 mV at ff, 1.08 V, 70 C, code 0; the least margin is M3B's 24 mV at slow_cold, code 63 (R3).
    * - R37
      - A replica switched off after settle turns the settle switches into leaks.
      - high
@@ -221,9 +221,9 @@ The plan was reviewed before any transistor work, and each finding was fixed in 
      - Cancelling M1 alone floors at 1.57%.
      - high
      - a lowered to 0.045, with Ml at 19 fingers and Mf at 13 um2 of gate.
-     - doc/records/thd_split.txt after the change. Open against the 1.0% aimed at for Mf's share: 1.27% at tt, since the gain and Q rose with C1 and Ml; THD, 1.25%, meets the 1.6% aimed at.
+     - doc/records/thd_split.txt after the change. Open against the 1.0% aimed at for Mf's share: 1.28% at tt, since the gain and Q rose with C1 and Ml; THD, 1.26%, meets the 1.6% aimed at.
    * - R40
      - Q towards 1.9 breaks the 1.8 target.
      - medium
-     - Q kept near 2.4 at tt and code 7.
-     - q rows at codes 0, 7 and 63 at every corner. Met: 2.24 (fast_hot, code 0) to 2.51, and 2.41 at tt, code 7.
+     - Q kept near 2.4 at tt and code 5.
+     - q rows at codes 0, 5 and 63 at every corner. Met: 2.27 (fast_hot, code 0) to 2.48, and 2.41 at tt, code 5.

@@ -293,7 +293,7 @@ def crossings():
         table(OFF_COLUMNS, off_rows(block)),
         "",
         "The block has no kit passives, so the passive corners change nothing in it. They act on the channel,",
-        "so the testmode bench (benches/testmode.sp, code 7) was run at the same cases on the whole channel:",
+        "so the testmode bench (benches/testmode.sp, code 5) was run at the same cases on the whole channel:",
         "",
         table(["case", "f0_shift_pct", "track_db", "buffer_db"], channel_rows),
         "",

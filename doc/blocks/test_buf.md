@@ -2,7 +2,7 @@
 
 test_buf copies the core's level-shifted output `ls` to the tester pin. A transmission gate (M3, M4) connects `ls` to the gate of a pMOS source follower M6, whose source and own n-well sit at `pin` and whose drain goes to vss. M7, thirty-two fingers of the bias block's 2u/1u pMOS unit on `bp_buf`, feeds 1.2 to 1.4 uA from vdd into `pin`. The block makes its own complement of `test_en` with the inverter M1, M2.
 
-The mux takes `ls` and not `out` because of headroom. In the rebuilt core `out` sits up to about 0.9 V (0.82 V at slow_cold and code 7), and one follower VSG above that would put `pin` above a 1.08 V supply. `ls` sits one Mls VGS lower, at about 0.21 to 0.38 V over the corners and codes, and follows `out` with the gain of Mls. The pin's DC gain therefore contains Mls as well as the buffer, and the tester divides it out.
+The mux takes `ls` and not `out` because of headroom. In the rebuilt core `out` sits up to about 0.9 V (0.83 V at slow_cold and code 5), and one follower VSG above that would put `pin` above a 1.08 V supply. `ls` sits one Mls VGS lower, at about 0.21 to 0.38 V over the corners and codes, and follows `out` with the gain of Mls. The pin's DC gain therefore contains Mls as well as the buffer, and the tester divides it out.
 
 In test mode `pin` sits one VSG above `ls` (0.21 V at fast_hot, 0.30 V at tt, 0.38 V at slow_cold). The gain from `ls` to `pin` is 0.935 to 0.962, set by M6's gm against the 1 MOhm load and the output conductances, and its pole on the 20 pF pin is above 120 kHz. M4 carries the signal, and M3, the p side of the gate, is barely on at these levels.
 
@@ -47,16 +47,16 @@ Every figure is from the schematic netlists with the kit's junction areas and th
 
 ### Sign-off rows
 
-From `signoff sim signoff/peal4c.toml testmode --corner CORNER --samples 0` on the whole channel at code 7. buffer_db is the pin's DC gain over `out` at 1 mHz, Mls included, and ls_db is the part that Mls takes.
+From the testmode bench in the sign-off run of .ci/run on a7832b2 (the whole channel at code 5, extracted core). buffer_db is the pin's DC gain over `out` at 1 mHz, Mls included, and ls_db is the part that Mls takes.
 
 | Figure | tt | slow_cold | fast_hot | Limit |
 |---|---|---|---|---|
-| f0_shift_pct | 0.040% | 0.014% | 0.274% | at most 3% |
-| track_db | 0.012 dB | 0.012 dB | 0.018 dB | at most 0.5 dB |
-| buffer_db | -1.863 dB | -1.768 dB | -1.887 dB | |
-| ls_db | -1.370 dB | -1.359 dB | -1.413 dB | |
+| f0_shift_pct | 0.039% | 0.021% | 0.184% | at most 3% |
+| track_db | 0.071 dB | 0.069 dB | 0.066 dB | at most 0.5 dB |
+| buffer_db | -1.867 dB | -1.771 dB | -1.899 dB | |
+| ls_db | -1.370 dB | -1.356 dB | -1.429 dB | |
 
-The bench starts each .op from the end of a transient released from settle and prints no figure unless the two agree within 3 mV on `out` and `ls` (0.05 mV at most in these runs).
+The bench starts each .op from the end of a transient released from settle and prints no figure unless the two agree within 3 mV on `out` and `ls` (0.57 mV at most in these runs).
 
 ### Headroom
 
@@ -100,7 +100,7 @@ The off current at tt is 0.34 nW of the channel's power budget.
 
 When test mode starts, the follower gate leaves vdd for the level of `ls`, and the charge held on M6's gate goes into `ls` (73 to 109 fC). In the block bench, where `ls` has little more than CPL, that lifts `ls` by 0.7 to 0.9 V for a few microseconds. In the channel the kick is smaller because Mls and the core's own devices load `ls`, and Mls turns off while `ls` is high, so `out` moves by only a few millivolts.
 
-From `python3 benches/records/test_buf.py switch` (benches/blocks/test_buf_switch.sp, the whole channel at code 7, released from settle at 5 ms, test mode on from 1 s to 1.5 s, outside settle):
+From `python3 benches/records/test_buf.py switch` on an earlier core, at its code 7 (benches/blocks/test_buf_switch.sp, the whole channel released from settle at 5 ms, test mode on from 1 s to 1.5 s, outside settle). On the present netlists the record stops at the release of settle (signoff/pending), so these figures were not rerun:
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|

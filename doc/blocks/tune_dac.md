@@ -90,7 +90,7 @@ The crossings of the specification's ranges come from `python3 benches/records/d
 | ss, 1.08 V, 70 C, passives wcs | 36.52 nA | 793.2 nA | 0.993 | yes | 1.48% (63 to 0) |
 | ff, 1.32 V, 0 C, passives bcs | 36.35 nA | 801.2 nA | 0.983 | yes | 3.18% (63 to 0) |
 
-The planted fault in `tests/faults/dac_top_branch.patch` draws MU5 with 30 fingers. In a patched copy `signoff sim signoff/peal4c.toml dac --corner tt --samples 0` gives a smallest step of -1.03 mean steps at code 32 and reports the sweep as not monotonic.
+The planted fault in `tests/faults/dac_top_branch.patch` draws MU5 with 30 fingers. In the faults group of the sign-off run of .ci/run on a7832b2 the patched dac bench gives a smallest step of -0.81 to -1.47 mean steps at code 32 in all 10 samples at tt, and reports the sweep as not monotonic.
 
 ## Open points
 
@@ -98,4 +98,4 @@ The drop across the resistor reaches 1.32 to 1.36 mV at fast_hot at codes 5 and 
 
 C1 is 88,100 um2 of MIM, larger than the whole core's plan of about 20,000 um2. The chain noise that sets it comes mostly from bias_mirror (MP1, MN1, MP2 and MP0 at fast_hot), so a quieter mirror would shrink C1 first.
 
-The records hold M3's drain at 0.45 V, while the core's out sits between 0.54 and 0.90 V. The gate-to-drain part of M3's gate current depends on that level, so the drop is still to be checked on the whole channel with the rebuilt core; that run was not made. The noise ratio was not run at the crossings or with mismatch. The dac bench's mismatch row with the new filter is monotonic in all 10 samples at tt, with the smallest step at 0.56 of the mean step (`signoff sim signoff/peal4c.toml dac --corner tt`).
+The records hold M3's drain at 0.45 V, while the core's out sits between 0.54 and 0.90 V. The gate-to-drain part of M3's gate current depends on that level, so the drop is still to be checked on the whole channel with the rebuilt core; that run was not made. The noise ratio was not run at the crossings or with mismatch. The dac bench's mismatch row is monotonic in all 10 samples at tt, with the smallest step at 0.56 to 0.95 of the mean step (the sign-off run of .ci/run on a7832b2).
