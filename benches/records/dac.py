@@ -15,7 +15,7 @@ import tempfile
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import records  # noqa: E402
-from records import CORNERS, MODELS, OPTIONS, ROOT, fmt, write  # noqa: E402
+from records import CODE, CODES, CORNERS, MODELS, OPTIONS, ROOT, fmt, write  # noqa: E402
 
 # the dac bench's post script has the same module name as this file
 _spec = importlib.util.spec_from_file_location("dac_post", os.path.join(ROOT, "benches", "post", "dac.py"))
@@ -149,7 +149,7 @@ def core_load(body):
 # bp_t filter: noise in M3's current and the resistor's drop
 
 def noise_fixture(bypass=False):
-    body = core_load(fixture(5).replace("Iref iref 0 5n", "Iref iref 0 dc 5n ac 1"))
+    body = core_load(fixture(CODE).replace("Iref iref 0 5n", "Iref iref 0 dc 5n ac 1"))
     if bypass:
         body = body.replace("Vsettle settle 0 0", "Vsettle settle 0 {vdd}")
     return body + "Hsense sense 0 Vm3 1\n"
@@ -199,7 +199,7 @@ print all
 
 def filter_drop(case):
     deck = header(case) + core_load(fixture()) + ".control\n"
-    deck += "foreach c 0 5 63\n  alterparam code = $c\n  reset\n  op\n"
+    deck += "foreach c " + " ".join(map(str, CODES)) + "\n  alterparam code = $c\n  reset\n  op\n"
     deck += "  let drop = v(xdac.bp_diode) - v(bp_t)\n"
     deck += "  let gate = " + " + ".join(f"@n.{name}.nsg13_lv_pmos[{p}]" for name in LOAD_DEVICES
                                         for p in ("igs", "igd", "igb")) + "\n"
@@ -260,12 +260,12 @@ def filter_record():
     for case in ("tt", "slow_cold", "fast_hot"):
         values = filter_drop(case)
         drops.append([case] + [f"{values[f'drop_{code}'] * 1e3:.3f} mV, {values[f'gate_{code}'] * 1e12:.3g} pA"
-                               for code in (0, 5, 63)])
+                               for code in CODES])
 
     total = present * UNIT_PF
     lines = ["bp_t filter capacitor against the noise it must remove, tune_dac fed from bias_mirror",
              f"Made by: {records.COMMAND} dac_filter", "",
-             "Noise of M3's drain current at code 5, integrated over 100 Hz to 10 kHz (pA rms). M3 is two stacked "
+             f"Noise of M3's drain current at code {CODE}, integrated over 100 Hz to 10 kHz (pA rms). M3 is two stacked "
              "pMOS on bp_t (vdd to p_m3 to its drain at 0.45 V), each w=18u l=20u ng=36, and 21 unit-T "
              "(w=10.5u l=20u ng=21) stand for the rest of the core's load. shot is M3's channel noise, both devices. "
              "chain is every device of bias_mirror and tune_dac except the filter resistor (MPF, MPF2 and MPF3). m3_other is M3's "
@@ -283,7 +283,7 @@ def filter_record():
     lines += ["", "Drop across the filter resistor (bp_diode - bp_t) and the summed gate current of M3 and the 21 unit-T, settle "
                   "low. The budget in the architecture (peal4c architecture, Budgets) allows at most 1 mV across "
                   "the filter at fast_hot.", ""]
-    lines += table(drops, ["corner", "code 0", "code 5", "code 63"])
+    lines += table(drops, ["corner"] + [f"code {code}" for code in CODES])
     with open(os.path.join(ROOT, "doc", "records", "dac_filter.txt"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
@@ -322,8 +322,8 @@ def release_error(release, final):
     return release / final - 1
 
 
-# the largest steps, and steps to code 5, where the drop across the filter is largest at fast_hot
-STEPS = ((63, 0), (0, 63), (63, 5), (0, 5))
+# the largest steps, and steps to the specification's code, where the drop across the filter is largest at fast_hot
+STEPS = ((63, 0), (0, 63), (63, CODE), (0, CODE))
 
 
 def step_rows(cases):

@@ -33,6 +33,10 @@ def load_config():
 
 
 CORNERS, OPTIONS = load_config()
+
+# the code nearest to 1 kHz at tt, where the specification's rows are taken, and the ends of the range
+CODE = 5
+CODES = (0, CODE, 63)
 CELLS = ["c4_core", "tune_dac", "bias_mirror", "test_buf"]
 
 
@@ -97,7 +101,7 @@ def probe(name, kind, parameter, block="xcore"):
     return f"@n.xdut.{block}.x{name}.nsg13_lv_{kind}[{parameter}]"
 
 
-def static(code=5, settle=0, test=0):
+def static(code=CODE, settle=0, test=0):
     return f"""
 .param code={code}
 Vmic mic_src 0 dc 0 ac 1
@@ -147,7 +151,7 @@ def operating_point():
         get = lambda p: values[probe(name, kind, p).lower()]
         ids, vgs, vds, vdss = get("ids"), get("vgs"), get("vds"), get("vdss")
         rows.append([name, kind, fmt(ids, 1e9), fmt(vgs), fmt(vds), fmt(abs(vds) - abs(vdss))])
-    write("op_tt", "Core operating point at tt, code 5, settle low (currents in nA, voltages in V)",
+    write("op_tt", f"Core operating point at tt, code {CODE}, settle low (currents in nA, voltages in V)",
           rows, ["device", "type", "ids_na", "vgs_v", "vds_v", "vds_minus_vdsat_v"],
           "Nodes: " + ", ".join(f"{n.split('.')[-1]} = {values['v(' + n + ')']:.4f} V" for n in nodes))
 
@@ -214,7 +218,7 @@ def headroom():
     rows = []
     least = None
     for corner in list(CORNERS) + list(CROSSINGS):
-        for code in (0, 5, 63):
+        for code in CODES:
             deck = corner_header(corner) + static(code=code, test=1) + ".control\nop\n"
             deck += "print v(xdut.xcore.s) v(xdut.xcore.x) v(xdut.xcore.g) v(xdut.ls) v(out) v(pin)\n"
             deck += "".join(f"print {probe(n, k, 'vds', b)}\nprint {probe(n, k, 'vdss', b)}\n" for n, k, b in LEVEL_DEVICES)
@@ -231,7 +235,7 @@ def headroom():
                     least = (margin, name, corner, code)
             levels = [values[f"v({n})"] for n in ("xdut.xcore.s", "xdut.xcore.x", "xdut.xcore.g", "xdut.ls", "out")]
             rows.append([corner, code] + [fmt(v, 1, 3) for v in levels] + [fmt(m, 1, 3) for m in margins + [g_margin]])
-    write("headroom", "Level chain and headroom at codes 0, 5 and 63, test mode on (margins are VDS minus VDSsat, in V)", rows,
+    write("headroom", f"Level chain and headroom at codes {CODES[0]}, {CODE} and {CODES[2]}, test mode on (margins are VDS minus VDSsat, in V)", rows,
           ["corner", "code", "s", "x", "g", "ls", "out", "M1", "M2", "M3B", "MLSS", "buf_M7", "g_minus_0.1"],
           "Margins of 30 mV or more are the aim. M3B is the lower device of the M3 stack (the upper one runs in triode "
           "by design). ff_1v08_70c is the ff devices at 70 C with the supply at 1.08 V and the passives at bcs. "
@@ -265,7 +269,7 @@ print all
     rows = [[name, fmt(value ** 0.5, 1e6), fmt(value / total ** 2 * 100, 1, 3)] for name, value in ranked]
     note = "Total output noise per corner: " + ", ".join(f"{c} {v['onoise_total'] * 1e6:.4g} uV" for c, v in totals)
     write("noise_contributions", f"Output noise by device at {worst_corner}, the corner with the most output noise, "
-          "code 5, 100 Hz to 10 kHz", rows, ["device", "out_noise_uv", "share_of_power_pct"],
+          f"code {CODE}, 100 Hz to 10 kHz", rows, ["device", "out_noise_uv", "share_of_power_pct"],
           note + f". The 25 largest at {worst_corner} are listed; the noise row refers this to the input by the peak gain.")
 
 
@@ -307,7 +311,7 @@ def mr_resistance():
     segments = [f"mr{i}" for i in range(1, 13)]
     rows = []
     for corner in CORNERS:
-        for code in (0, 5, 63):
+        for code in CODES:
             deck = header(corner) + static(code=code) + ".control\nop\n"
             deck += "".join(f"print {probe(s, 'nmos', 'gds')}\n" for s in segments)
             deck += "print v(xdut.xcore.g)-v(xdut.ls) v(xdut.xcore.vr) v(xdut.xcore.ls_rep)\n.endc\n.end\n"
@@ -337,7 +341,7 @@ def f0_spread():
         f0 = centre_hz(values)
         rows.append([corner, fmt(f0, 1, 4), fmt(get("m3b", "pmos", "ids"), 1e9, 3), fmt(get("mlb", "pmos", "ids"), 1e9, 3),
                      fmt(gm_eff / current, 1, 3), fmt(get("m1", "nmos", "gm") / current, 1, 3)])
-    write("f0_spread", "Centre frequency at code 5 per corner, with the currents and transconductances that set it", rows,
+    write("f0_spread", f"Centre frequency at code {CODE} per corner, with the currents and transconductances that set it", rows,
           ["corner", "f0_hz", "i_tau_h_na", "i_tau_l_na", "gm_eff_per_i", "gm1_per_i"],
           "gm_eff is M1's gm with Md's diode in its source, gm1 / (1 + gm1 / gm_md). Capacitors from the netlist (pF): "
           + ", ".join(f"{name} {value:.3f}" for name, value in sorted(caps.items()))
@@ -349,7 +353,7 @@ def rectification():
     for corner in CORNERS:
         for amplitude_mvpp in (0, 10, 30):
             deck = corner_header(corner).replace("* record", "* record") + f"""
-.param code=5
+.param code={CODE}
 Vmic mic_src 0 dc 0 sin(0 {amplitude_mvpp / 2}m 1k)
 Vsettle settle 0 pwl(0 {{vdd}} 5m {{vdd}} 5.00001m 0)
 Vtest test_en 0 0
@@ -366,7 +370,7 @@ meas tran g_dc avg v(xdut.xcore.g) from=300m to=400m
     quiet = {row[0]: row for row in rows if row[1] == 0}
     for row in rows:
         row += [fmt((float(row[2]) - float(quiet[row[0]][2])) * 1e3, 1, 3), fmt((float(row[3]) - float(quiet[row[0]][3])) * 1e3, 1, 3)]
-    write("rectification", "DC of out and g with a 1 kHz tone at code 5, averaged over 300 to 400 ms", rows,
+    write("rectification", f"DC of out and g with a 1 kHz tone at code {CODE}, averaged over 300 to 400 ms", rows,
           ["corner", "in_mvpp", "out_v", "g_v", "out_shift_mv", "g_shift_mv"],
           "Settle is released at 5 ms and the tone runs throughout, so the average is taken after many DC-loop time constants.")
 
@@ -410,7 +414,7 @@ CORE_LEVEL_DEVICES = [device for device in LEVEL_DEVICES if device[2] == "xcore"
 def crossings_core():
     rows = []
     for case in list(CORNERS) + list(ALL_CROSSINGS):
-        for code in (0, 5, 63):
+        for code in CODES:
             deck = header(case) + static(code=code) + ".control\nop\n"
             deck += "".join(f"print {probe(n, k, 'vds', b)}\nprint {probe(n, k, 'vdss', b)}\n" for n, k, b in CORE_LEVEL_DEVICES)
             deck += "ac dec 100 50 20k\nlet gdb = db(v(out))\nmeas ac gain_db max gdb\nlet half = gain_db - 3.0103\n"
@@ -427,7 +431,7 @@ def crossings_core():
                          fmt(f0, 1, 4), weakest, fmt(margins[weakest] * 1e3, 1, 3),
                          "no" if values["op_failed"] else "yes"])
     write("crossings_core", "The channel's small-signal filter at the crossings of the specification's ranges, "
-          "codes 0, 5 and 63, settle low, test mode off", rows,
+          f"codes {CODES[0]}, {CODE} and {CODES[2]}, settle low, test mode off", rows,
           ["case", "code", "gain_db", "q", "f0_hz", "weakest", "margin_mv", "op_solved"],
           "Whole channel on the schematic netlists, code lines static; .op then .ac, gain and Q from the -3 dB points. "
           "weakest is the core device of the level chain with the least vds - vdsat (M1, M2, M3B, MLSS), margin_mv "
@@ -483,7 +487,7 @@ def rh_tracking():
     rows = []
     spread = []
     for corner in CORNERS:
-        for code in (0, 5, 63):
+        for code in CODES:
             deck = header(corner) + static(code=code) + ".control\nop\n"
             deck += "".join(f"print {probe(s, 'pmos', 'gds')}\n" for s in segments)
             deck += "".join(f"print {probe(d, 'pmos', 'ids')}\n" for d in ("mhc", "mhd2"))
@@ -497,7 +501,7 @@ def rh_tracking():
             rows.append([corner, code, fmt(unit, 1e9), fmt(resistance, 1e-6), fmt(normalised, 1, 3), fmt(ratio, 1, 3),
                          fmt(values[probe('mhn', 'nmos', 'vds').lower()], 1e3, 3),
                          fmt(values["v(xdut.xcore.hr)-v(xdut.bp_t)"], 1e3, 2)] + (["no .op"] if values["op_failed"] else []))
-    write("rh_tracking", "Rh against the unit current at codes 0, 5 and 63 (schematic, settle low)", rows,
+    write("rh_tracking", f"Rh against the unit current at codes {CODES[0]}, {CODE} and {CODES[2]} (schematic, settle low)", rows,
           ["corner", "code", "i_unit_na", "rh_mohm", "rh_i_over_ut", "mirror_ratio", "mhn_vds_mv", "hr_minus_bp_t_mv"],
           "i_unit is MHC's current (one unit-T at bp_t), rh_i_over_ut is Rh times that current over U_T, which must "
           "stay constant for h's corner to track f0, mirror_ratio is MHD2's current over MHC's. "

@@ -145,7 +145,7 @@ def main(corner="tt", netlist_path=EXTRACTED):
         return f"{name} {currents[name] * 1e9:.4g} nA, " + ", ".join(
             f"{net} {slope * 1e9:.4g}" for net, slope in slopes[name].items()) + " nA/V"
 
-    note = (f"The thd bench's deck at {corner}, code 5, 10 mVpp at f0, run on {kind} and on edited copies. "
+    note = (f"The thd bench's deck at {corner}, code {records.CODE}, 10 mVpp at f0, run on {kind} and on edited copies. "
             "In each copy every instance of the device is commented out and one behavioural current source takes "
             "its place with the device's .op current and its slopes against its terminals (central differences "
             f"of {STEP * 1e3:g} mV on the device's own instances at the .op levels), so gm, the body effect and gds "
@@ -159,7 +159,7 @@ def main(corner="tt", netlist_path=EXTRACTED):
             f"against {abs(seconds[0]) * 100:.3f}% at "
             f"{math.degrees(math.atan2(seconds[0].imag, seconds[0].real)):.0f} degrees as built.")
     records.write(f"thd_split{'' if corner == 'tt' else '_' + corner}",
-                  f"Second harmonic at out by device, {corner}, code 5, 10 mVpp at f0", rows,
+                  f"Second harmonic at out by device, {corner}, code {records.CODE}, 10 mVpp at f0", rows,
                   ["case", "f0_hz", "gain_db", "h2_pct", "h2_deg", "h3_pct", "thd_pct"], note,
                   command="signoff extract signoff/peal4c.toml c4_core --to build/extract; "
                           f"python3 benches/records/thd_split.py {corner}")
