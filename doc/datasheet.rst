@@ -38,7 +38,7 @@ Pins
 Pin               Direction  Function
 ================  =========  ==========================================================
 in                in         signal input, AC coupled by C1 (38 pF); the source sets its DC
-out               out        filter output, about 0.55 to 0.9 V DC; load only as the channel bench does
+out               out        filter output, about 0.55 to 0.9 V DC, unbuffered; the rows hold with no load on it, so a following stage must be buffered
 pin               out        tester pin, drives 20 pF and 1 MOhm while test_en is high
 iref              in         reference, 5 nA sunk by the host
 sclk, sdi, cs_n   in         serial port of ctrl, logic levels at vdd
@@ -81,7 +81,7 @@ Operation
 
 After power-up the host pulses rst_n, which sets code 5, test_en 0 and settle 1, and waits 20 ms while the bp_t filter charges and the replica settles. It then writes the code it wants with settle set, waits 10 ms, and writes the same frame with settle cleared. out reaches its final level within the release row's 20 mV about 60 ms after settle falls. A code change repeats the two writes. For example, to move to code 42 the host writes 0xAA, waits 10 ms and writes 0x2A, which reads back 0xAA.
 
-Test mode (test_en 1) draws about 1.5 uA more and shifts f0 by under 1%. The pin then follows ls, whose DC gain from out is about 0.8, and tracks out across the passband within 0.04 dB once that gain is divided out.
+Test mode (test_en 1) draws about 1.2 uA more and shifts f0 by under 1%. The pin then follows ls, whose DC gain from out is about 0.8, and at code 5 tracks out across the passband within 0.071 dB once that gain is divided out (testmode bench, results below). Near the top of the tuning range the path from out to ls through Mls rolls off within the passband, so there the pin's tracking fails the 0.5 dB row. At code 63 and tt it is 2.09 dB, with ls 1.1 to 2.1 dB below its DC gain from out across the passband while pin stays 0.54 dB under ls (testmode bench at code 63, extracted core, ``signoff sim`` on 05d75cb, with ls probed in a copy of its deck).
 
 Operating conditions
 ====================
@@ -100,7 +100,7 @@ Corners signed off         tt (1.2 V, 27 C); slow_cold (ss, 1.08 V, 0 C, passive
 Results
 =======
 
-Every figure below comes from one run of ``.ci/run`` on a clean clone of commit a7832b2 (``signoff run signoff/peal4c.toml``, 8 cores). The Run column names the bench within it. "Extracted" means the transistor benches, with c4_core simulated from its extraction and tune_dac, bias_mirror and test_buf from their schematics with the kit's junction areas and estimated wire loads. "Model" means the Python model with parameters from block runs on the same netlists at the same corner. Rows are at code 5 unless they say otherwise, and a range gives the least and greatest of 10 fixed-seed mismatch samples.
+Every figure below comes from one run of ``.ci/run`` on a clean clone of commit a7832b2 (``signoff run signoff/peal4c.toml``, 8 cores), unless it names another run. The Run column names the bench within it. "Extracted" means the transistor benches, with c4_core simulated from its extraction and tune_dac, bias_mirror and test_buf from their schematics with the kit's junction areas and estimated wire loads. "Model" means the Python model with parameters from block runs on the same netlists at the same corner. Rows are at code 5 unless they say otherwise, and a range gives the least and greatest of 10 fixed-seed mismatch samples.
 
 =================================  =================  ==================  ================  ================  =========  ============================  ===============
 Row                                Limit              tt                  slow_cold         fast_hot          Source     Run                           State
@@ -140,7 +140,9 @@ Route violations                   0                  0                         
 
 The controller's rows and the power row are taken once, in the tt column. The flow times the routed controller at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners of the kit's standard cells with a 5% derate, and prints the worst of both.
 
-The model's THD at 10 mVpp is 1.63%, 1.82% and 1.47% against the transistors' 1.26%, 1.39% and 1.02%; it carries Mp's divider and h's corner, and its f0 is within 1.2% of the transistors' at every corner. Its gain reads about 1 dB above the ac bench.
+Away from code 5, at slow_cold, a 10 mVpp tone at f0 fails 2% THD from about code 15 up: 1.79% at code 11, 2.20% at code 15, 3.96% at code 31 and 7.11% at code 63 (thd bench at those codes, extracted core, ``signoff sim`` on 05d75cb). out's DC rises with the code while its positive peaks stop about 90 mV under the 1.08 V supply, where M3 runs out of headroom, so the swing above the DC is squeezed and at code 63 the tone's gain is about 3 dB under the small-signal gain.
+
+The model's THD at 10 mVpp is 1.63%, 1.82% and 1.47% against the transistors' 1.26%, 1.39% and 1.02%, so at 10 mVpp it is pessimistic by about a third. At slow_cold, above 10 mVpp, the transistors' THD rises faster than the model's, because out's positive peaks come within about 60 mV of the 1.08 V supply. They gave 4.9% THD at 14 mVpp and a Q of 0.82 at 30 mVpp, against the model's 3% THD at 18 mVpp and Q of 1.62 (copies of the thd bench's deck with larger tones at slow_cold, code 5, extracted core, on 05d75cb), so at slow_cold the model's dynamic range and fall of Q are optimistic. The model carries Mp's divider and h's corner, and its f0 is within 1.2% of the transistors' at every corner. Its gain reads about 1 dB above the ac bench.
 
 Plots
 =====
