@@ -80,7 +80,7 @@ Every figure below is from one run of `.ci/run` on a clean clone of a7832b2 (`si
 
 THD is now second harmonic of Mf alone: the push-pull source cancels M1's share (0.23% left of 2.33%), and Mf's share is 1.28% at tt (doc/records/thd_split.txt). The supply reaches out through Mp, whose source is vdd while its gate follows x, so the project's psrr row is missed by about 35 dB; doc/design_notes.md and signoff/pending give the measurements and the fix that is needed.
 
-f0 goes as the tuning current over U_T, and the DAC's current is a fixed ratio of the host's reference, so f0 falls by about 20% from 0 C to 70 C. The tune_high_hot and tune_low_cold rows hold the ends of the range at the crossings where they sit closest to their limits (code 63 hot with tt devices and with ss devices at 1.08 V and wcs capacitors, code 0 cold with ff devices at 1.32 V and bcs capacitors). The thin margins are tune_high_hot at 5.08 kHz in its worst sample and the gain at code 63 at slow_cold (24.85 dB), which pull against each other: more current at code 63 takes M3 toward the edge of saturation at 1.08 V and 0 C (doc/design_notes.md, Tuning range). The stability figure at tt comes from a 0.6 mV difference between the stepped and the unstepped transients near the eleventh period (code 0, test mode on), while the step response itself has fallen below 4% of its first peak by the fourth period. A0 at code 5 is 44.2, 44.6 and 50.3 dB (ac.a0_db), under the 60 dB that the architecture plans; it is listed in signoff/pending with the other open items of the design. At 10 mVpp the model's THD (1.63, 1.82 and 1.47%) is pessimistic by about a third, and the model puts 3% THD at about 18 mVpp in, so the dynamic range stretch row reads 47.2 to 48.6 dB. At slow_cold, above 10 mVpp, the transistors' THD rises faster than the model's, because out's positive peaks come within about 60 mV of the 1.08 V supply. They gave 4.9% THD at 14 mVpp and a Q of 0.82 at 30 mVpp, against the model's 3% THD at 18 mVpp and Q of 1.62 (copies of the thd bench's deck with larger tones at slow_cold, code 5, extracted core, on 05d75cb), so at slow_cold the model's dynamic range and fall of Q are optimistic. The planted faults are each caught in the same run: the DAC fault by dac_monotonic, the Ca fault by model_gain, the LSB-first controller by logic_bench, and the missing tie ring by the layout's own LU.b row. The same run of `signoff run signoff/c4_core.toml` gives SIGNOFF PASS for the drawn core alone (doc/blocks/c4_core_layout.md), whose area is 0.771 mm2. .ci/run took 64 min 26 s of wall time, over the 30 minutes that CI aims at (signoff/pending).
+f0 goes as the tuning current over U_T, and the DAC's current is a fixed ratio of the host's reference, so f0 falls by about 20% from 0 C to 70 C. The tune_high_hot and tune_low_cold rows hold the ends of the range at the crossings where they sit closest to their limits (code 63 hot with tt devices and with ss devices at 1.08 V and wcs capacitors, code 0 cold with ff devices at 1.32 V and bcs capacitors). The thin margins are tune_high_hot at 5.08 kHz in its worst sample and the gain at code 63 at slow_cold (24.85 dB), which pull against each other: more current at code 63 takes M3 toward the edge of saturation at 1.08 V and 0 C (doc/design_notes.md, Tuning range). The stability figure at tt comes from a 0.6 mV difference between the stepped and the unstepped transients near the eleventh period (code 0, test mode on), while the step response itself has fallen below 4% of its first peak by the fourth period. A0 at code 5 is 44.2, 44.6 and 50.3 dB (ac.a0_db), under the 60 dB that the architecture plans; it is listed in signoff/pending with the other open items of the design. At 10 mVpp the model's THD (1.63, 1.82 and 1.47%) is pessimistic by about a third, and the model puts 3% THD at about 18 mVpp in, so the dynamic range stretch row reads 47.2 to 48.6 dB. At slow_cold, above 10 mVpp, the model's dynamic range and fall of Q are optimistic against the transistors, whose out comes within about 60 mV of the 1.08 V supply on its positive peaks (doc/datasheet.rst, Results, gives the figures and their runs). The planted faults are each caught in the same run: the DAC fault by dac_monotonic, the Ca fault by model_gain, the LSB-first controller by logic_bench, and the missing tie ring by the layout's own LU.b row. The same run of `signoff run signoff/c4_core.toml` gives SIGNOFF PASS for the drawn core alone (doc/blocks/c4_core_layout.md), whose area is 0.771 mm2. .ci/run took 64 min 26 s of wall time, over the 30 minutes that CI aims at (signoff/pending).
 
 ## Set-up
 
